@@ -1,0 +1,143 @@
+use crate::output::{self, Views};
+use crate::pdk::Device;
+use crate::prim::{guard, rpair};
+use crate::units::Nm;
+use crate::{input, Error};
+use std::path::PathBuf;
+
+const USAGE: &str = "usage: glade prim rpair|guard [--option value ...] [-o folder]";
+
+/// Options of one command, each given at most once.
+struct Options {
+    command: String,
+    values: Vec<(String, String)>,
+    used: Vec<String>,
+}
+
+impl Options {
+    fn parse(command: &str, args: &[String], known: &[&str]) -> Result<Options, Error> {
+        let mut values: Vec<(String, String)> = Vec::new();
+        let mut index = 0;
+        while index < args.len() {
+            let flag = &args[index];
+            let key = match flag.as_str() {
+                "-o" => "out".to_string(),
+                _ => match flag.strip_prefix("--") {
+                    Some(key) if !key.is_empty() => key.to_string(),
+                    _ => return Err(input(format!("{command}: unexpected argument '{flag}'"))),
+                },
+            };
+            if !known.contains(&key.as_str()) {
+                return Err(input(format!(
+                    "{command}: unknown option '{flag}'; options are --{}",
+                    known.join(", --")
+                )));
+            }
+            if values.iter().any(|(k, _)| *k == key) {
+                return Err(input(format!("{command}: option '{flag}' is given twice")));
+            }
+            let value = args
+                .get(index + 1)
+                .filter(|v| *v != "-o" && !v.starts_with("--"))
+                .ok_or_else(|| input(format!("{command}: option '{flag}' needs a value")))?;
+            values.push((key, value.clone()));
+            index += 2;
+        }
+        Ok(Options {
+            command: command.to_string(),
+            values,
+            used: Vec::new(),
+        })
+    }
+
+    fn text(&mut self, key: &str) -> Option<String> {
+        self.used.push(key.to_string());
+        self.values.iter().find(|(k, _)| k == key).map(|(_, v)| v.clone())
+    }
+
+    fn length(&mut self, key: &str, default: &str) -> Result<Nm, Error> {
+        let text = self.text(key).unwrap_or_else(|| default.to_string());
+        Nm::parse_um(&text).map_err(|e| input(format!("{}: --{key}: {e}", self.command)))
+    }
+
+    fn count(&mut self, key: &str, default: i64) -> Result<i64, Error> {
+        match self.text(key) {
+            None => Ok(default),
+            Some(text) => text.trim().parse::<i64>().map_err(|_| {
+                input(format!("{}: --{key}: '{text}' is not a whole number", self.command))
+            }),
+        }
+    }
+
+    fn out(&mut self, default: &str) -> PathBuf {
+        PathBuf::from(self.text("out").unwrap_or_else(|| default.to_string()))
+    }
+}
+
+pub fn run(args: &[String]) -> Result<String, Error> {
+    let words: Vec<&str> = args.iter().take(2).map(|s| s.as_str()).collect();
+    match words.as_slice() {
+        ["prim", "rpair"] => prim_rpair(&args[2..]),
+        ["prim", "guard"] => prim_guard(&args[2..]),
+        ["prim", other] => Err(input(format!("unknown primitive '{other}'; {USAGE}"))),
+        ["help"] | ["--help"] | ["-h"] => Ok(format!("{USAGE}\n")),
+        _ => Err(input(USAGE)),
+    }
+}
+
+fn report(paths: &[PathBuf]) -> String {
+    paths.iter().map(|p| format!("wrote {}\n", p.display())).collect()
+}
+
+fn prim_rpair(args: &[String]) -> Result<String, Error> {
+    let mut options = Options::parse(
+        "prim rpair",
+        args,
+        &["dev", "w", "l", "fingers", "dummies", "out"],
+    )?;
+    let device: Device = options
+        .text("dev")
+        .unwrap_or_else(|| "rppd".to_string())
+        .parse()
+        .map_err(|e| input(format!("prim rpair: {e}")))?;
+    let width = options.length("w", "0.5")?;
+    let length = options.length("l", "6")?;
+    let fingers = options.count("fingers", 4)?;
+    let dummies = options.count("dummies", 1)?;
+    let out = options.out("build/rpair");
+    let params = rpair::Params::new(device, width, length, fingers, dummies)
+        .map_err(|e| input(format!("prim rpair: {e}")))?;
+    output::check_target(&out)?;
+    let layout = rpair::layout(&params);
+    let schematic = rpair::schematic(&params);
+    let written = output::write_views(
+        &out,
+        &[Views {
+            layout: &layout,
+            subckts: vec![&schematic],
+        }],
+    )?;
+    Ok(report(&written))
+}
+
+fn prim_guard(args: &[String]) -> Result<String, Error> {
+    let mut options = Options::parse("prim guard", args, &["kind", "w", "h", "out"])?;
+    let kind = options.text("kind").ok_or_else(|| input("prim guard: --kind p is required"))?;
+    let kind: guard::Kind = kind.parse().map_err(|e| input(format!("prim guard: {e}")))?;
+    let width = options.length("w", guard::DEFAULT_INNER_WIDTH)?;
+    let height = options.length("h", guard::DEFAULT_INNER_HEIGHT)?;
+    let out = options.out(&format!("build/{}", kind.cell_name()));
+    let params = guard::Params::new(kind, width, height)
+        .map_err(|e| input(format!("prim guard: {e}")))?;
+    output::check_target(&out)?;
+    let layout = guard::layout(&params);
+    let schematic = guard::schematic(&params);
+    let written = output::write_views(
+        &out,
+        &[Views {
+            layout: &layout,
+            subckts: vec![&schematic],
+        }],
+    )?;
+    Ok(report(&written))
+}

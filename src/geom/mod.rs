@@ -1,0 +1,220 @@
+use crate::units::Nm;
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, Default)]
+pub struct Point {
+    pub x: Nm,
+    pub y: Nm,
+}
+
+impl Point {
+    pub fn new(x: Nm, y: Nm) -> Point {
+        Point { x, y }
+    }
+}
+
+/// Axis-aligned rectangle, always stored with x0 <= x1 and y0 <= y1.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub struct Rect {
+    pub x0: Nm,
+    pub y0: Nm,
+    pub x1: Nm,
+    pub y1: Nm,
+}
+
+impl Rect {
+    pub fn new(xa: Nm, ya: Nm, xb: Nm, yb: Nm) -> Rect {
+        Rect {
+            x0: xa.min(xb),
+            y0: ya.min(yb),
+            x1: xa.max(xb),
+            y1: ya.max(yb),
+        }
+    }
+
+    pub fn from_size(origin: Point, width: Nm, height: Nm) -> Rect {
+        Rect::new(origin.x, origin.y, origin.x + width, origin.y + height)
+    }
+
+    pub fn width(&self) -> Nm {
+        self.x1 - self.x0
+    }
+
+    pub fn height(&self) -> Nm {
+        self.y1 - self.y0
+    }
+
+    pub fn grow(&self, by: Nm) -> Rect {
+        Rect::new(self.x0 - by, self.y0 - by, self.x1 + by, self.y1 + by)
+    }
+
+    pub fn grow_xy(&self, dx: Nm, dy: Nm) -> Rect {
+        Rect::new(self.x0 - dx, self.y0 - dy, self.x1 + dx, self.y1 + dy)
+    }
+
+    pub fn translate(&self, dx: Nm, dy: Nm) -> Rect {
+        Rect::new(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
+    }
+
+    pub fn union(&self, other: &Rect) -> Rect {
+        Rect::new(
+            self.x0.min(other.x0),
+            self.y0.min(other.y0),
+            self.x1.max(other.x1),
+            self.y1.max(other.y1),
+        )
+    }
+
+    pub fn contains(&self, other: &Rect) -> bool {
+        self.x0 <= other.x0 && self.y0 <= other.y0 && self.x1 >= other.x1 && self.y1 >= other.y1
+    }
+
+    pub fn overlaps(&self, other: &Rect) -> bool {
+        self.x0 < other.x1 && other.x0 < self.x1 && self.y0 < other.y1 && other.y0 < self.y1
+    }
+
+    /// Twice the centre, so that it stays exact for any rectangle on the grid.
+    pub fn centre_doubled(&self) -> (i64, i64) {
+        (
+            self.x0.value() + self.x1.value(),
+            self.y0.value() + self.y1.value(),
+        )
+    }
+
+    pub fn corners(&self) -> [Point; 4] {
+        [
+            Point::new(self.x0, self.y0),
+            Point::new(self.x1, self.y0),
+            Point::new(self.x1, self.y1),
+            Point::new(self.x0, self.y1),
+        ]
+    }
+
+    pub fn transform(&self, transform: &Transform) -> Rect {
+        let a = transform.apply(Point::new(self.x0, self.y0));
+        let b = transform.apply(Point::new(self.x1, self.y1));
+        Rect::new(a.x, a.y, b.x, b.y)
+    }
+}
+
+/// The eight orientations of a cell, in the LEF and DEF names.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, Default)]
+pub enum Orientation {
+    #[default]
+    R0,
+    R90,
+    R180,
+    R270,
+    MX,
+    MY,
+    MXR90,
+    MYR90,
+}
+
+impl Orientation {
+    fn apply(self, p: Point) -> Point {
+        let (x, y) = (p.x, p.y);
+        match self {
+            Orientation::R0 => Point::new(x, y),
+            Orientation::R90 => Point::new(-y, x),
+            Orientation::R180 => Point::new(-x, -y),
+            Orientation::R270 => Point::new(y, -x),
+            Orientation::MX => Point::new(x, -y),
+            Orientation::MY => Point::new(-x, y),
+            Orientation::MXR90 => Point::new(y, x),
+            Orientation::MYR90 => Point::new(-y, -x),
+        }
+    }
+
+    /// GDS reflection about x first, then a counter-clockwise angle.
+    pub fn gds(self) -> (bool, f64) {
+        match self {
+            Orientation::R0 => (false, 0.0),
+            Orientation::R90 => (false, 90.0),
+            Orientation::R180 => (false, 180.0),
+            Orientation::R270 => (false, 270.0),
+            Orientation::MX => (true, 0.0),
+            Orientation::MY => (true, 180.0),
+            Orientation::MXR90 => (true, 90.0),
+            Orientation::MYR90 => (true, 270.0),
+        }
+    }
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, Default)]
+pub struct Transform {
+    pub orientation: Orientation,
+    pub offset: Point,
+}
+
+impl Transform {
+    pub fn new(orientation: Orientation, offset: Point) -> Transform {
+        Transform {
+            orientation,
+            offset,
+        }
+    }
+
+    pub fn translate(x: Nm, y: Nm) -> Transform {
+        Transform::new(Orientation::R0, Point::new(x, y))
+    }
+
+    pub fn apply(&self, p: Point) -> Point {
+        let turned = self.orientation.apply(p);
+        Point::new(turned.x + self.offset.x, turned.y + self.offset.y)
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn nm(v: i64) -> Nm {
+        Nm::nm(v)
+    }
+
+    #[test]
+    fn rect_is_normalised() {
+        let r = Rect::new(nm(100), nm(50), nm(0), nm(10));
+        assert_eq!((r.x0, r.y0, r.x1, r.y1), (nm(0), nm(10), nm(100), nm(50)));
+        assert_eq!(r.width(), nm(100));
+        assert_eq!(r.height(), nm(40));
+    }
+
+    #[test]
+    fn mirror_and_rotation() {
+        let r = Rect::new(nm(10), nm(20), nm(30), nm(60));
+        let my = r.transform(&Transform::new(Orientation::MY, Point::default()));
+        assert_eq!(my, Rect::new(nm(-30), nm(20), nm(-10), nm(60)));
+        let mx = r.transform(&Transform::new(Orientation::MX, Point::new(nm(0), nm(100))));
+        assert_eq!(mx, Rect::new(nm(10), nm(40), nm(30), nm(80)));
+        let r90 = r.transform(&Transform::new(Orientation::R90, Point::default()));
+        assert_eq!(r90, Rect::new(nm(-60), nm(10), nm(-20), nm(30)));
+    }
+
+    #[test]
+    fn gds_angles_match_the_orientation() {
+        // reflect about x, then turn: check each against the point map
+        for orientation in [
+            Orientation::R0,
+            Orientation::R90,
+            Orientation::R180,
+            Orientation::R270,
+            Orientation::MX,
+            Orientation::MY,
+            Orientation::MXR90,
+            Orientation::MYR90,
+        ] {
+            let (reflect, angle) = orientation.gds();
+            let (x, y) = (3.0_f64, 7.0_f64);
+            let y = if reflect { -y } else { y };
+            let (s, c) = angle.to_radians().sin_cos();
+            let expected = (x * c - y * s, x * s + y * c);
+            let got = orientation.apply(Point::new(nm(3 * 5), nm(7 * 5)));
+            assert_eq!(
+                (got.x.value() as f64 / 5.0, got.y.value() as f64 / 5.0),
+                (expected.0.round(), expected.1.round()),
+                "{orientation:?}"
+            );
+        }
+    }
+}

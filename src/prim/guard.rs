@@ -1,0 +1,184 @@
+use crate::geom::Rect;
+use crate::layout::{Cell, Library, PinDirection, PinUse};
+use crate::netlist::Subckt;
+use crate::pdk::{rules, Layer};
+use crate::units::Nm;
+use std::fmt;
+use std::str::FromStr;
+
+pub const DEFAULT_INNER_WIDTH: &str = "5";
+pub const DEFAULT_INNER_HEIGHT: &str = "5";
+
+/// Width of the ring's Activ and Metal1.
+pub const RING_WIDTH: Nm = Nm::nm(360);
+pub const CONT_PITCH: Nm = Nm::nm(360);
+/// Least distance from the end of a side to its first contact.
+pub const CONT_END: Nm = Nm::nm(100);
+/// Smallest opening that still holds one contact on each side.
+pub const MIN_OPENING: Nm = Nm::nm(1000);
+pub const MAX_OPENING: Nm = Nm::nm(1_000_000);
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Kind {
+    /// p+ substrate tap tied to vss
+    P,
+}
+
+impl Kind {
+    pub fn cell_name(self) -> &'static str {
+        match self {
+            Kind::P => "guard_p",
+        }
+    }
+
+    pub fn net(self) -> &'static str {
+        match self {
+            Kind::P => "vss",
+        }
+    }
+}
+
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct KindError(String);
+
+impl fmt::Display for KindError {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        if self.0 == "n" {
+            write!(f, "--kind n, the n-well ring, is not drawn yet; kinds are p")
+        } else {
+            write!(f, "unknown guard ring kind '{}'; kinds are p", self.0)
+        }
+    }
+}
+
+impl FromStr for Kind {
+    type Err = KindError;
+    fn from_str(text: &str) -> Result<Kind, KindError> {
+        match text {
+            "p" => Ok(Kind::P),
+            other => Err(KindError(other.to_string())),
+        }
+    }
+}
+
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct Params {
+    pub kind: Kind,
+    /// Opening inside the ring's Activ.
+    pub inner_width: Nm,
+    pub inner_height: Nm,
+}
+
+impl Params {
+    pub fn new(kind: Kind, inner_width: Nm, inner_height: Nm) -> Result<Params, String> {
+        for (name, value) in [("w", inner_width), ("h", inner_height)] {
+            if value < MIN_OPENING || value > MAX_OPENING {
+                return Err(format!(
+                    "--{name} {value} um is outside the {MIN_OPENING} um to {MAX_OPENING} um the ring opening may take"
+                ));
+            }
+        }
+        Ok(Params {
+            kind,
+            inner_width,
+            inner_height,
+        })
+    }
+}
+
+/// Contact positions along a side, centred and on the grid.
+fn contact_offsets(length: Nm) -> Vec<Nm> {
+    let usable = length - CONT_END * 2 - rules::CONT_SIZE;
+    let count = usable.value() / CONT_PITCH.value() + 1;
+    let spread = CONT_PITCH * (count - 1) + rules::CONT_SIZE;
+    let start = Nm::steps((length - spread).grid_steps() / 2);
+    (0..count).map(|k| start + CONT_PITCH * k).collect()
+}
+
+/// Draws a closed p+ tap ring around `opening`, on net `net`, and returns
+/// the ring's outer edge.
+pub fn draw_p_ring(cell: &mut Cell, opening: Rect, net: &str) -> Rect {
+    let outer = opening.grow(RING_WIDTH);
+    let sides = [
+        Rect::new(outer.x0, outer.y0, outer.x1, opening.y0),
+        Rect::new(outer.x0, opening.y1, outer.x1, outer.y1),
+        Rect::new(outer.x0, opening.y0, opening.x0, opening.y1),
+        Rect::new(opening.x1, opening.y0, outer.x1, opening.y1),
+    ];
+    for side in sides {
+        cell.add(Layer::Activ, side);
+        cell.add(Layer::PSd, side.grow(rules::PSD_ENCLOSE_ACTIV_PWELL));
+        cell.add_net(Layer::Metal1, side, net);
+    }
+    let inset = Nm::steps((RING_WIDTH - rules::CONT_SIZE).grid_steps() / 2);
+    let size = rules::CONT_SIZE;
+    for offset in contact_offsets(outer.width()) {
+        let x = outer.x0 + offset;
+        for y in [outer.y0 + inset, opening.y1 + inset] {
+            cell.add(Layer::Cont, Rect::new(x, y, x + size, y + size));
+        }
+    }
+    for offset in contact_offsets(opening.height()) {
+        let y = opening.y0 + offset;
+        for x in [outer.x0 + inset, opening.x1 + inset] {
+            cell.add(Layer::Cont, Rect::new(x, y, x + size, y + size));
+        }
+    }
+    outer
+}
+
+pub fn layout(params: &Params) -> Library {
+    let name = params.kind.cell_name();
+    let mut cell = Cell::new(name);
+    let opening = Rect::new(Nm::ZERO, Nm::ZERO, params.inner_width, params.inner_height);
+    let outer = draw_p_ring(&mut cell, opening, params.kind.net());
+    cell.add_pin(
+        params.kind.net(),
+        Layer::Metal1,
+        Rect::new(outer.x0, outer.y0, outer.x1, opening.y0),
+        PinDirection::Inout,
+        PinUse::Ground,
+    );
+    cell.normalise_origin();
+    let mut library = Library::new(name);
+    library.cells.push(cell);
+    library
+}
+
+/// The ring is a wire in the schematic: a subcircuit with its one port.
+pub fn schematic(params: &Params) -> Subckt {
+    Subckt::new(params.kind.cell_name(), &[params.kind.net()])
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn contacts_fit_each_side() {
+        for steps in [200, 201, 333, 1000] {
+            let length = Nm::steps(steps);
+            let offsets = contact_offsets(length);
+            assert!(!offsets.is_empty());
+            let first = offsets[0];
+            let last = *offsets.last().unwrap() + rules::CONT_SIZE;
+            assert!(first >= CONT_END, "{length}: first {first}");
+            assert!(length - last >= CONT_END, "{length}: last {last}");
+            assert!((first - (length - last)).abs() <= Nm::nm(5));
+        }
+    }
+
+    #[test]
+    fn opening_limits() {
+        assert!(Params::new(Kind::P, Nm::nm(995), Nm::nm(5000)).is_err());
+        assert!(Params::new(Kind::P, Nm::nm(1000), Nm::nm(5000)).is_ok());
+        assert!(Params::new(Kind::P, Nm::nm(5000), Nm::nm(995)).is_err());
+    }
+
+    #[test]
+    fn kinds() {
+        assert_eq!("p".parse::<Kind>().unwrap(), Kind::P);
+        assert!("n".parse::<Kind>().unwrap_err().to_string().contains("not drawn yet"));
+        assert!("nokit".parse::<Kind>().unwrap_err().to_string().contains("'nokit'"));
+    }
+}

@@ -1,0 +1,3 @@
+pub mod guard;
+pub mod rpair;
+pub mod rppd;

@@ -1,0 +1,55 @@
+GLADE := target/release/glade
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON ?= python3
+CORES := $(shell nproc)
+
+.PHONY: all cells glade test check signoff sign-off drc lvs pex figures pending clean
+
+all: cells
+
+glade:
+	cargo build --release --locked
+
+cells: glade
+	$(GLADE) prim rpair --dev rppd --w 0.5 --l 6 --fingers 4 --dummies 1 -o build/rpair
+	$(GLADE) prim guard --kind p -o build/guard_p
+
+test:
+	cargo test --locked
+	$(PYTHON) -m pytest -q tests
+
+# every configuration runs whole, and a failed one fails the target after the rest
+signoff: cells
+	@status=0; for config in $(CONFIGS); do \
+	  start=$$(date +%s); \
+	  signoff run $$config || status=1; \
+	  echo "signoff run $$config took $$(( $$(date +%s) - start )) s on $(CORES) cores"; \
+	done; exit $$status
+
+sign-off: signoff
+
+drc lvs pex: cells
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config --only $@ || status=1; \
+	done; exit $$status
+
+# simulated figures against their hand calculations
+figures: cells
+	mkdir -p build/figures
+	signoff sim signoff/prims.toml rpair --corner tt --samples 0 > build/figures/rpair_tt.txt
+	$(PYTHON) scripts/rpair_hand_check.py build/figures/rpair_tt.txt
+
+pending:
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+check: test
+	@status=0; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory figures || status=1; \
+	$(MAKE) --no-print-directory pending; \
+	signoff lock || status=1; \
+	exit $$status
+
+clean:
+	rm -rf build

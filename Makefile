@@ -2,8 +2,9 @@ GLADE := target/release/glade
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 CORES := $(shell nproc)
+CELLS := rpair guard_p
 
-.PHONY: all cells glade test check signoff sign-off drc lvs pex figures pending clean
+.PHONY: all cells glade views test check signoff sign-off drc lvs pex figures pending clean
 
 all: cells
 
@@ -13,6 +14,11 @@ glade:
 cells: glade
 	$(GLADE) prim rpair --dev rppd --w 0.5 --l 6 --fingers 4 --dummies 1 -o build/rpair
 	$(GLADE) prim guard --kind p -o build/guard_p
+
+# the committed SPICE and LEF views, which signoff compares with fresh builds
+views: cells
+	mkdir -p views
+	for cell in $(CELLS); do cp build/$$cell/$$cell.spice build/$$cell/$$cell.lef views/; done
 
 test:
 	cargo test --locked

@@ -113,10 +113,8 @@ pub fn to_text(cell: &Cell) -> Result<String, String> {
     // lef21 puts a semicolon after the macro name, which LEF does not allow
     // and its own reader refuses, so it is taken out here
     let wrong = format!("MACRO {} ; ", cell.name);
-    if !text.contains(&wrong) {
-        return Ok(text);
-    }
-    Ok(text.replacen(&wrong, &format!("MACRO {}", cell.name), 1))
+    let text = text.replacen(&wrong, &format!("MACRO {}", cell.name), 1);
+    Ok(format!("# {}, written by glade\n{text}", cell.name))
 }
 
 pub fn write(cell: &Cell, path: &Path) -> Result<(), String> {

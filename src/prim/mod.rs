@@ -1,3 +1,4 @@
 pub mod guard;
+pub mod mos;
 pub mod rpair;
 pub mod rppd;

@@ -1,0 +1,4 @@
+* guard_p, written by glade
+
+.subckt guard_p vss
+.ends guard_p

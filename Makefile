@@ -2,7 +2,7 @@ GLADE := target/release/glade
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 CORES := $(shell nproc)
-CELLS := rpair guard_p
+CELLS := rpair guard_p guard_n inverter_pair mirror delay_cell
 
 .PHONY: all cells glade views test check signoff sign-off drc lvs pex figures pending clean
 
@@ -14,6 +14,10 @@ glade:
 cells: glade
 	$(GLADE) prim rpair --dev rppd --w 0.5 --l 6 --fingers 4 --dummies 1 -o build/rpair
 	$(GLADE) prim guard --kind p -o build/guard_p
+	$(GLADE) prim guard --kind n -o build/guard_n
+	$(GLADE) prim inverter-pair --wn 0.3 --wp 0.6 -o build/inverter_pair
+	$(GLADE) prim mirror --w 1 --l 0.5 --fingers 4 --dummies 1 -o build/mirror
+	$(GLADE) prim delay --wn 0.3 --wp 0.6 --wn-aux 0.15 --wp-aux 0.3 -o build/delay_cell
 
 # the committed SPICE and LEF views, which signoff compares with fresh builds
 views: cells

@@ -73,7 +73,8 @@ fn garbled_values() {
     refused(&["prim", "rpair", "--w", "0.5", "--w", "0.6"], "given twice");
     refused(&["prim", "nokit"], "unknown primitive 'nokit'");
     refused(&["prim", "guard", "--kind", "nokit"], "unknown guard ring kind 'nokit'");
-    refused(&["prim", "guard"], "--kind p is required");
+    refused(&["prim", "guard"], "--kind p or --kind n is required");
+    refused(&["prim", "guard", "--kind", "n", "--h", "1.095"], "--h 1.095 um is outside");
     refused(&["prim", "guard", "--kind", "p", "--w", "0.995"], "--w 0.995 um is outside");
 }
 

@@ -69,3 +69,32 @@ fn guard_p_is_one_closed_ring_on_vss() {
         assert!(metal.iter().any(|m| m.x0.value() <= x && x <= m.x1.value() && m.y0.value() <= y && y <= m.y1.value()));
     }
 }
+
+/// Stand-in for the lvs of guard_n: the n+ ring and its NWell each close,
+/// the NWell covers the tap by NW.e and the vdd port sits on the ring metal.
+#[test]
+fn guard_n_is_one_closed_ring_on_vdd() {
+    let folder = scratch("guard_n_closed");
+    for (w, h) in [("5", "5"), ("1.1", "3.005")] {
+        let run = glade(&["prim", "guard", "--kind", "n", "--w", w, "--h", h, "-o", "guard"], &folder);
+        assert!(run.status.success(), "{}", String::from_utf8_lossy(&run.stderr));
+        let cell = read_top(&folder.join("guard/guard_n.gds"), "guard_n");
+        let activ = rects(&cell, Layer::Activ);
+        let well = rects(&cell, Layer::NWell);
+        let metal = rects(&cell, Layer::Metal1);
+        let bbox = activ.iter().skip(1).fold(activ[0], |a, r| a.union(r));
+        let (cx, cy) = bbox.centre_doubled();
+        let centre = (cx / 2, cy / 2);
+        assert!(encloses(&activ, centre));
+        assert!(encloses(&metal, centre));
+        assert!(encloses(&well, centre), "nwell ring open for {w} x {h}");
+        assert!(rects(&cell, Layer::PSd).is_empty(), "an n+ ring holds no pSD");
+        for side in &activ {
+            assert!(well.iter().any(|n| n.contains(&side.grow(Nm::nm(240)))), "NW.e");
+            assert!(rects(&cell, Layer::Cont).iter().any(|c| side.contains(c)));
+        }
+        let labels: Vec<_> = cell.labels.iter().filter(|l| l.0 == Layer::Metal1Text).collect();
+        assert_eq!(labels.len(), 1);
+        assert_eq!(labels[0].1, "vdd");
+    }
+}

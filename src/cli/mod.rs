@@ -1,11 +1,13 @@
 use crate::output::{self, Views};
 use crate::pdk::Device;
-use crate::prim::{guard, rpair};
+use crate::block::delay;
+use crate::prim::{guard, inverter_pair, mirror, rpair};
 use crate::units::Nm;
 use crate::{input, Error};
 use std::path::PathBuf;
 
-const USAGE: &str = "usage: glade prim rpair|guard [--option value ...] [-o folder]";
+const USAGE: &str =
+    "usage: glade prim rpair|guard|inverter-pair|mirror|delay [--option value ...] [-o folder]";
 
 /// Options of one command, each given at most once.
 struct Options {
@@ -79,6 +81,9 @@ pub fn run(args: &[String]) -> Result<String, Error> {
     match words.as_slice() {
         ["prim", "rpair"] => prim_rpair(&args[2..]),
         ["prim", "guard"] => prim_guard(&args[2..]),
+        ["prim", "inverter-pair"] => prim_inverter_pair(&args[2..]),
+        ["prim", "delay"] => prim_delay(&args[2..]),
+        ["prim", "mirror"] => prim_mirror(&args[2..]),
         ["prim", other] => Err(input(format!("unknown primitive '{other}'; {USAGE}"))),
         ["help"] | ["--help"] | ["-h"] => Ok(format!("{USAGE}\n")),
         _ => Err(input(USAGE)),
@@ -122,7 +127,7 @@ fn prim_rpair(args: &[String]) -> Result<String, Error> {
 
 fn prim_guard(args: &[String]) -> Result<String, Error> {
     let mut options = Options::parse("prim guard", args, &["kind", "w", "h", "out"])?;
-    let kind = options.text("kind").ok_or_else(|| input("prim guard: --kind p is required"))?;
+    let kind = options.text("kind").ok_or_else(|| input("prim guard: --kind p or --kind n is required"))?;
     let kind: guard::Kind = kind.parse().map_err(|e| input(format!("prim guard: {e}")))?;
     let width = options.length("w", guard::DEFAULT_INNER_WIDTH)?;
     let height = options.length("h", guard::DEFAULT_INNER_HEIGHT)?;
@@ -140,4 +145,51 @@ fn prim_guard(args: &[String]) -> Result<String, Error> {
         }],
     )?;
     Ok(report(&written))
+}
+
+fn write_one(out: &std::path::Path, layout: &crate::layout::Library, schematic: &crate::netlist::Subckt) -> Result<String, Error> {
+    let written = output::write_views(
+        out,
+        &[Views {
+            layout,
+            subckts: vec![schematic],
+        }],
+    )?;
+    Ok(report(&written))
+}
+
+fn prim_inverter_pair(args: &[String]) -> Result<String, Error> {
+    let mut options = Options::parse("prim inverter-pair", args, &["wn", "wp", "out"])?;
+    let wn = options.length("wn", "0.3")?;
+    let wp = options.length("wp", "0.6")?;
+    let out = options.out("build/inverter_pair");
+    let params = inverter_pair::Params::new(wn, wp).map_err(|e| input(format!("prim inverter-pair: {e}")))?;
+    output::check_target(&out)?;
+    write_one(&out, &inverter_pair::layout(&params), &inverter_pair::schematic(&params))
+}
+
+fn prim_delay(args: &[String]) -> Result<String, Error> {
+    let mut options = Options::parse("prim delay", args, &["wn", "wp", "wn-aux", "wp-aux", "out"])?;
+    let wn = options.length("wn", "0.3")?;
+    let wp = options.length("wp", "0.6")?;
+    let wn_aux = options.length("wn-aux", "0.15")?;
+    let wp_aux = options.length("wp-aux", "0.3")?;
+    let out = options.out("build/delay_cell");
+    let params = delay::Params::new(wn, wp, wn_aux, wp_aux, delay::LENGTH)
+        .map_err(|e| input(format!("prim delay: {e}")))?;
+    output::check_target(&out)?;
+    write_one(&out, &delay::layout(&params), &delay::schematic(&params))
+}
+
+fn prim_mirror(args: &[String]) -> Result<String, Error> {
+    let mut options = Options::parse("prim mirror", args, &["w", "l", "fingers", "dummies", "out"])?;
+    let width = options.length("w", "1")?;
+    let length = options.length("l", "0.5")?;
+    let fingers = options.count("fingers", 4)?;
+    let dummies = options.count("dummies", 1)?;
+    let out = options.out("build/mirror");
+    let params = mirror::Params::new(width, length, fingers, dummies)
+        .map_err(|e| input(format!("prim mirror: {e}")))?;
+    output::check_target(&out)?;
+    write_one(&out, &mirror::layout(&params), &mirror::schematic(&params))
 }

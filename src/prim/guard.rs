@@ -14,26 +14,46 @@ pub const RING_WIDTH: Nm = Nm::nm(360);
 pub const CONT_PITCH: Nm = Nm::nm(360);
 /// Least distance from the end of a side to its first contact.
 pub const CONT_END: Nm = Nm::nm(100);
-/// Smallest opening that still holds one contact on each side.
-pub const MIN_OPENING: Nm = Nm::nm(1000);
 pub const MAX_OPENING: Nm = Nm::nm(1_000_000);
+
+/// NWell beyond an n+ tie (NW.e).
+pub const NWELL_ENCLOSE_TIE: Nm = Nm::nm(240);
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Kind {
     /// p+ substrate tap tied to vss
     P,
+    /// n+ tap in its own NWell ring, tied to vdd
+    N,
 }
 
 impl Kind {
     pub fn cell_name(self) -> &'static str {
         match self {
             Kind::P => "guard_p",
+            Kind::N => "guard_n",
         }
     }
 
     pub fn net(self) -> &'static str {
         match self {
             Kind::P => "vss",
+            Kind::N => "vdd",
+        }
+    }
+
+    pub fn usage(self) -> PinUse {
+        match self {
+            Kind::P => PinUse::Ground,
+            Kind::N => PinUse::Power,
+        }
+    }
+
+    /// The n ring's opening must leave a hole of NW.b in its NWell.
+    pub fn min_opening(self) -> Nm {
+        match self {
+            Kind::P => Nm::nm(1000),
+            Kind::N => Nm::nm(1100),
         }
     }
 }
@@ -43,11 +63,7 @@ pub struct KindError(String);
 
 impl fmt::Display for KindError {
     fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
-        if self.0 == "n" {
-            write!(f, "--kind n, the n-well ring, is not drawn yet; kinds are p")
-        } else {
-            write!(f, "unknown guard ring kind '{}'; kinds are p", self.0)
-        }
+        write!(f, "unknown guard ring kind '{}'; kinds are p and n", self.0)
     }
 }
 
@@ -56,6 +72,7 @@ impl FromStr for Kind {
     fn from_str(text: &str) -> Result<Kind, KindError> {
         match text {
             "p" => Ok(Kind::P),
+            "n" => Ok(Kind::N),
             other => Err(KindError(other.to_string())),
         }
     }
@@ -72,9 +89,10 @@ pub struct Params {
 impl Params {
     pub fn new(kind: Kind, inner_width: Nm, inner_height: Nm) -> Result<Params, String> {
         for (name, value) in [("w", inner_width), ("h", inner_height)] {
-            if value < MIN_OPENING || value > MAX_OPENING {
+            if value < kind.min_opening() || value > MAX_OPENING {
                 return Err(format!(
-                    "--{name} {value} um is outside the {MIN_OPENING} um to {MAX_OPENING} um the ring opening may take"
+                    "--{name} {value} um is outside the {} um to {MAX_OPENING} um the ring opening may take",
+                    kind.min_opening()
                 ));
             }
         }
@@ -98,6 +116,12 @@ fn contact_offsets(length: Nm) -> Vec<Nm> {
 /// Draws a closed p+ tap ring around `opening`, on net `net`, and returns
 /// the ring's outer edge.
 pub fn draw_p_ring(cell: &mut Cell, opening: Rect, net: &str) -> Rect {
+    draw_ring(cell, opening, Kind::P, net)
+}
+
+/// Draws a closed tap ring of either kind around `opening`; the n ring's
+/// NWell reaches NW.e beyond its Activ on both sides.
+pub fn draw_ring(cell: &mut Cell, opening: Rect, kind: Kind, net: &str) -> Rect {
     let outer = opening.grow(RING_WIDTH);
     let sides = [
         Rect::new(outer.x0, outer.y0, outer.x1, opening.y0),
@@ -107,7 +131,10 @@ pub fn draw_p_ring(cell: &mut Cell, opening: Rect, net: &str) -> Rect {
     ];
     for side in sides {
         cell.add(Layer::Activ, side);
-        cell.add(Layer::PSd, side.grow(rules::PSD_ENCLOSE_ACTIV_PWELL));
+        match kind {
+            Kind::P => cell.add(Layer::PSd, side.grow(rules::PSD_ENCLOSE_ACTIV_PWELL)),
+            Kind::N => cell.add(Layer::NWell, side.grow(NWELL_ENCLOSE_TIE)),
+        }
         cell.add_net(Layer::Metal1, side, net);
     }
     let inset = Nm::steps((RING_WIDTH - rules::CONT_SIZE).grid_steps() / 2);
@@ -131,13 +158,13 @@ pub fn layout(params: &Params) -> Library {
     let name = params.kind.cell_name();
     let mut cell = Cell::new(name);
     let opening = Rect::new(Nm::ZERO, Nm::ZERO, params.inner_width, params.inner_height);
-    let outer = draw_p_ring(&mut cell, opening, params.kind.net());
+    let outer = draw_ring(&mut cell, opening, params.kind, params.kind.net());
     cell.add_pin(
         params.kind.net(),
         Layer::Metal1,
         Rect::new(outer.x0, outer.y0, outer.x1, opening.y0),
         PinDirection::Inout,
-        PinUse::Ground,
+        params.kind.usage(),
     );
     cell.normalise_origin();
     let mut library = Library::new(name);
@@ -173,12 +200,14 @@ mod tests {
         assert!(Params::new(Kind::P, Nm::nm(995), Nm::nm(5000)).is_err());
         assert!(Params::new(Kind::P, Nm::nm(1000), Nm::nm(5000)).is_ok());
         assert!(Params::new(Kind::P, Nm::nm(5000), Nm::nm(995)).is_err());
+        assert!(Params::new(Kind::N, Nm::nm(1095), Nm::nm(5000)).is_err());
+        assert!(Params::new(Kind::N, Nm::nm(1100), Nm::nm(1100)).is_ok());
     }
 
     #[test]
     fn kinds() {
         assert_eq!("p".parse::<Kind>().unwrap(), Kind::P);
-        assert!("n".parse::<Kind>().unwrap_err().to_string().contains("not drawn yet"));
+        assert_eq!("n".parse::<Kind>().unwrap(), Kind::N);
         assert!("nokit".parse::<Kind>().unwrap_err().to_string().contains("'nokit'"));
     }
 }

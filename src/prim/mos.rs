@@ -1,5 +1,7 @@
+use crate::geom::Rect;
+use crate::layout::Cell;
 use crate::netlist::{length_param, Subckt};
-use crate::pdk::Device;
+use crate::pdk::{rules, Device, Layer};
 use crate::units::Nm;
 
 pub const MAX_FINGERS: usize = 64;
@@ -41,10 +43,10 @@ impl Mos {
         Mos::new(Device::LvPmos, width, length, 1)
     }
 
-    /// Kit parameters; w is the width of one finger, as in the kit's model.
+    /// Kit parameters; the kit's w is the total width of all fingers.
     pub fn params(&self) -> Vec<(&'static str, String)> {
         vec![
-            ("w", length_param(self.width)),
+            ("w", length_param(self.width * self.fingers as i64)),
             ("l", length_param(self.length)),
             ("ng", self.fingers.to_string()),
         ]
@@ -53,6 +55,195 @@ impl Mos {
     /// Adds the device to a schematic with terminals drain, gate, source, body.
     pub fn add_to(&self, subckt: &mut Subckt, name: &str, terminals: [&str; 4]) {
         subckt.add_device(name, self.device, &terminals, &self.params());
+    }
+}
+
+/// Finger width below which the Activ is widened around each contact.
+pub const DOG_BONE_BELOW: Nm = Nm::nm(300);
+pub const CONT_PITCH: Nm = Nm::nm(340);
+pub const GATE_HEAD: Nm = Nm::nm(300);
+/// Metal1 under a drain via, kept above the minimum area.
+pub const LANDING_HALF_WIDTH: Nm = Nm::nm(150);
+pub const LANDING_HALF_HEIGHT: Nm = Nm::nm(155);
+pub const BAR_HALF_WIDTH: Nm = Nm::nm(150);
+pub const SOURCE_BAR: Nm = Nm::nm(300);
+pub const PSD_GATE_MARGIN: Nm = Nm::nm(300);
+pub const PSD_SIDE_MARGIN: Nm = Nm::nm(180);
+
+fn floor_grid(nm: i64) -> Nm {
+    Nm::steps(nm.div_euclid(crate::units::GRID_NM))
+}
+
+/// Where the drawer put a device, for the cells that wire it up.
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct Placed {
+    /// Channel strip, from y = 0 to the finger width.
+    pub strip: Rect,
+    /// Contact columns from left to right; even ones are sources.
+    pub columns: Vec<Rect>,
+    pub gate_pad: Rect,
+    /// Source bar on Metal1, below the device.
+    pub source_bar: Option<Rect>,
+    /// Drain bar on Metal2 over the middle of the contacts.
+    pub drain_bar: Option<Rect>,
+    /// Lowest and highest Activ of the device.
+    pub activ_low: Nm,
+    pub activ_high: Nm,
+}
+
+/// Geometry of one transistor with its channel's lower left corner at the origin.
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct Drawing {
+    pub dog_bone: bool,
+    pub gate_to_contact: Nm,
+    pub pitch: Nm,
+    pub contacts_per_column: i64,
+    pub contact_bottom: Nm,
+    pub contact_span: Nm,
+    pub middle: Nm,
+    pub strap_low: Nm,
+    pub strap_high: Nm,
+    pub head: Nm,
+    pub strip_length: Nm,
+}
+
+impl Mos {
+    pub fn drawing(&self) -> Drawing {
+        let w = self.width;
+        let dog_bone = w < DOG_BONE_BELOW;
+        // the gate keeps Gat.d to a dog-bone pad as well as Cnt.f to its contact
+        let gate_to_contact = if dog_bone { Nm::nm(140) } else { Nm::nm(110) };
+        let pitch = self.length + rules::CONT_SIZE + gate_to_contact * 2;
+        let contacts_per_column = ((w.value() + 40) / CONT_PITCH.value()).max(1);
+        let contact_span = CONT_PITCH * contacts_per_column - rules::CONT_SPACE;
+        // an odd step count puts the stack one grid step below the centre
+        let contact_bottom = floor_grid((w - contact_span).value().div_euclid(2));
+        let middle = floor_grid(contact_bottom.value() + contact_span.value().div_euclid(2));
+        let strap_low = (contact_bottom - rules::METAL1_ENDCAP_CONT).min(middle - LANDING_HALF_HEIGHT);
+        let strap_high = (contact_bottom + contact_span + rules::METAL1_ENDCAP_CONT).max(middle + LANDING_HALF_HEIGHT);
+        let head = (w + Nm::nm(180)).max(strap_high + Nm::nm(180));
+        let strip_length = pitch * self.fingers as i64 + Nm::nm(300);
+        Drawing {
+            dog_bone,
+            gate_to_contact,
+            pitch,
+            contacts_per_column,
+            contact_bottom,
+            contact_span,
+            middle,
+            strap_low,
+            strap_high,
+            head,
+            strip_length,
+        }
+    }
+
+    /// Contact count in the source and drain columns, gates aside.
+    pub fn diffusion_contacts(&self) -> i64 {
+        (self.fingers as i64 + 1) * self.drawing().contacts_per_column
+    }
+
+    /// Draws the device at `origin` with alternate source and drain columns.
+    /// `nets` names the drain, gate and source metal.
+    pub fn draw(&self, cell: &mut Cell, x0: Nm, y0: Nm, nets: [&str; 3], bars: bool) -> Placed {
+        let d = self.drawing();
+        let [drain, gate, source] = nets;
+        let at = |xa: Nm, ya: Nm, xb: Nm, yb: Nm| Rect::new(x0 + xa, y0 + ya, x0 + xb, y0 + yb);
+        let w = self.width;
+        let l = self.length;
+        let cont = rules::CONT_SIZE;
+        let enclose = rules::ACTIV_ENCLOSE_CONT;
+
+        let strip = at(Nm::ZERO, Nm::ZERO, d.strip_length, w);
+        cell.add(Layer::Activ, strip);
+        let mut columns = Vec::new();
+        let mut activ_low = Nm::ZERO;
+        let mut activ_high = w;
+        for k in 0..=self.fingers as i64 {
+            let x = enclose + d.pitch * k;
+            if d.dog_bone {
+                let pad = at(x - enclose, d.contact_bottom - enclose, x + cont + enclose, d.contact_bottom + cont + enclose);
+                activ_low = activ_low.min(pad.y0 - y0);
+                activ_high = activ_high.max(pad.y1 - y0);
+                cell.add(Layer::Activ, pad);
+            }
+            for j in 0..d.contacts_per_column {
+                let y = d.contact_bottom + CONT_PITCH * j;
+                cell.add(Layer::Cont, at(x, y, x + cont, y + cont));
+            }
+            let net = if k % 2 == 0 { source } else { drain };
+            let strap = at(x, d.strap_low, x + cont, d.strap_high);
+            cell.add_net(Layer::Metal1, strap, net);
+            columns.push(strap);
+        }
+
+        // fingers and the gate head
+        let gate_x = |i: i64| enclose + d.pitch * i + cont + d.gate_to_contact;
+        let contact_x = |i: i64| gate_x(i) + floor_grid((l - cont).value().div_euclid(2));
+        let last = self.fingers as i64 - 1;
+        for i in 0..=last {
+            cell.add(Layer::GatPoly, at(gate_x(i), -Nm::nm(180), gate_x(i) + l, d.head));
+            let cx = contact_x(i);
+            cell.add(Layer::Cont, at(cx, d.head + Nm::nm(70), cx + cont, d.head + Nm::nm(230)));
+        }
+        let head_left = gate_x(0).min(contact_x(0) - Nm::nm(70));
+        let head_right = (gate_x(last) + l).max(contact_x(last) + Nm::nm(230));
+        cell.add(Layer::GatPoly, at(head_left, d.head, head_right, d.head + GATE_HEAD));
+        let gate_pad = at(contact_x(0) - Nm::nm(70), d.head, contact_x(last) + Nm::nm(230), d.head + GATE_HEAD);
+        cell.add_net(Layer::Metal1, gate_pad, gate);
+
+        // source and drain bars
+        let mut source_bar = None;
+        let mut drain_bar = None;
+        if bars {
+            let last_source = (self.fingers as i64 / 2) * 2;
+            for k in (0..=last_source).step_by(2) {
+                let x = enclose + d.pitch * k;
+                cell.add_net(Layer::Metal1, at(x, d.strap_low - Nm::nm(180), x + cont, d.strap_low), source);
+            }
+            let bar = at(
+                enclose,
+                d.strap_low - Nm::nm(180) - SOURCE_BAR,
+                enclose + d.pitch * last_source + cont,
+                d.strap_low - Nm::nm(180),
+            );
+            cell.add_net(Layer::Metal1, bar, source);
+            source_bar = Some(bar);
+            let half_via = Nm::steps(rules::VIA1_SIZE.grid_steps() / 2);
+            for k in (1..=self.fingers as i64).step_by(2) {
+                let centre = enclose + d.pitch * k + Nm::nm(80);
+                cell.add(Layer::Via1, at(centre - half_via, d.middle - half_via, centre + half_via, d.middle + half_via));
+                cell.add_net(
+                    Layer::Metal1,
+                    at(centre - LANDING_HALF_WIDTH, d.middle - LANDING_HALF_HEIGHT, centre + LANDING_HALF_WIDTH, d.middle + LANDING_HALF_HEIGHT),
+                    drain,
+                );
+            }
+            let bar = at(Nm::ZERO, d.middle - BAR_HALF_WIDTH, d.strip_length, d.middle + BAR_HALF_WIDTH);
+            cell.add_net(Layer::Metal2, bar, drain);
+            drain_bar = Some(bar);
+        }
+
+        if self.device == Device::LvPmos {
+            cell.add(
+                Layer::PSd,
+                at(
+                    -PSD_SIDE_MARGIN,
+                    activ_low - PSD_GATE_MARGIN,
+                    d.strip_length + PSD_SIDE_MARGIN,
+                    activ_high + PSD_GATE_MARGIN,
+                ),
+            );
+        }
+        Placed {
+            strip,
+            columns,
+            gate_pad,
+            source_bar,
+            drain_bar,
+            activ_low,
+            activ_high,
+        }
     }
 }
 
@@ -81,10 +272,84 @@ mod tests {
         assert!(Mos::new(Device::Rppd, nm(500), nm(6000), 1).unwrap_err().contains("not a transistor"));
     }
 
+    fn drawn(width: i64, length: i64, fingers: i64) -> (Mos, Cell, Placed) {
+        let mos = Mos::new(Device::LvNmos, nm(width), nm(length), fingers).unwrap();
+        let mut cell = Cell::new("t");
+        let placed = mos.draw(&mut cell, Nm::ZERO, Nm::ZERO, ["d", "g", "s"], true);
+        (mos, cell, placed)
+    }
+
+    fn count(cell: &Cell, layer: Layer, inside: impl Fn(&Rect) -> bool) -> usize {
+        cell.shapes_on(layer).filter(|s| inside(&s.rect)).count()
+    }
+
+    #[test]
+    fn fingers_and_contacts() {
+        for (width, length, fingers, per_column) in [(300, 130, 1, 1), (1000, 500, 1, 3), (1000, 500, 4, 3), (600, 130, 2, 1), (640, 130, 3, 2)] {
+            let (mos, cell, placed) = drawn(width, length, fingers);
+            let gates = cell
+                .shapes_on(Layer::GatPoly)
+                .filter(|s| s.rect.width() == nm(length) && s.rect.y0 < Nm::ZERO)
+                .count();
+            assert_eq!(gates, fingers as usize, "fingers of {width} x {fingers}");
+            assert_eq!(placed.columns.len(), fingers as usize + 1);
+            let strip = placed.strip;
+            let diffusion = count(&cell, Layer::Cont, |r| r.y1 <= strip.y1 + Nm::nm(100) && r.y0 >= strip.y0 - Nm::nm(100));
+            assert_eq!(diffusion as i64, (fingers + 1) * per_column, "diffusion contacts of {width} x {fingers}");
+            assert_eq!(mos.diffusion_contacts(), (fingers + 1) * per_column);
+            let gate_contacts = count(&cell, Layer::Cont, |r| r.y0 > strip.y1 + Nm::nm(100));
+            assert_eq!(gate_contacts, fingers as usize);
+        }
+    }
+
+    #[test]
+    fn smallest_width_is_a_dog_bone() {
+        let (_, cell, placed) = drawn(150, 130, 1);
+        assert_eq!(placed.strip.height(), nm(150));
+        let contacts: Vec<Rect> = cell.shapes_on(Layer::Cont).map(|s| s.rect).filter(|r| r.y1 < nm(400)).collect();
+        assert_eq!(contacts.len(), 2);
+        for contact in &contacts {
+            assert!(
+                cell.shapes_on(Layer::Activ).any(|a| a.rect.grow(Nm::ZERO).contains(&contact.grow(rules::ACTIV_ENCLOSE_CONT))),
+                "contact without 0.07 of Activ around it"
+            );
+        }
+        assert!(Mos::nmos(nm(145), nm(130)).is_err());
+    }
+
+    /// A 0.295 finger has an odd number of grid steps, so its contact sits one
+    /// grid step below the centre rather than off the grid.
+    #[test]
+    fn odd_step_width_puts_the_contact_one_step_low() {
+        let (_, cell, placed) = drawn(295, 130, 1);
+        let contact = cell.shapes_on(Layer::Cont).map(|s| s.rect).find(|r| r.y1 < nm(400)).unwrap();
+        let below = contact.y0 - placed.strip.y0;
+        let above = placed.strip.y1 - contact.y1;
+        assert_eq!(above - below, nm(5));
+        assert_eq!(contact.y0.value() % 5, 0);
+        let (_, cell, placed) = drawn(695, 130, 1);
+        let contacts: Vec<Rect> = cell.shapes_on(Layer::Cont).map(|s| s.rect).filter(|r| r.y1 < nm(800) && r.x0 < nm(300)).collect();
+        let low = contacts.iter().map(|r| r.y0).min().unwrap() - placed.strip.y0;
+        let high = placed.strip.y1 - contacts.iter().map(|r| r.y1).max().unwrap();
+        assert_eq!(high - low, nm(5));
+    }
+
+    #[test]
+    fn pmos_gets_its_implant() {
+        let mos = Mos::pmos(nm(600), nm(130)).unwrap();
+        let mut cell = Cell::new("p");
+        let placed = mos.draw(&mut cell, Nm::ZERO, Nm::ZERO, ["d", "g", "s"], false);
+        let implant: Vec<Rect> = cell.shapes_on(Layer::PSd).map(|s| s.rect).collect();
+        assert_eq!(implant.len(), 1);
+        assert!(implant[0].contains(&placed.strip.grow(rules::PSD_ENCLOSE_ACTIV_PWELL)));
+        let (_, nmos_cell, _) = drawn(600, 130, 1);
+        assert_eq!(nmos_cell.shapes_on(Layer::PSd).count(), 0);
+    }
+
     #[test]
     fn kit_line() {
         let mut cell = Subckt::new("t", &["d", "g", "s", "b"]);
         Mos::new(Device::LvPmos, nm(600), nm(130), 2).unwrap().add_to(&mut cell, "MP1", ["d", "g", "s", "b"]);
-        assert!(cell.to_spice().contains("XMP1 d g s b sg13_lv_pmos w=0.6u l=0.13u ng=2"));
+        assert!(cell.to_spice().contains("XMP1 d g s b sg13_lv_pmos w=1.2u l=0.13u ng=2"));
     }
 }

@@ -1,0 +1,33 @@
+use crate::geom::Rect;
+use crate::layout::Cell;
+use crate::pdk::{rules, Layer};
+use crate::units::Nm;
+
+pub const TAP_HEIGHT: Nm = Nm::nm(300);
+pub const TAP_CONT_PITCH: Nm = Nm::nm(360);
+pub const TAP_CONT_END: Nm = Nm::nm(100);
+
+/// Contact offsets along a tap of this length, centred on the grid.
+pub fn contact_offsets(length: Nm) -> Vec<Nm> {
+    let usable = length - TAP_CONT_END * 2 - rules::CONT_SIZE;
+    let count = usable.value() / TAP_CONT_PITCH.value() + 1;
+    let spread = TAP_CONT_PITCH * (count - 1) + rules::CONT_SIZE;
+    let start = Nm::steps((length - spread).grid_steps() / 2);
+    (0..count).map(|k| start + TAP_CONT_PITCH * k).collect()
+}
+
+/// A horizontal tap strip with one row of contacts under a Metal1 rail on
+/// `net`; a p+ tap gets its pSD, an n+ one is left to the NWell around it.
+pub fn strip(cell: &mut Cell, area: Rect, p_type: bool, net: &str) {
+    cell.add(Layer::Activ, area);
+    cell.add_net(Layer::Metal1, area, net);
+    let inset = Nm::steps((area.height() - rules::CONT_SIZE).grid_steps() / 2);
+    for offset in contact_offsets(area.width()) {
+        let x = area.x0 + offset;
+        let y = area.y0 + inset;
+        cell.add(Layer::Cont, Rect::new(x, y, x + rules::CONT_SIZE, y + rules::CONT_SIZE));
+    }
+    if p_type {
+        cell.add(Layer::PSd, area.grow(rules::PSD_ENCLOSE_ACTIV_PWELL));
+    }
+}

@@ -132,3 +132,34 @@ fn build_is_repeatable() {
         assert_eq!(fs::read(folder.join("one").join(view)).unwrap(), fs::read(folder.join("two").join(view)).unwrap(), "{view}");
     }
 }
+
+#[test]
+fn refused_cell_sizes() {
+    refused(&["prim", "inverter-pair", "--wn", "0.295"], "--wn 0.295 um is outside");
+    refused(&["prim", "inverter-pair", "--wp", "0.601"], "0.601 um is off the 5 nm grid");
+    refused(&["prim", "delay", "--wn-aux", "0.145"], "--wn-aux: sg13_lv_nmos width 0.145 um is below the minimum of 0.15 um");
+    refused(&["prim", "delay", "--wn-aux", "0.35"], "--wn-aux 0.35 um is wider than --wn 0.3 um");
+    refused(&["prim", "delay", "--wp", "0.25"], "--wp 0.25 um is outside");
+    refused(&["prim", "delay", "--wl", "0.2"], "unknown option '--wl'");
+    refused(&["prim", "mirror", "--fingers", "6"], "--fingers 6 is no multiple of 4");
+    refused(&["prim", "mirror", "--dummies", "-1"], "--dummies -1 is negative");
+    refused(&["prim", "mirror", "--l", "0.125"], "length 0.125 um is below the minimum of 0.13 um");
+    refused(&["prim", "mirror", "--w", "0.295"], "--w 0.295 um is below");
+}
+
+#[test]
+fn issue_commands_write_their_views() {
+    let folder = scratch("issue_commands");
+    for (args, name) in [
+        (vec!["prim", "inverter-pair", "--wn", "0.3", "--wp", "0.6"], "inverter_pair"),
+        (vec!["prim", "mirror", "--w", "1", "--l", "0.5", "--fingers", "4", "--dummies", "1"], "mirror"),
+        (vec!["prim", "guard", "--kind", "n"], "guard_n"),
+        (vec!["prim", "delay", "--wn", "0.3", "--wp", "0.6", "--wn-aux", "0.15", "--wp-aux", "0.3"], "delay_cell"),
+    ] {
+        let run = glade(&args, &folder);
+        assert!(run.status.success(), "{args:?}: {}", String::from_utf8_lossy(&run.stderr));
+        for view in ["spice", "gds", "lef"] {
+            assert!(folder.join("build").join(name).join(format!("{name}.{view}")).is_file(), "{name}.{view}");
+        }
+    }
+}

@@ -32,26 +32,29 @@ def rising(time, signal, hysteresis):
     return np.array(crossings)
 
 
-def wrap(degrees):
-    return (degrees + 180.0) % 360.0 - 180.0
+def fronts(differential):
+    signs = np.signbit(differential)
+    changes = np.count_nonzero(signs != np.roll(signs, -1, axis=0), axis=0)
+    return changes // 2
 
 
-def period_mode(edges, start, stop):
-    lags = []
-    for crossings in edges:
-        inside = crossings[(crossings >= start) & (crossings < stop)]
-        if len(inside) == 0:
-            return None
-        lags.append(360.0 * (inside[0] - start) / (stop - start))
-    steps = [wrap(lags[(j + 1) % PHASES] - lags[j]) for j in range(PHASES)]
-    return int(round(sum(steps) / 360.0))
+def step_delay(edges, start):
+    delays = []
+    for j in range(PHASES):
+        following = edges[(j + 1) % PHASES]
+        for crossing in edges[j][edges[j] >= start]:
+            later = following[following > crossing]
+            if len(later):
+                delays.append(later[0] - crossing)
+    return np.median(delays)
 
 
 def analyse(path, window_fraction=1 / 3):
     time, phases = load(path)
     differential = np.concatenate([phases[:STAGES] - phases[STAGES:],
                                    phases[STAGES:] - phases[:STAGES]])
-    tail = time >= time[-1] * (1 - window_fraction)
+    window = time[-1] * (1 - window_fraction)
+    tail = time >= window
     swing = 0.5 * np.ptp(differential[0][tail])
     result = {"f_mhz": None, "mode": None, "settle_ns": None, "swing_v": swing, "seen": []}
 
@@ -60,26 +63,26 @@ def analyse(path, window_fraction=1 / 3):
         result["mode"] = "common" if common > 0.1 else "stopped"
         return result
 
-    hysteresis = 0.2 * swing
-    edges = [rising(time, differential[j], hysteresis) for j in range(PHASES)]
-    reference = edges[0]
-    counted = reference[reference >= time[-1] * (1 - window_fraction)]
+    edges = [rising(time, differential[j], 0.2 * swing) for j in range(PHASES)]
+    counted = edges[0][edges[0] >= window]
     if len(counted) < 3:
         result["mode"] = "stopped"
         return result
-    result["f_mhz"] = (len(counted) - 1) / (counted[-1] - counted[0]) / 1e6
+    frequency = (len(counted) - 1) / (counted[-1] - counted[0])
+    result["f_mhz"] = frequency / 1e6
 
-    modes = [(start, period_mode(edges, start, stop))
-             for start, stop in zip(reference[:-1], reference[1:])]
-    final = modes[-1][1]
-    settle = modes[-1][0]
-    for start, mode in reversed(modes):
-        if mode != final:
-            break
-        settle = start
-    result["mode"] = final
-    result["settle_ns"] = settle * 1e9
-    result["seen"] = sorted({mode for _, mode in modes if mode is not None})
+    # edges in the loop: circulation time of one edge over the period
+    result["mode"] = int(round(PHASES * step_delay(edges, window) * frequency))
+
+    count = fronts(differential)
+    periods = [int(np.median(count[(time >= a) & (time < b)]))
+               for a, b in zip(edges[0][:-1], edges[0][1:])]
+    settle = len(periods)
+    while settle > 0 and periods[settle - 1] == result["mode"]:
+        settle -= 1
+    if settle < len(periods):
+        result["settle_ns"] = edges[0][settle] * 1e9
+    result["seen"] = sorted(set(periods))
     return result
 
 

@@ -13,7 +13,7 @@ xapb outp outn vdd vdd sg13_lv_pmos w={wpa} l={len} ng=1
 xanb outp outn ctrl vss sg13_lv_nmos w={wna} l={len} ng=1
 .ends
 
-* stage k drives p[k] and p[k+15]; the loop closes crossed because the cell does not invert differentially
+* the cell does not invert differentially, so the loop closes crossed
 .subckt ring15 p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14
 + p15 p16 p17 p18 p19 p20 p21 p22 p23 p24 p25 p26 p27 p28 p29 vdd ctrl vss wn=0.3u wp=0.6u cload=8f
 x0 p29 p14 p0 p15 vdd ctrl vss delay_cell wn={wn} wp={wp}

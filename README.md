@@ -2,7 +2,7 @@
 
 glade-ring designs the analog blocks of a VCO-based ADC front end on IHP SG13G2 at a 1.2 V supply, using sg13_lv_nmos, sg13_lv_pmos and the rppd poly resistor. The blocks are drawn by `glade`, a Rust program in this repository. Every command of `glade` writes a SPICE subcircuit, a GDS layout and a LEF abstract of each cell it makes, and the cells are judged by the machine's sign-off command `signoff`.
 
-This release draws the interdigitated rppd pair `rpair` and the p+ substrate guard ring `guard_p`.
+This release draws the primitives of the ring VCO: the interdigitated rppd pair `rpair`, the p+ substrate ring `guard_p`, the n-well ring `guard_n`, the inverter pair `inverter_pair`, the NMOS current mirror `mirror` and the differential delay cell `delay_cell` of the reference paper (A highly linear VCO for use in VCO-ADCs, Fig. 2).
 
 ## Set-up
 
@@ -30,8 +30,14 @@ The project needs these on the machine, and CI fails when one is missing:
 | --- | --- |
 | `glade prim rpair --dev rppd --w 0.5 --l 6 --fingers 4 --dummies 1 -o build/rpair` | rpair |
 | `glade prim guard --kind p [--w 5 --h 5] [-o build/guard_p]` | guard_p |
+| `glade prim guard --kind n [--w 5 --h 5] [-o build/guard_n]` | guard_n |
+| `glade prim inverter-pair --wn 0.3 --wp 0.6 [-o build/inverter_pair]` | inverter_pair |
+| `glade prim mirror --w 1 --l 0.5 --fingers 4 --dummies 1 [-o build/mirror]` | mirror |
+| `glade prim delay --wn 0.3 --wp 0.6 --wn-aux 0.15 --wp-aux 0.3 [-o build/delay_cell]` | delay_cell |
 
-Lengths are in micrometres and must lie on the 5 nm grid. `--fingers` is the finger count of each resistor and must be even, because the centroids of the two resistors meet at the row centre only for an even count. `--dummies` dummy fingers stand at each end of the row. For `guard` the `--w` and `--h` options give the opening inside the ring's Activ, at least 1 um each. Bad input is refused with a one-line message and exit code 2, and the earlier views in the output folder are left as they were.
+Lengths are in micrometres and must lie on the 5 nm grid. For `rpair`, `--fingers` is the finger count of each resistor and must be even, because the centroids of the two resistors meet at the row centre only for an even count, and `--dummies` dummy fingers stand at each end of the row. For `guard` the `--w` and `--h` options give the opening inside the ring's Activ, at least 1 um each for the p ring and 1.1 um for the n ring. For `mirror`, `--fingers` is the finger count of each device and must be a multiple of 4, because fingers that share a drain go in pairs and the pairs in the order ABBA. Transistors take widths from 0.15 um and lengths from 0.13 um. The inverter pair and the main devices of the delay cell start at 0.3 um, and the auxiliary devices of the delay cell may not be wider than the main ones. Bad input is refused with a one-line message and exit code 2, and the earlier views in the output folder are left as they were.
+
+Every transistor is drawn by the project's own drawer with contacted source and drain columns and its gate contacts outside the Activ. A finger narrower than 0.3 um gets Activ widened to 0.3 um around each contact (a dog-bone), and a finger whose width is an odd number of 5 nm steps has its contacts one grid step below the centre.
 
 ## Cells
 
@@ -49,26 +55,74 @@ Two rppd resistors A and B of `fingers` parallel unit fingers each, interleaved 
 
 The example cell is 9.68 um by 10.28 um (99.51 um2).
 
-### guard_p
+### guard_p and guard_n
 
-A closed ring of p+ substrate tap (Activ with pSD, contacts and Metal1), 0.36 um wide, around an opening of `--w` by `--h`.
+guard_p is a closed ring of p+ substrate tap (Activ with pSD, contacts and Metal1), 0.36 um wide, around an opening of `--w` by `--h`. guard_n is the same ring of n+ tap inside its own NWell ring, which reaches 0.24 um beyond the tap on both sides.
+
+| cell | port | layer | meaning |
+| --- | --- | --- | --- |
+| guard_p | vss | Metal1 | the ring |
+| guard_n | vdd | Metal1 | the ring and its NWell |
+
+### inverter_pair
+
+Two inverters of one finger each (L 0.13 um) sharing a vss rail with its p+ tap below and a vdd rail with its n+ tap above, drawn mirror-symmetric about the vertical centre line. The example cell is 2.45 um by 3.05 um.
 
 | port | layer | meaning |
 | --- | --- | --- |
-| vss | Metal1 | the ring |
+| in1, in2 | Metal1 | inputs, on the gate pads |
+| out1, out2 | Metal1 | outputs, on the drain straps |
+| vdd | Metal1 | upper rail, PMOS sources and the NWell |
+| vss | Metal1 | lower rail, NMOS sources and the substrate |
+
+### mirror
+
+An NMOS current mirror of a diode-connected reference and an output device of equal fingers on one Activ strip. Neighbouring fingers share diffusion, so the fingers of one drain go in pairs, and the pairs are interdigitated in the order ABBA, which puts both devices' centroids on the row centre. Dummy fingers at both ends have gate, source and drain on vss. The example cell is 9.16 um by 2.31 um.
+
+| port | layer | meaning |
+| --- | --- | --- |
+| iref | Metal1 | reference drain and all gates |
+| iout | Metal2 | output drain |
+| vss | Metal1 | sources, dummies and the substrate |
+
+### delay_cell
+
+The differential delay cell of the reference paper. The main inverters drive outp from inp and outn from inn, and two auxiliary inverters back to back between outp and outn align the edges. The PMOS sources are on vdd and the NMOS sources on ctrl, so the cell runs on vdd minus v(ctrl), while the NMOS bodies stay on vss. The two halves are mirror images except for the two Metal2 tracks that cross-couple the auxiliary inverters, one for each output and of equal length. The rails and the PMOS implant run to the cell's edges so that cells abut. The example cell is 3.12 um by 3.61 um.
+
+| port | direction | layer | meaning |
+| --- | --- | --- | --- |
+| inp, inn | in | Metal1 | differential input |
+| outp, outn | out | Metal1 | differential output |
+| vdd | supply | Metal1 | 1.2 V |
+| ctrl | supply | Metal1 | bottom rail of the ring |
+| vss | ground | Metal1 | substrate and NMOS bodies |
 
 ## Results
 
-| figure | value | run |
-| --- | --- | --- |
-| rpair mismatch, sigma of 40 samples at tt, extracted | 0.765 % (limit 1.0 %) | `signoff run signoff/prims.toml` in `make check` |
-| resistor A at tt, extracted | 796.72 ohm, against 796.72 ohm by hand | `make figures` |
-| `glade prim rpair` with the example arguments | under 10 ms | `/usr/bin/time` on the release build, 8 cores |
-| `signoff run signoff/prims.toml`, whole | 6 s wall | `.ci/run` on a clean clone, 8 cores |
-| `.ci/run`, whole | 40 s wall | the same run |
+The figures below come from `signoff run signoff/prims.toml` in `make check` unless a row names another run. All are on the extracted cells.
 
-The hand value comes from the sheet resistance and end resistance of the kit's rppd model (`scripts/rppd_hand.py`), and `tests/test_rppd_hand.py` holds it to ngspice within 3 %.
+| figure | tt, 27 C | ss, 125 C | ff, -40 C |
+| --- | --- | --- | --- |
+| rpair mismatch, sigma of 40 samples (limit 1.0 %) | 0.765 % | | |
+| resistor A of rpair (`make figures`; 796.72 ohm by hand) | 796.72 ohm | | |
+| delay_cell stage delay, ring voltage 1.2 V | 53.9 ps | 70.1 ps | 41.3 ps |
+| the same, 0.8 V | 188 ps | 239 ps | 138 ps |
+| the same, 0.6 V | 1078 ps | 1358 ps | 655 ps |
+| delay_cell output skew, 1.2 V | 2.0 ps | 5.4 ps | 1.6 ps |
+| the same, 0.8 V | 48.5 ps | 63.6 ps | 35.2 ps |
+| the same, 0.6 V | 459 ps | 563 ps | 281 ps |
+| lowest ring voltage at which delay_cell toggles within 20 ns | 0.500 V | 0.500 V | 0.475 V |
+
+The delay bench (tb/delay.sp) drives a chain of four cells differentially and measures the second against the first, and the skew is the time between the mid-rail crossings of the second cell's two outputs. The output that rises on its PMOS leads, and the gap grows as the ring voltage falls, because the NMOS sources sit above their bodies. The lowest ring voltage is stepped down in 25 mV steps (tb/delay_vmin.sp). At ss and -40 C, a crossing outside the configured corners, the schematic cell needs 0.600 V (`signoff sim` of delay_vmin with `--schematic --corner ss --at temp=-40`, not run in CI).
+
+The resistor's hand value comes from the sheet and end resistance of the kit's rppd model (`scripts/rppd_hand.py`), and `tests/test_rppd_hand.py` holds it to ngspice within 3 %. The stage delay at tt and 1.2 V is estimated by hand from the devices' drive currents and the node capacitance (`scripts/delay_hand.py`) at 46.1 ps, against 42.0 ps for the schematic chain, and `tests/test_delay_hand.py` holds the ratio between 0.7 and 1.4.
+
+| run | time |
+| --- | --- |
+| `glade prim rpair` with the example arguments (`/usr/bin/time` on the release build) | under 10 ms |
+| `signoff run signoff/prims.toml`, whole, on 8 cores | 6 s before the delay cell, 10 s with it (`.ci/run` on a clean clone, then `make check`) |
+| `.ci/run`, whole, on 8 cores | 40 s before the delay cell |
 
 ## Open items
 
-`signoff run signoff/prims.toml` ends in SIGNOFF OPEN, not PASS. Its lvs refuses guard_p because the cell holds no device, only taps, which the analog lvs counts as wires. The row `prims:lvs:guard_p` in `signoff/pending` keeps it open as a fault of the tool, and the test `guard_p_is_one_closed_ring_on_vss` (tests/guard_ring.rs) stands in. It checks that the Activ and Metal1 of the ring each form one closed loop, that pSD covers the Activ, that every side holds contacts and that the vss label sits on the ring metal. Every other open item of the release is listed in `signoff/pending`.
+`signoff run signoff/prims.toml` ends in SIGNOFF OPEN, not PASS. Its lvs refuses guard_p and guard_n because these cells hold no device, only taps, which the analog lvs counts as wires. The row `prims:lvs:guard_*` in `signoff/pending` keeps them open as a fault of the tool, and the tests `guard_p_is_one_closed_ring_on_vss` and `guard_n_is_one_closed_ring_on_vdd` (tests/guard_ring.rs) stand in. They check that the Activ, the Metal1 and, for guard_n, the NWell of the ring each close around the opening, that the implant or well covers the tap, that every side holds contacts and that the port's label sits on the ring metal. Every other open item of the release is listed in `signoff/pending`, and the rules that the VCO must meet beyond its rows are in docs/vco.md.

@@ -14,7 +14,11 @@ fn build(args: &[&str], name: &str) -> glade::layout::gds::ReadCell {
     let mut command = args.to_vec();
     command.extend_from_slice(&["-o", "out"]);
     let run = glade(&command, &folder);
-    assert!(run.status.success(), "{}", String::from_utf8_lossy(&run.stderr));
+    assert!(
+        run.status.success(),
+        "{}",
+        String::from_utf8_lossy(&run.stderr)
+    );
     read_top(&folder.join(format!("out/{name}.gds")), name)
 }
 
@@ -25,8 +29,16 @@ fn mirrored(rect: &Rect, axis_doubled: i64) -> Rect {
 
 /// Shapes whose mirror image about the cell's vertical centre line is missing.
 fn unmatched(cell: &glade::layout::gds::ReadCell, skip: &[Layer]) -> Vec<(Layer, Rect)> {
-    let shapes: Vec<(Layer, Rect)> = cell.shapes.iter().filter(|(l, _)| !skip.contains(l)).cloned().collect();
-    let bbox = shapes.iter().skip(1).fold(shapes[0].1, |a, (_, r)| a.union(r));
+    let shapes: Vec<(Layer, Rect)> = cell
+        .shapes
+        .iter()
+        .filter(|(l, _)| !skip.contains(l))
+        .cloned()
+        .collect();
+    let bbox = shapes
+        .iter()
+        .skip(1)
+        .fold(shapes[0].1, |a, (_, r)| a.union(r));
     let axis_doubled = bbox.x0.value() + bbox.x1.value();
     let set: BTreeSet<(Layer, Rect)> = shapes.iter().cloned().collect();
     shapes
@@ -54,15 +66,28 @@ fn channel_widths(cell: &glade::layout::gds::ReadCell) -> Vec<i64> {
 
 #[test]
 fn delay_cell_halves_mirror_each_other() {
-    let cell = build(&["prim", "delay", "--wn", "0.3", "--wp", "0.6", "--wn-aux", "0.15", "--wp-aux", "0.3"], "delay_cell");
+    let cell = build(
+        &[
+            "prim", "delay", "--wn", "0.3", "--wp", "0.6", "--wn-aux", "0.15", "--wp-aux", "0.3",
+        ],
+        "delay_cell",
+    );
     // the cross-coupling tracks and their vias and landings are the only
     // shapes that cannot be mirrored, since the mirror maps outp onto outn
-    assert!(unmatched(&cell, &[Layer::Metal2, Layer::Via1, Layer::Metal1, Layer::Metal1Pin]).is_empty());
+    assert!(unmatched(
+        &cell,
+        &[Layer::Metal2, Layer::Via1, Layer::Metal1, Layer::Metal1Pin]
+    )
+    .is_empty());
     let metal = unmatched(&cell, &[Layer::Metal2, Layer::Via1, Layer::Metal1Pin]);
     assert_eq!(metal.len(), 2, "{metal:?}");
     let tracks = rects(&cell, Layer::Metal2);
     assert_eq!(tracks.len(), 2);
-    assert_eq!(tracks[0].width(), tracks[1].width(), "tracks of unequal length");
+    assert_eq!(
+        tracks[0].width(),
+        tracks[1].width(),
+        "tracks of unequal length"
+    );
     assert_eq!(rects(&cell, Layer::Via1).len(), 4);
     let pins = unmatched(&cell, &[Layer::Metal2, Layer::Via1, Layer::Metal1]);
     assert!(pins.is_empty(), "{pins:?}");
@@ -70,21 +95,43 @@ fn delay_cell_halves_mirror_each_other() {
 
 #[test]
 fn delay_cell_has_eight_channels_of_the_requested_widths() {
-    let cell = build(&["prim", "delay", "--wn", "0.3", "--wp", "0.6", "--wn-aux", "0.15", "--wp-aux", "0.3"], "delay_cell");
-    assert_eq!(channel_widths(&cell), vec![150, 150, 300, 300, 300, 300, 600, 600]);
-    let cell = build(&["prim", "delay", "--wn", "0.6", "--wp", "1.2", "--wn-aux", "0.3", "--wp-aux", "0.6"], "delay_cell");
-    assert_eq!(channel_widths(&cell), vec![300, 300, 600, 600, 600, 600, 1200, 1200]);
+    let cell = build(
+        &[
+            "prim", "delay", "--wn", "0.3", "--wp", "0.6", "--wn-aux", "0.15", "--wp-aux", "0.3",
+        ],
+        "delay_cell",
+    );
+    assert_eq!(
+        channel_widths(&cell),
+        vec![150, 150, 300, 300, 300, 300, 600, 600]
+    );
+    let cell = build(
+        &[
+            "prim", "delay", "--wn", "0.6", "--wp", "1.2", "--wn-aux", "0.3", "--wp-aux", "0.6",
+        ],
+        "delay_cell",
+    );
+    assert_eq!(
+        channel_widths(&cell),
+        vec![300, 300, 600, 600, 600, 600, 1200, 1200]
+    );
 }
 
 #[test]
 fn inverter_pair_is_mirror_symmetric() {
     for (wn, wp) in [("0.3", "0.6"), ("1", "2.005")] {
-        let cell = build(&["prim", "inverter-pair", "--wn", wn, "--wp", wp], "inverter_pair");
+        let cell = build(
+            &["prim", "inverter-pair", "--wn", wn, "--wp", wp],
+            "inverter_pair",
+        );
         let left = unmatched(&cell, &[]);
         assert!(left.is_empty(), "{left:?}");
         let widths = channel_widths(&cell);
         assert_eq!(widths.len(), 4);
-        let (n, p) = (Nm::parse_um(wn).unwrap().value(), Nm::parse_um(wp).unwrap().value());
+        let (n, p) = (
+            Nm::parse_um(wn).unwrap().value(),
+            Nm::parse_um(wp).unwrap().value(),
+        );
         let mut expected = vec![n, n, p, p];
         expected.sort();
         assert_eq!(widths, expected);
@@ -93,11 +140,28 @@ fn inverter_pair_is_mirror_symmetric() {
 
 #[test]
 fn mirror_devices_share_the_row_centre() {
-    let cell = build(&["prim", "mirror", "--w", "1", "--l", "0.5", "--fingers", "4", "--dummies", "1"], "mirror");
+    let cell = build(
+        &[
+            "prim",
+            "mirror",
+            "--w",
+            "1",
+            "--l",
+            "0.5",
+            "--fingers",
+            "4",
+            "--dummies",
+            "1",
+        ],
+        "mirror",
+    );
     let activ = rects(&cell, Layer::Activ);
     let row = activ.iter().max_by_key(|r| r.y1).unwrap();
     let centre = row.x0.value() + row.x1.value();
-    let fingers: Vec<Rect> = rects(&cell, Layer::GatPoly).into_iter().filter(|p| p.height() > p.width()).collect();
+    let fingers: Vec<Rect> = rects(&cell, Layer::GatPoly)
+        .into_iter()
+        .filter(|p| p.height() > p.width())
+        .collect();
     assert_eq!(fingers.len(), 10);
     // output drains carry the vias, reference drains run into the gate bar
     let vias = rects(&cell, Layer::Via1);
@@ -108,7 +172,17 @@ fn mirror_devices_share_the_row_centre() {
         .labels
         .iter()
         .find(|l| l.1 == "iref")
-        .map(|l| rects(&cell, Layer::Metal1).into_iter().find(|m| m.x0.value() <= l.2 && l.2 <= m.x1.value() && m.y0.value() <= l.3 && l.3 <= m.y1.value()).unwrap())
+        .map(|l| {
+            rects(&cell, Layer::Metal1)
+                .into_iter()
+                .find(|m| {
+                    m.x0.value() <= l.2
+                        && l.2 <= m.x1.value()
+                        && m.y0.value() <= l.3
+                        && l.3 <= m.y1.value()
+                })
+                .unwrap()
+        })
         .unwrap();
     let reference: Vec<Rect> = rects(&cell, Layer::Metal1)
         .into_iter()
@@ -118,7 +192,13 @@ fn mirror_devices_share_the_row_centre() {
     let sum: i64 = reference.iter().map(|m| m.x0.value() + m.x1.value()).sum();
     assert_eq!(sum, centre * 2);
     // dummies at both ends turn their gates down to vss
-    let low: Vec<&Rect> = fingers.iter().filter(|f| f.y0 < row.y0 - Nm::nm(200)).collect();
+    let low: Vec<&Rect> = fingers
+        .iter()
+        .filter(|f| f.y0 < row.y0 - Nm::nm(200))
+        .collect();
     assert_eq!(low.len(), 2);
-    assert!(low.iter().all(|f| f.x1 < fingers.iter().map(|g| g.x0).min().unwrap() + Nm::nm(600) || f.x0 > fingers.iter().map(|g| g.x1).max().unwrap() - Nm::nm(600)));
+    assert!(low.iter().all(
+        |f| f.x1 < fingers.iter().map(|g| g.x0).min().unwrap() + Nm::nm(600)
+            || f.x0 > fingers.iter().map(|g| g.x1).max().unwrap() - Nm::nm(600)
+    ));
 }

@@ -34,8 +34,17 @@ fn flood_check_sees_a_gap() {
 fn guard_p_is_one_closed_ring_on_vss() {
     let folder = scratch("guard_p_closed");
     for (w, h) in [("5", "5"), ("1", "3.005"), ("20.005", "7")] {
-        let run = glade(&["prim", "guard", "--kind", "p", "--w", w, "--h", h, "-o", "guard"], &folder);
-        assert!(run.status.success(), "{}", String::from_utf8_lossy(&run.stderr));
+        let run = glade(
+            &[
+                "prim", "guard", "--kind", "p", "--w", w, "--h", h, "-o", "guard",
+            ],
+            &folder,
+        );
+        assert!(
+            run.status.success(),
+            "{}",
+            String::from_utf8_lossy(&run.stderr)
+        );
         let cell = read_top(&folder.join("guard/guard_p.gds"), "guard_p");
         let activ = rects(&cell, Layer::Activ);
         let metal = rects(&cell, Layer::Metal1);
@@ -48,11 +57,17 @@ fn guard_p_is_one_closed_ring_on_vss() {
         assert_eq!(groups(&metal).len(), 1);
         let implant = rects(&cell, Layer::PSd);
         for shape in &activ {
-            assert!(implant.iter().any(|p| p.contains(shape)), "activ outside pSD");
+            assert!(
+                implant.iter().any(|p| p.contains(shape)),
+                "activ outside pSD"
+            );
         }
         let contacts = rects(&cell, Layer::Cont);
         for side in &activ {
-            assert!(contacts.iter().any(|c| side.contains(c)), "a side without contacts");
+            assert!(
+                contacts.iter().any(|c| side.contains(c)),
+                "a side without contacts"
+            );
         }
         let opening = Rect::new(
             Nm::new(bbox.x0.value() + 360).unwrap(),
@@ -62,11 +77,18 @@ fn guard_p_is_one_closed_ring_on_vss() {
         );
         assert_eq!(opening.width(), Nm::parse_um(w).unwrap());
         assert_eq!(opening.height(), Nm::parse_um(h).unwrap());
-        let labels: Vec<_> = cell.labels.iter().filter(|l| l.0 == Layer::Metal1Text).collect();
+        let labels: Vec<_> = cell
+            .labels
+            .iter()
+            .filter(|l| l.0 == Layer::Metal1Text)
+            .collect();
         assert_eq!(labels.len(), 1);
         assert_eq!(labels[0].1, "vss");
         let (x, y) = (labels[0].2, labels[0].3);
-        assert!(metal.iter().any(|m| m.x0.value() <= x && x <= m.x1.value() && m.y0.value() <= y && y <= m.y1.value()));
+        assert!(metal.iter().any(|m| m.x0.value() <= x
+            && x <= m.x1.value()
+            && m.y0.value() <= y
+            && y <= m.y1.value()));
     }
 }
 
@@ -76,8 +98,17 @@ fn guard_p_is_one_closed_ring_on_vss() {
 fn guard_n_is_one_closed_ring_on_vdd() {
     let folder = scratch("guard_n_closed");
     for (w, h) in [("5", "5"), ("1.1", "3.005")] {
-        let run = glade(&["prim", "guard", "--kind", "n", "--w", w, "--h", h, "-o", "guard"], &folder);
-        assert!(run.status.success(), "{}", String::from_utf8_lossy(&run.stderr));
+        let run = glade(
+            &[
+                "prim", "guard", "--kind", "n", "--w", w, "--h", h, "-o", "guard",
+            ],
+            &folder,
+        );
+        assert!(
+            run.status.success(),
+            "{}",
+            String::from_utf8_lossy(&run.stderr)
+        );
         let cell = read_top(&folder.join("guard/guard_n.gds"), "guard_n");
         let activ = rects(&cell, Layer::Activ);
         let well = rects(&cell, Layer::NWell);
@@ -88,12 +119,22 @@ fn guard_n_is_one_closed_ring_on_vdd() {
         assert!(encloses(&activ, centre));
         assert!(encloses(&metal, centre));
         assert!(encloses(&well, centre), "nwell ring open for {w} x {h}");
-        assert!(rects(&cell, Layer::PSd).is_empty(), "an n+ ring holds no pSD");
+        assert!(
+            rects(&cell, Layer::PSd).is_empty(),
+            "an n+ ring holds no pSD"
+        );
         for side in &activ {
-            assert!(well.iter().any(|n| n.contains(&side.grow(Nm::nm(240)))), "NW.e");
+            assert!(
+                well.iter().any(|n| n.contains(&side.grow(Nm::nm(240)))),
+                "NW.e"
+            );
             assert!(rects(&cell, Layer::Cont).iter().any(|c| side.contains(c)));
         }
-        let labels: Vec<_> = cell.labels.iter().filter(|l| l.0 == Layer::Metal1Text).collect();
+        let labels: Vec<_> = cell
+            .labels
+            .iter()
+            .filter(|l| l.0 == Layer::Metal1Text)
+            .collect();
         assert_eq!(labels.len(), 1);
         assert_eq!(labels[0].1, "vdd");
     }

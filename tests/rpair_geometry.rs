@@ -17,7 +17,11 @@ fn fingers(folder: &std::path::Path, args: &[&str]) -> (Vec<Finger>, Vec<Rect>) 
     command.extend_from_slice(args);
     command.extend_from_slice(&["-o", "rpair"]);
     let run = glade(&command, folder);
-    assert!(run.status.success(), "{}", String::from_utf8_lossy(&run.stderr));
+    assert!(
+        run.status.success(),
+        "{}",
+        String::from_utf8_lossy(&run.stderr)
+    );
     let cell = read_top(&folder.join("rpair/rpair.gds"), "rpair");
     let rails: Vec<(Rect, String)> = rects(&cell, Layer::Metal2)
         .into_iter()
@@ -43,7 +47,13 @@ fn fingers(folder: &std::path::Path, args: &[&str]) -> (Vec<Finger>, Vec<Rect>) 
         let hits: Vec<String> = vias
             .iter()
             .filter(|v| v.x0 >= body.x0 && v.x1 <= body.x1)
-            .filter(|v| if above { v.y0 >= body.y1 } else { v.y1 <= body.y0 })
+            .filter(|v| {
+                if above {
+                    v.y0 >= body.y1
+                } else {
+                    v.y1 <= body.y0
+                }
+            })
             .map(|v| {
                 rails
                     .iter()
@@ -52,7 +62,11 @@ fn fingers(folder: &std::path::Path, args: &[&str]) -> (Vec<Finger>, Vec<Rect>) 
                     .expect("every via lands on a rail")
             })
             .collect();
-        assert!(hits.len() <= 1, "finger with {} vias at one end", hits.len());
+        assert!(
+            hits.len() <= 1,
+            "finger with {} vias at one end",
+            hits.len()
+        );
         hits.into_iter().next()
     };
     let found = bodies
@@ -78,19 +92,31 @@ fn check_row(args: &[&str], fingers_each: usize, dummies: usize) {
         assert_eq!(finger.body.width(), first.body.width());
         assert_eq!(finger.body.y0, first.body.y0);
     }
-    let pitches: Vec<i64> = row.windows(2).map(|w| (w[1].body.x0 - w[0].body.x0).value()).collect();
+    let pitches: Vec<i64> = row
+        .windows(2)
+        .map(|w| (w[1].body.x0 - w[0].body.x0).value())
+        .collect();
     assert!(pitches.iter().all(|p| *p == pitches[0]), "{pitches:?}");
 
     // dummies at both ends, with no rail
     for index in (0..dummies).chain(row.len() - dummies..row.len()) {
-        assert!(row[index].top.is_none() && row[index].bottom.is_none(), "finger {index} is not a dummy");
+        assert!(
+            row[index].top.is_none() && row[index].bottom.is_none(),
+            "finger {index} is not a dummy"
+        );
     }
     let ring = metal.iter().fold(metal[0], |a, r| a.union(r));
-    let ends: &[usize] = if dummies > 0 { &[0, row.len() - 1] } else { &[] };
+    let ends: &[usize] = if dummies > 0 {
+        &[0, row.len() - 1]
+    } else {
+        &[]
+    };
     for &index in ends {
         let body = row[index].body;
         assert!(
-            metal.iter().any(|m| m.x0 >= body.x0 && m.x1 <= body.x1 && (m.y0 < ring.y0 + glade::units::Nm::nm(400))),
+            metal.iter().any(|m| m.x0 >= body.x0
+                && m.x1 <= body.x1
+                && (m.y0 < ring.y0 + glade::units::Nm::nm(400))),
             "dummy {index} not strapped to the ring"
         );
     }
@@ -114,18 +140,50 @@ fn check_row(args: &[&str], fingers_each: usize, dummies: usize) {
     assert_eq!(b.2, fingers_each);
     assert_eq!((a.0, a.1), (b.0, b.1), "centroids of A and B differ");
     let row_centre = row.first().unwrap().body.x0.value() + row.last().unwrap().body.x1.value();
-    assert_eq!(a.0, row_centre * fingers_each as i64, "centroid off the row centre");
+    assert_eq!(
+        a.0,
+        row_centre * fingers_each as i64,
+        "centroid off the row centre"
+    );
 }
 
 #[test]
 fn example_row() {
-    check_row(&["--dev", "rppd", "--w", "0.5", "--l", "6", "--fingers", "4", "--dummies", "1"], 4, 1);
+    check_row(
+        &[
+            "--dev",
+            "rppd",
+            "--w",
+            "0.5",
+            "--l",
+            "6",
+            "--fingers",
+            "4",
+            "--dummies",
+            "1",
+        ],
+        4,
+        1,
+    );
 }
 
 #[test]
 fn other_rows() {
     check_row(&["--fingers", "2", "--dummies", "2"], 2, 2);
-    check_row(&["--fingers", "6", "--dummies", "1", "--w", "0.7", "--l", "3.005"], 6, 1);
+    check_row(
+        &[
+            "--fingers",
+            "6",
+            "--dummies",
+            "1",
+            "--w",
+            "0.7",
+            "--l",
+            "3.005",
+        ],
+        6,
+        1,
+    );
     check_row(&["--fingers", "2", "--dummies", "0"], 2, 0);
 }
 

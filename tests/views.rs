@@ -8,11 +8,20 @@ use glade::units::Nm;
 use lef21::{LefGeometry, LefShape};
 use std::collections::BTreeSet;
 
-fn shape_set(shapes: impl Iterator<Item = (Layer, glade::geom::Rect)>) -> BTreeSet<(i16, i16, i64, i64, i64, i64)> {
+fn shape_set(
+    shapes: impl Iterator<Item = (Layer, glade::geom::Rect)>,
+) -> BTreeSet<(i16, i16, i64, i64, i64, i64)> {
     shapes
         .map(|(layer, r)| {
             let (number, datatype) = layer.gds();
-            (number, datatype, r.x0.value(), r.y0.value(), r.x1.value(), r.y1.value())
+            (
+                number,
+                datatype,
+                r.x0.value(),
+                r.y0.value(),
+                r.x1.value(),
+                r.y1.value(),
+            )
         })
         .collect()
 }
@@ -22,9 +31,10 @@ fn lef_rects(geometries: &[lef21::LefLayerGeometries]) -> BTreeSet<(String, Stri
         .iter()
         .flat_map(|layer| {
             layer.geometries.iter().map(move |g| match g {
-                LefGeometry::Shape(LefShape::Rect(a, b)) => {
-                    (layer.layer_name.clone(), format!("{} {} {} {}", a.x, a.y, b.x, b.y))
-                }
+                LefGeometry::Shape(LefShape::Rect(a, b)) => (
+                    layer.layer_name.clone(),
+                    format!("{} {} {} {}", a.x, a.y, b.x, b.y),
+                ),
                 other => panic!("unexpected geometry {other:?}"),
             })
         })
@@ -39,11 +49,15 @@ fn round_trip(library: glade::layout::Library, name: &str) {
     let path = folder.join(format!("{name}.gds"));
     gds::write(&library, &path).unwrap();
     let back = read_top(&path, name);
-    let mut expected: Vec<(Layer, glade::geom::Rect)> = cell.shapes.iter().map(|s| (s.layer, s.rect)).collect();
+    let mut expected: Vec<(Layer, glade::geom::Rect)> =
+        cell.shapes.iter().map(|s| (s.layer, s.rect)).collect();
     for pin in &cell.pins {
         expected.push((pin.layer.pin_layers().unwrap().0, pin.rect));
     }
-    assert_eq!(shape_set(back.shapes.iter().cloned()), shape_set(expected.into_iter()));
+    assert_eq!(
+        shape_set(back.shapes.iter().cloned()),
+        shape_set(expected.into_iter())
+    );
     assert_eq!(back.shapes.len(), cell.shapes.len() + cell.pins.len());
     let labels: BTreeSet<String> = back.labels.iter().map(|l| l.1.clone()).collect();
     let pins: BTreeSet<String> = cell.pins.iter().map(|p| p.name.clone()).collect();
@@ -66,13 +80,19 @@ fn round_trip(library: glade::layout::Library, name: &str) {
     let (width, height) = cell.size();
     assert_eq!(
         read_macro.size,
-        Some((lef21::LefDecimal::new(width.value(), 3), lef21::LefDecimal::new(height.value(), 3)))
+        Some((
+            lef21::LefDecimal::new(width.value(), 3),
+            lef21::LefDecimal::new(height.value(), 3)
+        ))
     );
     let read_pins: BTreeSet<String> = read_macro.pins.iter().map(|p| p.name.clone()).collect();
     assert_eq!(read_pins, pins);
     for pin in &read_macro.pins {
         let made_pin = made.pins.iter().find(|p| p.name == pin.name).unwrap();
-        assert_eq!(lef_rects(&pin.ports[0].layers), lef_rects(&made_pin.ports[0].layers));
+        assert_eq!(
+            lef_rects(&pin.ports[0].layers),
+            lef_rects(&made_pin.ports[0].layers)
+        );
         // every rectangle of the pin is metal of that net in the layout
         let metal: BTreeSet<(String, String)> = cell
             .shapes
@@ -82,7 +102,10 @@ fn round_trip(library: glade::layout::Library, name: &str) {
                 s.layer.lef_name().map(|l| {
                     let r = s.rect;
                     let d = |v: Nm| lef21::LefDecimal::new(v.value(), 3);
-                    (l.to_string(), format!("{} {} {} {}", d(r.x0), d(r.y0), d(r.x1), d(r.y1)))
+                    (
+                        l.to_string(),
+                        format!("{} {} {} {}", d(r.x0), d(r.y0), d(r.x1), d(r.y1)),
+                    )
                 })
             })
             .collect();
@@ -96,8 +119,16 @@ fn round_trip(library: glade::layout::Library, name: &str) {
         .map(|s| (s.layer, s.rect))
         .collect::<BTreeSet<_>>()
         .len();
-    let pin_count: usize = read_macro.pins.iter().map(|p| lef_rects(&p.ports[0].layers).len()).sum();
-    assert_eq!(pin_count + lef_rects(&read_macro.obs).len(), metal_count, "metal left out of the abstract");
+    let pin_count: usize = read_macro
+        .pins
+        .iter()
+        .map(|p| lef_rects(&p.ports[0].layers).len())
+        .sum();
+    assert_eq!(
+        pin_count + lef_rects(&read_macro.obs).len(),
+        metal_count,
+        "metal left out of the abstract"
+    );
 }
 
 #[test]

@@ -23,7 +23,8 @@ pub struct Params {
 
 impl Params {
     pub fn new(wn: Nm, wp: Nm, wn_aux: Nm, wp_aux: Nm, length: Nm) -> Result<Params, String> {
-        let check = |name: &str, mos: Result<Mos, String>| mos.map_err(|e| format!("--{name}: {e}"));
+        let check =
+            |name: &str, mos: Result<Mos, String>| mos.map_err(|e| format!("--{name}: {e}"));
         for (name, width) in [("wn", wn), ("wp", wp)] {
             if width < MIN_MAIN_WIDTH || width > MAX_WIDTH {
                 return Err(format!(
@@ -52,10 +53,26 @@ pub fn schematic(params: &Params) -> Subckt {
     let mut subckt = Subckt::new(CELL, &PORTS);
     let halves = [("1", "inp", "outp", "outn"), ("2", "inn", "outn", "outp")];
     for (index, input, output, other) in halves {
-        params.main_n.add_to(&mut subckt, &format!("MN{index}"), [output, input, "ctrl", "vss"]);
-        params.main_p.add_to(&mut subckt, &format!("MP{index}"), [output, input, "vdd", "vdd"]);
-        params.aux_n.add_to(&mut subckt, &format!("MNA{index}"), [output, other, "ctrl", "vss"]);
-        params.aux_p.add_to(&mut subckt, &format!("MPA{index}"), [output, other, "vdd", "vdd"]);
+        params.main_n.add_to(
+            &mut subckt,
+            &format!("MN{index}"),
+            [output, input, "ctrl", "vss"],
+        );
+        params.main_p.add_to(
+            &mut subckt,
+            &format!("MP{index}"),
+            [output, input, "vdd", "vdd"],
+        );
+        params.aux_n.add_to(
+            &mut subckt,
+            &format!("MNA{index}"),
+            [output, other, "ctrl", "vss"],
+        );
+        params.aux_p.add_to(
+            &mut subckt,
+            &format!("MPA{index}"),
+            [output, other, "vdd", "vdd"],
+        );
     }
     subckt
 }
@@ -116,7 +133,13 @@ fn centred(outer: Nm, inner: Nm) -> Nm {
 
 /// The left half, which the right half mirrors: the main inverter of
 /// `input` and the auxiliary inverter of `other`, both driving `output`.
-fn half(cell: &mut Cell, params: &Params, plan: &Plan, nets: [&str; 3], mirror: bool) -> (Rect, Rect, Rect) {
+fn half(
+    cell: &mut Cell,
+    params: &Params,
+    plan: &Plan,
+    nets: [&str; 3],
+    mirror: bool,
+) -> (Rect, Rect, Rect) {
     let [input, output, other] = nets;
     let place = |r: Rect| {
         if mirror {
@@ -126,7 +149,8 @@ fn half(cell: &mut Cell, params: &Params, plan: &Plan, nets: [&str; 3], mirror: 
         }
     };
     let add = |cell: &mut Cell, layer: Layer, r: Rect| cell.add(layer, place(r));
-    let add_net = |cell: &mut Cell, layer: Layer, r: Rect, net: &str| cell.add_net(layer, place(r), net);
+    let add_net =
+        |cell: &mut Cell, layer: Layer, r: Rect, net: &str| cell.add_net(layer, place(r), net);
     let nm = Nm::nm;
     let cont = rules::CONT_SIZE;
     let (wn, wp) = (params.main_n.width, params.main_p.width);
@@ -137,16 +161,36 @@ fn half(cell: &mut Cell, params: &Params, plan: &Plan, nets: [&str; 3], mirror: 
     // nmos row: main strip, auxiliary channel, half the shared pad
     add(cell, Layer::Activ, Rect::new(Nm::ZERO, Nm::ZERO, STRIP, wn));
     let aux_n_bottom = centred(wn, wn_aux);
-    add(cell, Layer::Activ, Rect::new(STRIP, aux_n_bottom, SHARED_PAD, aux_n_bottom + wn_aux));
-    add(cell, Layer::Activ, Rect::new(SHARED_PAD, Nm::ZERO, HALF_WIDTH, wn));
+    add(
+        cell,
+        Layer::Activ,
+        Rect::new(STRIP, aux_n_bottom, SHARED_PAD, aux_n_bottom + wn_aux),
+    );
+    add(
+        cell,
+        Layer::Activ,
+        Rect::new(SHARED_PAD, Nm::ZERO, HALF_WIDTH, wn),
+    );
 
     // pmos row, the same
     let pmos = plan.pmos_bottom;
-    add(cell, Layer::Activ, Rect::new(Nm::ZERO, pmos, STRIP, plan.pmos_top));
+    add(
+        cell,
+        Layer::Activ,
+        Rect::new(Nm::ZERO, pmos, STRIP, plan.pmos_top),
+    );
     let aux_p_bottom = pmos + centred(wp, wp_aux);
     let aux_p_top = aux_p_bottom + wp_aux;
-    add(cell, Layer::Activ, Rect::new(STRIP, aux_p_bottom, SHARED_PAD, aux_p_top));
-    add(cell, Layer::Activ, Rect::new(SHARED_PAD, pmos, HALF_WIDTH, plan.pmos_top));
+    add(
+        cell,
+        Layer::Activ,
+        Rect::new(STRIP, aux_p_bottom, SHARED_PAD, aux_p_top),
+    );
+    add(
+        cell,
+        Layer::Activ,
+        Rect::new(SHARED_PAD, pmos, HALF_WIDTH, plan.pmos_top),
+    );
 
     // contacts of the source and drain columns; the shared column is drawn once
     let shared = if mirror { vec![] } else { vec![SHARED_X] };
@@ -163,30 +207,90 @@ fn half(cell: &mut Cell, params: &Params, plan: &Plan, nets: [&str; 3], mirror: 
 
     // gates with their heads
     let base = plan.base;
-    add(cell, Layer::GatPoly, Rect::new(MAIN_GATE_X, -SPACE, MAIN_GATE_X + LENGTH, plan.pmos_top + SPACE));
-    add(cell, Layer::GatPoly, Rect::new(AUX_GATE_X, aux_n_bottom - SPACE, AUX_GATE_X + LENGTH, aux_p_top + SPACE));
+    add(
+        cell,
+        Layer::GatPoly,
+        Rect::new(
+            MAIN_GATE_X,
+            -SPACE,
+            MAIN_GATE_X + LENGTH,
+            plan.pmos_top + SPACE,
+        ),
+    );
+    add(
+        cell,
+        Layer::GatPoly,
+        Rect::new(
+            AUX_GATE_X,
+            aux_n_bottom - SPACE,
+            AUX_GATE_X + LENGTH,
+            aux_p_top + SPACE,
+        ),
+    );
     let main_pad = Rect::new(nm(60), base + nm(180), nm(360), base + nm(480));
-    add(cell, Layer::GatPoly, Rect::new(nm(60), base + nm(180), MAIN_GATE_X + LENGTH, base + nm(480)));
-    add(cell, Layer::Cont, Rect::new(nm(130), base + nm(250), nm(290), base + nm(410)));
+    add(
+        cell,
+        Layer::GatPoly,
+        Rect::new(nm(60), base + nm(180), MAIN_GATE_X + LENGTH, base + nm(480)),
+    );
+    add(
+        cell,
+        Layer::Cont,
+        Rect::new(nm(130), base + nm(250), nm(290), base + nm(410)),
+    );
     add_net(cell, Layer::Metal1, main_pad, input);
-    add(cell, Layer::GatPoly, Rect::new(nm(860), base + nm(380), nm(1160), base + nm(680)));
-    add(cell, Layer::Cont, Rect::new(nm(930), base + nm(450), nm(1090), base + nm(610)));
+    add(
+        cell,
+        Layer::GatPoly,
+        Rect::new(nm(860), base + nm(380), nm(1160), base + nm(680)),
+    );
+    add(
+        cell,
+        Layer::Cont,
+        Rect::new(nm(930), base + nm(450), nm(1090), base + nm(610)),
+    );
     let aux_pad = Rect::new(nm(930), base + nm(180), nm(1160), base + nm(880));
     add_net(cell, Layer::Metal1, aux_pad, other);
 
     // straps into the rails
     let pmos_strap_bottom = plan.pmos_contact_bottom - rules::METAL1_ENDCAP_CONT;
     let pmos_strap_top = plan.pmos_contact_bottom + p.contact_span + rules::METAL1_ENDCAP_CONT;
-    let source_straps = if mirror { vec![(SOURCE_X, SOURCE_X + cont)] } else { vec![(SOURCE_X, SOURCE_X + cont), (SHARED_X, SHARED_X + cont)] };
+    let source_straps = if mirror {
+        vec![(SOURCE_X, SOURCE_X + cont)]
+    } else {
+        vec![(SOURCE_X, SOURCE_X + cont), (SHARED_X, SHARED_X + cont)]
+    };
     for (x0, x1) in source_straps {
-        cell.add_net(Layer::Metal1, place(Rect::new(x0, plan.ctrl.0, x1, base)), "ctrl");
-        cell.add_net(Layer::Metal1, place(Rect::new(x0, pmos_strap_bottom, x1, plan.vdd.1)), "vdd");
+        cell.add_net(
+            Layer::Metal1,
+            place(Rect::new(x0, plan.ctrl.0, x1, base)),
+            "ctrl",
+        );
+        cell.add_net(
+            Layer::Metal1,
+            place(Rect::new(x0, pmos_strap_bottom, x1, plan.vdd.1)),
+            "vdd",
+        );
     }
-    let drain = Rect::new(DRAIN_X, plan.nmos_contact_bottom - rules::METAL1_ENDCAP_CONT, DRAIN_X + cont, pmos_strap_top);
+    let drain = Rect::new(
+        DRAIN_X,
+        plan.nmos_contact_bottom - rules::METAL1_ENDCAP_CONT,
+        DRAIN_X + cont,
+        pmos_strap_top,
+    );
     add_net(cell, Layer::Metal1, drain, output);
 
     // implant over the pmos row, out to the cell edge so that cells abut
-    add(cell, Layer::PSd, Rect::new(-CELL_EDGE, pmos - nm(300), HALF_WIDTH, plan.pmos_top + nm(300)));
+    add(
+        cell,
+        Layer::PSd,
+        Rect::new(
+            -CELL_EDGE,
+            pmos - nm(300),
+            HALF_WIDTH,
+            plan.pmos_top + nm(300),
+        ),
+    );
     (place(main_pad), place(drain), place(aux_pad))
 }
 
@@ -203,13 +307,29 @@ pub fn layout(params: &Params) -> Library {
     // cross-coupling: the only shapes that are not mirrored, one track a net
     let via = |x: i64, y: Nm| Rect::new(nm(x), y, nm(x + 190), y + nm(190));
     cell.add(Layer::Via1, via(550, base + nm(230)));
-    cell.add_net(Layer::Metal1, Rect::new(nm(540), base + nm(180), nm(750), base + nm(470)), "outp");
+    cell.add_net(
+        Layer::Metal1,
+        Rect::new(nm(540), base + nm(180), nm(750), base + nm(470)),
+        "outp",
+    );
     cell.add(Layer::Via1, via(1360, base + nm(230)));
-    cell.add_net(Layer::Metal2, Rect::new(nm(500), base + nm(225), nm(1600), base + nm(425)), "outp");
+    cell.add_net(
+        Layer::Metal2,
+        Rect::new(nm(500), base + nm(225), nm(1600), base + nm(425)),
+        "outp",
+    );
     cell.add(Layer::Via1, via(1760, base + nm(640)));
-    cell.add_net(Layer::Metal1, Rect::new(nm(1750), base + nm(590), nm(1960), base + nm(880)), "outn");
+    cell.add_net(
+        Layer::Metal1,
+        Rect::new(nm(1750), base + nm(590), nm(1960), base + nm(880)),
+        "outn",
+    );
     cell.add(Layer::Via1, via(950, base + nm(640)));
-    cell.add_net(Layer::Metal2, Rect::new(nm(900), base + nm(635), nm(2000), base + nm(835)), "outn");
+    cell.add_net(
+        Layer::Metal2,
+        Rect::new(nm(900), base + nm(635), nm(2000), base + nm(835)),
+        "outn",
+    );
 
     // rails, taps and well
     let span = |(y0, y1): (Nm, Nm)| Rect::new(-CELL_EDGE, y0, right + CELL_EDGE, y1);
@@ -221,7 +341,12 @@ pub fn layout(params: &Params) -> Library {
     }
     cell.add(
         Layer::NWell,
-        Rect::new(-CELL_EDGE, plan.pmos_bottom - nm(310), right + CELL_EDGE, plan.vdd.1 + nm(240)),
+        Rect::new(
+            -CELL_EDGE,
+            plan.pmos_bottom - nm(310),
+            right + CELL_EDGE,
+            plan.vdd.1 + nm(240),
+        ),
     );
 
     for (name, rect, direction) in [
@@ -232,14 +357,29 @@ pub fn layout(params: &Params) -> Library {
     ] {
         cell.add_pin(name, Layer::Metal1, rect, direction, PinUse::Signal);
     }
-    cell.add_pin("vdd", Layer::Metal1, span(plan.vdd), PinDirection::Inout, PinUse::Power);
-    cell.add_pin("ctrl", Layer::Metal1, span(plan.ctrl), PinDirection::Inout, PinUse::Power);
-    cell.add_pin("vss", Layer::Metal1, span(plan.vss), PinDirection::Inout, PinUse::Ground);
+    cell.add_pin(
+        "vdd",
+        Layer::Metal1,
+        span(plan.vdd),
+        PinDirection::Inout,
+        PinUse::Power,
+    );
+    cell.add_pin(
+        "ctrl",
+        Layer::Metal1,
+        span(plan.ctrl),
+        PinDirection::Inout,
+        PinUse::Power,
+    );
+    cell.add_pin(
+        "vss",
+        Layer::Metal1,
+        span(plan.vss),
+        PinDirection::Inout,
+        PinUse::Ground,
+    );
 
-    cell.normalise_origin();
-    let mut library = Library::new(CELL);
-    library.cells.push(cell);
-    library
+    cell.into_library()
 }
 
 #[cfg(test)]
@@ -285,16 +425,30 @@ mod tests {
     fn sources_and_bodies() {
         let subckt = schematic(&example());
         for instance in subckt.devices() {
-            let Target::Device { device, .. } = &instance.target else { unreachable!() };
+            let Target::Device { device, .. } = &instance.target else {
+                unreachable!()
+            };
             match device {
-                Device::LvNmos => assert_eq!((instance.nets[2].as_str(), instance.nets[3].as_str()), ("ctrl", "vss")),
-                Device::LvPmos => assert_eq!((instance.nets[2].as_str(), instance.nets[3].as_str()), ("vdd", "vdd")),
+                Device::LvNmos => assert_eq!(
+                    (instance.nets[2].as_str(), instance.nets[3].as_str()),
+                    ("ctrl", "vss")
+                ),
+                Device::LvPmos => assert_eq!(
+                    (instance.nets[2].as_str(), instance.nets[3].as_str()),
+                    ("vdd", "vdd")
+                ),
                 _ => panic!("unexpected device"),
             }
         }
         let text = subckt.to_spice();
-        assert!(text.contains("XMN1 outp inp ctrl vss sg13_lv_nmos w=0.3u l=0.13u ng=1"), "{text}");
-        assert!(text.contains("XMPA2 outn outp vdd vdd sg13_lv_pmos w=0.3u"), "{text}");
+        assert!(
+            text.contains("XMN1 outp inp ctrl vss sg13_lv_nmos w=0.3u l=0.13u ng=1"),
+            "{text}"
+        );
+        assert!(
+            text.contains("XMPA2 outn outp vdd vdd sg13_lv_pmos w=0.3u"),
+            "{text}"
+        );
     }
 
     #[test]

@@ -1,10 +1,12 @@
+use crate::block::delay;
+use crate::layout::Library;
+use crate::netlist::Subckt;
 use crate::output::{self, Views};
 use crate::pdk::Device;
-use crate::block::delay;
 use crate::prim::{guard, inverter_pair, mirror, rpair};
 use crate::units::Nm;
 use crate::{input, Error};
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 
 const USAGE: &str =
     "usage: glade prim rpair|guard|inverter-pair|mirror|delay [--option value ...] [-o folder]";
@@ -54,7 +56,10 @@ impl Options {
 
     fn text(&mut self, key: &str) -> Option<String> {
         self.used.push(key.to_string());
-        self.values.iter().find(|(k, _)| k == key).map(|(_, v)| v.clone())
+        self.values
+            .iter()
+            .find(|(k, _)| k == key)
+            .map(|(_, v)| v.clone())
     }
 
     fn length(&mut self, key: &str, default: &str) -> Result<Nm, Error> {
@@ -66,7 +71,10 @@ impl Options {
         match self.text(key) {
             None => Ok(default),
             Some(text) => text.trim().parse::<i64>().map_err(|_| {
-                input(format!("{}: --{key}: '{text}' is not a whole number", self.command))
+                input(format!(
+                    "{}: --{key}: '{text}' is not a whole number",
+                    self.command
+                ))
             }),
         }
     }
@@ -91,7 +99,10 @@ pub fn run(args: &[String]) -> Result<String, Error> {
 }
 
 fn report(paths: &[PathBuf]) -> String {
-    paths.iter().map(|p| format!("wrote {}\n", p.display())).collect()
+    paths
+        .iter()
+        .map(|p| format!("wrote {}\n", p.display()))
+        .collect()
 }
 
 fn prim_rpair(args: &[String]) -> Result<String, Error> {
@@ -112,42 +123,26 @@ fn prim_rpair(args: &[String]) -> Result<String, Error> {
     let out = options.out("build/rpair");
     let params = rpair::Params::new(device, width, length, fingers, dummies)
         .map_err(|e| input(format!("prim rpair: {e}")))?;
-    output::check_target(&out)?;
-    let layout = rpair::layout(&params);
-    let schematic = rpair::schematic(&params);
-    let written = output::write_views(
-        &out,
-        &[Views {
-            layout: &layout,
-            subckts: vec![&schematic],
-        }],
-    )?;
-    Ok(report(&written))
+    write_one(&out, &rpair::layout(&params), &rpair::schematic(&params))
 }
 
 fn prim_guard(args: &[String]) -> Result<String, Error> {
     let mut options = Options::parse("prim guard", args, &["kind", "w", "h", "out"])?;
-    let kind = options.text("kind").ok_or_else(|| input("prim guard: --kind p or --kind n is required"))?;
-    let kind: guard::Kind = kind.parse().map_err(|e| input(format!("prim guard: {e}")))?;
+    let kind = options
+        .text("kind")
+        .ok_or_else(|| input("prim guard: --kind p or --kind n is required"))?;
+    let kind: guard::Kind = kind
+        .parse()
+        .map_err(|e| input(format!("prim guard: {e}")))?;
     let width = options.length("w", guard::DEFAULT_INNER_WIDTH)?;
     let height = options.length("h", guard::DEFAULT_INNER_HEIGHT)?;
     let out = options.out(&format!("build/{}", kind.cell_name()));
-    let params = guard::Params::new(kind, width, height)
-        .map_err(|e| input(format!("prim guard: {e}")))?;
-    output::check_target(&out)?;
-    let layout = guard::layout(&params);
-    let schematic = guard::schematic(&params);
-    let written = output::write_views(
-        &out,
-        &[Views {
-            layout: &layout,
-            subckts: vec![&schematic],
-        }],
-    )?;
-    Ok(report(&written))
+    let params =
+        guard::Params::new(kind, width, height).map_err(|e| input(format!("prim guard: {e}")))?;
+    write_one(&out, &guard::layout(&params), &guard::schematic(&params))
 }
 
-fn write_one(out: &std::path::Path, layout: &crate::layout::Library, schematic: &crate::netlist::Subckt) -> Result<String, Error> {
+fn write_one(out: &Path, layout: &Library, schematic: &Subckt) -> Result<String, Error> {
     let written = output::write_views(
         out,
         &[Views {
@@ -163,9 +158,13 @@ fn prim_inverter_pair(args: &[String]) -> Result<String, Error> {
     let wn = options.length("wn", "0.3")?;
     let wp = options.length("wp", "0.6")?;
     let out = options.out("build/inverter_pair");
-    let params = inverter_pair::Params::new(wn, wp).map_err(|e| input(format!("prim inverter-pair: {e}")))?;
-    output::check_target(&out)?;
-    write_one(&out, &inverter_pair::layout(&params), &inverter_pair::schematic(&params))
+    let params = inverter_pair::Params::new(wn, wp)
+        .map_err(|e| input(format!("prim inverter-pair: {e}")))?;
+    write_one(
+        &out,
+        &inverter_pair::layout(&params),
+        &inverter_pair::schematic(&params),
+    )
 }
 
 fn prim_delay(args: &[String]) -> Result<String, Error> {
@@ -177,12 +176,15 @@ fn prim_delay(args: &[String]) -> Result<String, Error> {
     let out = options.out("build/delay_cell");
     let params = delay::Params::new(wn, wp, wn_aux, wp_aux, delay::LENGTH)
         .map_err(|e| input(format!("prim delay: {e}")))?;
-    output::check_target(&out)?;
     write_one(&out, &delay::layout(&params), &delay::schematic(&params))
 }
 
 fn prim_mirror(args: &[String]) -> Result<String, Error> {
-    let mut options = Options::parse("prim mirror", args, &["w", "l", "fingers", "dummies", "out"])?;
+    let mut options = Options::parse(
+        "prim mirror",
+        args,
+        &["w", "l", "fingers", "dummies", "out"],
+    )?;
     let width = options.length("w", "1")?;
     let length = options.length("l", "0.5")?;
     let fingers = options.count("fingers", 4)?;
@@ -190,6 +192,5 @@ fn prim_mirror(args: &[String]) -> Result<String, Error> {
     let out = options.out("build/mirror");
     let params = mirror::Params::new(width, length, fingers, dummies)
         .map_err(|e| input(format!("prim mirror: {e}")))?;
-    output::check_target(&out)?;
     write_one(&out, &mirror::layout(&params), &mirror::schematic(&params))
 }

@@ -3,8 +3,8 @@ use crate::geom::Rect;
 use crate::pdk::Layer;
 use crate::units::Nm;
 use gds21::{
-    GdsBoundary, GdsDateTime, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStrans,
-    GdsStruct, GdsStructRef, GdsTextElem, GdsUnits,
+    GdsBoundary, GdsDateTime, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct,
+    GdsStructRef, GdsTextElem, GdsUnits,
 };
 use std::path::Path;
 
@@ -131,7 +131,10 @@ pub struct ReadCell {
 fn rect_from_points(points: &[GdsPoint]) -> Result<Rect, String> {
     let unique: Vec<&GdsPoint> = points.iter().take(points.len().saturating_sub(1)).collect();
     if unique.len() != 4 {
-        return Err(format!("boundary with {} corners is not a rectangle", unique.len()));
+        return Err(format!(
+            "boundary with {} corners is not a rectangle",
+            unique.len()
+        ));
     }
     let xs: Vec<i64> = unique.iter().map(|p| p.x as i64).collect();
     let ys: Vec<i64> = unique.iter().map(|p| p.y as i64).collect();
@@ -152,7 +155,10 @@ pub fn read(path: &Path) -> Result<Vec<ReadCell>, String> {
     let gds = GdsLibrary::open(path).map_err(|e| format!("cannot read {}: {e}", path.display()))?;
     let units = gds.units.db_unit();
     if (units - 1e-9).abs() > 1e-15 {
-        return Err(format!("{}: database unit is {units} m, not 1 nm", path.display()));
+        return Err(format!(
+            "{}: database unit is {units} m, not 1 nm",
+            path.display()
+        ));
     }
     let mut cells = Vec::new();
     for gds_struct in &gds.structs {
@@ -170,7 +176,10 @@ pub fn read(path: &Path) -> Result<Vec<ReadCell>, String> {
                 }
                 GdsElement::GdsTextElem(t) => {
                     let layer = Layer::from_gds(t.layer, t.texttype).ok_or_else(|| {
-                        format!("unknown text layer {}/{} in {}", t.layer, t.texttype, cell.name)
+                        format!(
+                            "unknown text layer {}/{} in {}",
+                            t.layer, t.texttype, cell.name
+                        )
                     })?;
                     cell.labels
                         .push((layer, t.string.clone(), t.xy.x as i64, t.xy.y as i64));

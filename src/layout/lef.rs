@@ -3,8 +3,8 @@ use crate::geom::Rect;
 use crate::pdk::Layer;
 use crate::units::Nm;
 use lef21::{
-    LefDecimal, LefForeign, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro,
-    LefMacroClass, LefPin, LefPinDirection, LefPinUse, LefPoint, LefPort, LefShape,
+    LefDecimal, LefForeign, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass,
+    LefPin, LefPinDirection, LefPinUse, LefPoint, LefPort, LefShape,
 };
 use std::collections::BTreeMap;
 use std::path::Path;
@@ -52,8 +52,7 @@ pub fn to_lef(cell: &Cell) -> Result<LefLibrary, String> {
         pin_names.push(&pin.name);
         let mut by_layer: BTreeMap<Layer, Vec<Rect>> = BTreeMap::new();
         for shape in &cell.shapes {
-            if shape.net.as_deref() == Some(pin.name.as_str()) && shape.layer.lef_name().is_some()
-            {
+            if shape.net.as_deref() == Some(pin.name.as_str()) && shape.layer.lef_name().is_some() {
                 by_layer.entry(shape.layer).or_default().push(shape.rect);
             }
         }
@@ -86,7 +85,10 @@ pub fn to_lef(cell: &Cell) -> Result<LefLibrary, String> {
             .map(|net| pin_names.contains(&net))
             .unwrap_or(false);
         if !is_pin_net && shape.layer.lef_name().is_some() {
-            obstructions.entry(shape.layer).or_default().push(shape.rect);
+            obstructions
+                .entry(shape.layer)
+                .or_default()
+                .push(shape.rect);
         }
     }
     let mut lef_macro = LefMacro::new(cell.name.clone());

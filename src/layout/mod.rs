@@ -128,6 +128,15 @@ impl Cell {
         }
     }
 
+    /// The cell alone as a library, moved to start at the origin.
+    pub fn into_library(mut self) -> Library {
+        self.normalise_origin();
+        Library {
+            name: self.name.clone(),
+            cells: vec![self],
+        }
+    }
+
     pub fn size(&self) -> (Nm, Nm) {
         self.bbox()
             .map(|b| (b.width(), b.height()))

@@ -41,7 +41,13 @@ impl Subckt {
         }
     }
 
-    pub fn add_device(&mut self, name: &str, device: Device, nets: &[&str], params: &[(&str, String)]) {
+    pub fn add_device(
+        &mut self,
+        name: &str,
+        device: Device,
+        nets: &[&str],
+        params: &[(&str, String)],
+    ) {
         assert_eq!(
             nets.len(),
             device.terminals().len(),
@@ -54,13 +60,21 @@ impl Subckt {
             nets: nets.iter().map(|n| n.to_string()).collect(),
             target: Target::Device {
                 device,
-                params: params.iter().map(|(k, v)| (k.to_string(), v.clone())).collect(),
+                params: params
+                    .iter()
+                    .map(|(k, v)| (k.to_string(), v.clone()))
+                    .collect(),
             },
         });
     }
 
     pub fn add_subckt(&mut self, name: &str, subckt: &Subckt, nets: &[&str]) {
-        assert_eq!(nets.len(), subckt.ports.len(), "{name}: port count of {}", subckt.name);
+        assert_eq!(
+            nets.len(),
+            subckt.ports.len(),
+            "{name}: port count of {}",
+            subckt.name
+        );
         self.instances.push(Instance {
             name: name.to_string(),
             nets: nets.iter().map(|n| n.to_string()).collect(),
@@ -132,7 +146,11 @@ mod tests {
             "RA1",
             Device::Rppd,
             &["a", "b", "vss"],
-            &[("w", length_param(Nm::nm(500))), ("l", length_param(Nm::nm(6000))), ("b", "0".into())],
+            &[
+                ("w", length_param(Nm::nm(500))),
+                ("l", length_param(Nm::nm(6000))),
+                ("b", "0".into()),
+            ],
         );
         let text = cell.to_spice();
         assert!(text.contains("XRA1 a b vss rppd w=0.5u l=6u b=0"), "{text}");

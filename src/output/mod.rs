@@ -15,7 +15,10 @@ fn sibling(out: &Path, tag: &str) -> PathBuf {
         .file_name()
         .map(|n| n.to_string_lossy().to_string())
         .unwrap_or_else(|| "out".to_string());
-    let parent = out.parent().filter(|p| !p.as_os_str().is_empty()).unwrap_or(Path::new("."));
+    let parent = out
+        .parent()
+        .filter(|p| !p.as_os_str().is_empty())
+        .unwrap_or(Path::new("."));
     parent.join(format!(".{name}.{tag}-{}", std::process::id()))
 }
 
@@ -51,7 +54,10 @@ fn write_all(folder: &Path, views: &[Views]) -> Result<(), String> {
 /// place, so that a failure leaves the earlier views as they were.
 pub fn write_views(out: &Path, views: &[Views]) -> Result<Vec<PathBuf>, Error> {
     check_target(out)?;
-    let parent = out.parent().filter(|p| !p.as_os_str().is_empty()).unwrap_or(Path::new("."));
+    let parent = out
+        .parent()
+        .filter(|p| !p.as_os_str().is_empty())
+        .unwrap_or(Path::new("."));
     fs::create_dir_all(parent)
         .map_err(|e| Error::Failed(format!("cannot create {}: {e}", parent.display())))?;
     let staging = sibling(out, "tmp");
@@ -74,7 +80,10 @@ pub fn write_views(out: &Path, views: &[Views]) -> Result<Vec<PathBuf>, Error> {
             let _ = fs::rename(&retired, out);
         }
         let _ = fs::remove_dir_all(&staging);
-        return Err(Error::Failed(format!("cannot rename into {}: {e}", out.display())));
+        return Err(Error::Failed(format!(
+            "cannot rename into {}: {e}",
+            out.display()
+        )));
     }
     let _ = fs::remove_dir_all(&retired);
     let mut written = Vec::new();

@@ -52,7 +52,10 @@ impl Layer {
     }
 
     pub fn from_gds(layer: i16, datatype: i16) -> Option<Layer> {
-        Layer::ALL.iter().copied().find(|l| l.gds() == (layer, datatype))
+        Layer::ALL
+            .iter()
+            .copied()
+            .find(|l| l.gds() == (layer, datatype))
     }
 
     pub const ALL: [Layer; 18] = [

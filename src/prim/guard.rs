@@ -166,10 +166,7 @@ pub fn layout(params: &Params) -> Library {
         PinDirection::Inout,
         params.kind.usage(),
     );
-    cell.normalise_origin();
-    let mut library = Library::new(name);
-    library.cells.push(cell);
-    library
+    cell.into_library()
 }
 
 /// The ring is a wire in the schematic: a subcircuit with its one port.
@@ -208,6 +205,10 @@ mod tests {
     fn kinds() {
         assert_eq!("p".parse::<Kind>().unwrap(), Kind::P);
         assert_eq!("n".parse::<Kind>().unwrap(), Kind::N);
-        assert!("nokit".parse::<Kind>().unwrap_err().to_string().contains("'nokit'"));
+        assert!("nokit"
+            .parse::<Kind>()
+            .unwrap_err()
+            .to_string()
+            .contains("'nokit'"));
     }
 }

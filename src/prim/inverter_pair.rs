@@ -39,8 +39,16 @@ pub fn schematic(params: &Params) -> Subckt {
     let mut subckt = Subckt::new(CELL, &PORTS);
     for index in ["1", "2"] {
         let (input, output) = (format!("in{index}"), format!("out{index}"));
-        params.nmos.add_to(&mut subckt, &format!("MN{index}"), [&output, &input, "vss", "vss"]);
-        params.pmos.add_to(&mut subckt, &format!("MP{index}"), [&output, &input, "vdd", "vdd"]);
+        params.nmos.add_to(
+            &mut subckt,
+            &format!("MN{index}"),
+            [&output, &input, "vss", "vss"],
+        );
+        params.pmos.add_to(
+            &mut subckt,
+            &format!("MP{index}"),
+            [&output, &input, "vdd", "vdd"],
+        );
     }
     subckt
 }
@@ -81,7 +89,14 @@ fn plan(params: &Params) -> Plan {
 
 /// One inverter with its NMOS channel's lower left corner at x = 0; `flip`
 /// mirrors it about x = `axis`.
-fn inverter(cell: &mut Cell, params: &Params, plan: &Plan, input: &str, output: &str, flip: Option<Nm>) -> (Rect, Rect) {
+fn inverter(
+    cell: &mut Cell,
+    params: &Params,
+    plan: &Plan,
+    input: &str,
+    output: &str,
+    flip: Option<Nm>,
+) -> (Rect, Rect) {
     let place = |r: Rect| match flip {
         Some(axis) => Rect::new(axis * 2 - r.x1, r.y0, axis * 2 - r.x0, r.y1),
         None => r,
@@ -97,8 +112,18 @@ fn inverter(cell: &mut Cell, params: &Params, plan: &Plan, input: &str, output: 
     };
 
     // channels and contacts
-    add(cell, Layer::Activ, Rect::new(Nm::ZERO, Nm::ZERO, STRIP, params.nmos.width), None);
-    add(cell, Layer::Activ, Rect::new(Nm::ZERO, plan.pmos_bottom, STRIP, plan.pmos_top), None);
+    add(
+        cell,
+        Layer::Activ,
+        Rect::new(Nm::ZERO, Nm::ZERO, STRIP, params.nmos.width),
+        None,
+    );
+    add(
+        cell,
+        Layer::Activ,
+        Rect::new(Nm::ZERO, plan.pmos_bottom, STRIP, plan.pmos_top),
+        None,
+    );
     for x in [source_x, drain_x] {
         for j in 0..n.contacts_per_column {
             let y = n.contact_bottom + super::mos::CONT_PITCH * j;
@@ -112,24 +137,70 @@ fn inverter(cell: &mut Cell, params: &Params, plan: &Plan, input: &str, output: 
     add(
         cell,
         Layer::PSd,
-        Rect::new(-nm(180), plan.pmos_bottom - nm(300), STRIP + nm(180), plan.pmos_top + nm(300)),
+        Rect::new(
+            -nm(180),
+            plan.pmos_bottom - nm(300),
+            STRIP + nm(180),
+            plan.pmos_top + nm(300),
+        ),
         None,
     );
 
     // gate, head and input pad
-    add(cell, Layer::GatPoly, Rect::new(gate_x, -nm(180), gate_x + LENGTH, plan.pmos_top + nm(180)), None);
-    let head = Rect::new(nm(100), plan.pad_bottom, gate_x + LENGTH, plan.pad_bottom + PAD);
+    add(
+        cell,
+        Layer::GatPoly,
+        Rect::new(gate_x, -nm(180), gate_x + LENGTH, plan.pmos_top + nm(180)),
+        None,
+    );
+    let head = Rect::new(
+        nm(100),
+        plan.pad_bottom,
+        gate_x + LENGTH,
+        plan.pad_bottom + PAD,
+    );
     add(cell, Layer::GatPoly, head, None);
-    add(cell, Layer::Cont, Rect::new(nm(170), plan.pad_bottom + nm(70), nm(330), plan.pad_bottom + nm(230)), None);
+    add(
+        cell,
+        Layer::Cont,
+        Rect::new(
+            nm(170),
+            plan.pad_bottom + nm(70),
+            nm(330),
+            plan.pad_bottom + nm(230),
+        ),
+        None,
+    );
     let pad = Rect::new(nm(100), plan.pad_bottom, nm(400), plan.pad_bottom + PAD);
     add(cell, Layer::Metal1, pad, Some(input));
 
     // straps
     let pmos_strap_bottom = plan.pmos_bottom + p.contact_bottom - rules::METAL1_ENDCAP_CONT;
-    let pmos_strap_top = plan.pmos_bottom + p.contact_bottom + p.contact_span + rules::METAL1_ENDCAP_CONT;
-    add(cell, Layer::Metal1, Rect::new(source_x, plan.vss_bottom, source_x + cont, plan.nmos_strap_top), Some("vss"));
-    add(cell, Layer::Metal1, Rect::new(source_x, pmos_strap_bottom, source_x + cont, plan.vdd_top), Some("vdd"));
-    let out = Rect::new(drain_x, n.contact_bottom - rules::METAL1_ENDCAP_CONT, drain_x + cont, pmos_strap_top);
+    let pmos_strap_top =
+        plan.pmos_bottom + p.contact_bottom + p.contact_span + rules::METAL1_ENDCAP_CONT;
+    add(
+        cell,
+        Layer::Metal1,
+        Rect::new(
+            source_x,
+            plan.vss_bottom,
+            source_x + cont,
+            plan.nmos_strap_top,
+        ),
+        Some("vss"),
+    );
+    add(
+        cell,
+        Layer::Metal1,
+        Rect::new(source_x, pmos_strap_bottom, source_x + cont, plan.vdd_top),
+        Some("vdd"),
+    );
+    let out = Rect::new(
+        drain_x,
+        n.contact_bottom - rules::METAL1_ENDCAP_CONT,
+        drain_x + cont,
+        pmos_strap_top,
+    );
     add(cell, Layer::Metal1, out, Some(output));
     (place(pad), place(out))
 }
@@ -147,12 +218,22 @@ pub fn layout(params: &Params) -> Library {
 
     // taps, rails and well
     let vss = Rect::new(-nm(70), plan.vss_bottom, right + nm(70), -TAP_GAP);
-    let vdd = Rect::new(-nm(70), plan.vdd_top - tap::TAP_HEIGHT, right + nm(70), plan.vdd_top);
+    let vdd = Rect::new(
+        -nm(70),
+        plan.vdd_top - tap::TAP_HEIGHT,
+        right + nm(70),
+        plan.vdd_top,
+    );
     tap::strip(&mut cell, vss, true, "vss");
     tap::strip(&mut cell, vdd, false, "vdd");
     cell.add(
         Layer::NWell,
-        Rect::new(-nm(310), params.nmos.width + nm(310), right + nm(310), plan.vdd_top + nm(240)),
+        Rect::new(
+            -nm(310),
+            params.nmos.width + nm(310),
+            right + nm(310),
+            plan.vdd_top + nm(240),
+        ),
     );
 
     for (name, rect, direction) in [
@@ -163,13 +244,22 @@ pub fn layout(params: &Params) -> Library {
     ] {
         cell.add_pin(name, Layer::Metal1, rect, direction, PinUse::Signal);
     }
-    cell.add_pin("vdd", Layer::Metal1, vdd, PinDirection::Inout, PinUse::Power);
-    cell.add_pin("vss", Layer::Metal1, vss, PinDirection::Inout, PinUse::Ground);
+    cell.add_pin(
+        "vdd",
+        Layer::Metal1,
+        vdd,
+        PinDirection::Inout,
+        PinUse::Power,
+    );
+    cell.add_pin(
+        "vss",
+        Layer::Metal1,
+        vss,
+        PinDirection::Inout,
+        PinUse::Ground,
+    );
 
-    cell.normalise_origin();
-    let mut library = Library::new(CELL);
-    library.cells.push(cell);
-    library
+    cell.into_library()
 }
 
 #[cfg(test)]
@@ -187,6 +277,8 @@ mod tests {
     fn four_transistors() {
         let subckt = schematic(&Params::new(Nm::nm(300), Nm::nm(600)).unwrap());
         assert_eq!(subckt.devices().count(), 4);
-        assert!(subckt.to_spice().contains("XMP2 out2 in2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1"));
+        assert!(subckt
+            .to_spice()
+            .contains("XMP2 out2 in2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1"));
     }
 }

@@ -1,4 +1,6 @@
-use super::mos::{Mos, BAR_HALF_WIDTH, CONT_PITCH, GATE_HEAD, LANDING_HALF_HEIGHT, LANDING_HALF_WIDTH};
+use super::mos::{
+    Mos, BAR_HALF_WIDTH, CONT_PITCH, GATE_HEAD, LANDING_HALF_HEIGHT, LANDING_HALF_WIDTH,
+};
 use super::tap;
 use crate::geom::Rect;
 use crate::layout::{Cell, Library, PinDirection, PinUse};
@@ -29,7 +31,9 @@ pub struct Params {
 impl Params {
     pub fn new(width: Nm, length: Nm, fingers: i64, dummies: i64) -> Result<Params, String> {
         if width < MIN_WIDTH {
-            return Err(format!("--w {width} um is below the {MIN_WIDTH} um that mirror draws"));
+            return Err(format!(
+                "--w {width} um is below the {MIN_WIDTH} um that mirror draws"
+            ));
         }
         let finger = Mos::new(Device::LvNmos, width, length, 1)?;
         if fingers < 4 || fingers % 4 != 0 {
@@ -38,13 +42,18 @@ impl Params {
             ));
         }
         if fingers as usize > super::mos::MAX_FINGERS {
-            return Err(format!("--fingers {fingers} is above the {} drawn", super::mos::MAX_FINGERS));
+            return Err(format!(
+                "--fingers {fingers} is above the {} drawn",
+                super::mos::MAX_FINGERS
+            ));
         }
         if dummies < 0 {
             return Err(format!("--dummies {dummies} is negative"));
         }
         if dummies > MAX_DUMMIES {
-            return Err(format!("--dummies {dummies} is above the {MAX_DUMMIES} the row takes"));
+            return Err(format!(
+                "--dummies {dummies} is above the {MAX_DUMMIES} the row takes"
+            ));
         }
         Ok(Params {
             finger,
@@ -57,7 +66,11 @@ impl Params {
     pub fn order(&self) -> Vec<Slot> {
         let mut slots = vec![Slot::Dummy; self.dummies];
         for pair in 0..self.fingers {
-            let slot = if matches!(pair % 4, 0 | 3) { Slot::Reference } else { Slot::Output };
+            let slot = if matches!(pair % 4, 0 | 3) {
+                Slot::Reference
+            } else {
+                Slot::Output
+            };
             slots.extend([slot, slot]);
         }
         slots.extend(vec![Slot::Dummy; self.dummies]);
@@ -65,7 +78,10 @@ impl Params {
     }
 
     fn device(&self) -> Mos {
-        Mos { fingers: self.fingers, ..self.finger }
+        Mos {
+            fingers: self.fingers,
+            ..self.finger
+        }
     }
 }
 
@@ -75,11 +91,14 @@ pub fn schematic(params: &Params) -> Subckt {
     device.add_to(&mut subckt, "MREF", ["iref", "iref", "vss", "vss"]);
     device.add_to(&mut subckt, "MOUT", ["iout", "iref", "vss", "vss"]);
     for index in 1..=2 * params.dummies {
-        params.finger.add_to(&mut subckt, &format!("MD{index}"), ["vss", "vss", "vss", "vss"]);
+        params.finger.add_to(
+            &mut subckt,
+            &format!("MD{index}"),
+            ["vss", "vss", "vss", "vss"],
+        );
     }
     subckt
 }
-
 
 pub fn layout(params: &Params) -> Library {
     let mut cell = Cell::new(CELL);
@@ -99,7 +118,10 @@ pub fn layout(params: &Params) -> Library {
     for k in 0..=count {
         for j in 0..d.contacts_per_column {
             let y = d.contact_bottom + CONT_PITCH * j;
-            cell.add(Layer::Cont, Rect::new(column_x(k), y, column_x(k) + cont, y + cont));
+            cell.add(
+                Layer::Cont,
+                Rect::new(column_x(k), y, column_x(k) + cont, y + cont),
+            );
         }
     }
 
@@ -116,57 +138,127 @@ pub fn layout(params: &Params) -> Library {
         let i = index as i64;
         let x = gate_x(i);
         if *slot == Slot::Dummy {
-            cell.add(Layer::GatPoly, Rect::new(x, dummy_poly.0, x + l, w + nm(180)));
+            cell.add(
+                Layer::GatPoly,
+                Rect::new(x, dummy_poly.0, x + l, w + nm(180)),
+            );
             let cx = contact_x(i);
-            cell.add(Layer::GatPoly, Rect::new(cx - nm(70), dummy_poly.0, cx + cont + nm(70), dummy_poly.1));
-            cell.add(Layer::Cont, Rect::new(cx, dummy_contact.0, cx + cont, dummy_contact.1));
+            cell.add(
+                Layer::GatPoly,
+                Rect::new(cx - nm(70), dummy_poly.0, cx + cont + nm(70), dummy_poly.1),
+            );
+            cell.add(
+                Layer::Cont,
+                Rect::new(cx, dummy_contact.0, cx + cont, dummy_contact.1),
+            );
         } else {
             cell.add(Layer::GatPoly, Rect::new(x, -nm(180), x + l, d.head));
             let cx = contact_x(i);
-            cell.add(Layer::Cont, Rect::new(cx, d.head + nm(70), cx + cont, d.head + nm(230)));
+            cell.add(
+                Layer::Cont,
+                Rect::new(cx, d.head + nm(70), cx + cont, d.head + nm(230)),
+            );
         }
     }
     let head_left = gate_x(first).min(contact_x(first) - nm(70));
     let head_right = (gate_x(last) + l).max(contact_x(last) + cont + nm(70));
-    cell.add(Layer::GatPoly, Rect::new(head_left, d.head, head_right, d.head + GATE_HEAD));
-    let gate_bar = Rect::new(contact_x(first) - nm(70), d.head, contact_x(last) + cont + nm(70), d.head + GATE_HEAD);
+    cell.add(
+        Layer::GatPoly,
+        Rect::new(head_left, d.head, head_right, d.head + GATE_HEAD),
+    );
+    let gate_bar = Rect::new(
+        contact_x(first) - nm(70),
+        d.head,
+        contact_x(last) + cont + nm(70),
+        d.head + GATE_HEAD,
+    );
 
     // columns: sources on vss, drains of a pair to iref or iout
     let vss_bar = Rect::new(Nm::ZERO, tap_top - tap::TAP_HEIGHT, strip_length, vss_top);
-    let iout_bar = Rect::new(Nm::ZERO, d.middle - BAR_HALF_WIDTH, strip_length, d.middle + BAR_HALF_WIDTH);
+    let iout_bar = Rect::new(
+        Nm::ZERO,
+        d.middle - BAR_HALF_WIDTH,
+        strip_length,
+        d.middle + BAR_HALF_WIDTH,
+    );
     for k in 0..=count {
         let x = column_x(k);
         let inside = k > first && k <= last && (k - first) % 2 == 1;
         if !inside {
-            cell.add_net(Layer::Metal1, Rect::new(x, vss_bar.y1, x + cont, d.strap_high), "vss");
+            cell.add_net(
+                Layer::Metal1,
+                Rect::new(x, vss_bar.y1, x + cont, d.strap_high),
+                "vss",
+            );
             continue;
         }
         match slots[k as usize - 1] {
             Slot::Reference => {
-                cell.add_net(Layer::Metal1, Rect::new(x, d.strap_low, x + cont, d.head), "iref");
-            }
-            _ => {
-                cell.add_net(Layer::Metal1, Rect::new(x, d.strap_low, x + cont, d.strap_high), "iout");
-                let centre = x + nm(80);
-                cell.add(Layer::Via1, Rect::new(centre - nm(95), d.middle - nm(95), centre + nm(95), d.middle + nm(95)));
                 cell.add_net(
                     Layer::Metal1,
-                    Rect::new(centre - LANDING_HALF_WIDTH, d.middle - LANDING_HALF_HEIGHT, centre + LANDING_HALF_WIDTH, d.middle + LANDING_HALF_HEIGHT),
+                    Rect::new(x, d.strap_low, x + cont, d.head),
+                    "iref",
+                );
+            }
+            _ => {
+                cell.add_net(
+                    Layer::Metal1,
+                    Rect::new(x, d.strap_low, x + cont, d.strap_high),
+                    "iout",
+                );
+                let centre = x + nm(80);
+                cell.add(
+                    Layer::Via1,
+                    Rect::new(
+                        centre - nm(95),
+                        d.middle - nm(95),
+                        centre + nm(95),
+                        d.middle + nm(95),
+                    ),
+                );
+                cell.add_net(
+                    Layer::Metal1,
+                    Rect::new(
+                        centre - LANDING_HALF_WIDTH,
+                        d.middle - LANDING_HALF_HEIGHT,
+                        centre + LANDING_HALF_WIDTH,
+                        d.middle + LANDING_HALF_HEIGHT,
+                    ),
                     "iout",
                 );
             }
         }
     }
 
-    tap::strip(&mut cell, Rect::new(Nm::ZERO, tap_top - tap::TAP_HEIGHT, strip_length, tap_top), true, "vss");
-    cell.add_pin("iref", Layer::Metal1, gate_bar, PinDirection::Inout, PinUse::Signal);
-    cell.add_pin("iout", Layer::Metal2, iout_bar, PinDirection::Output, PinUse::Signal);
-    cell.add_pin("vss", Layer::Metal1, vss_bar, PinDirection::Inout, PinUse::Ground);
+    tap::strip(
+        &mut cell,
+        Rect::new(Nm::ZERO, tap_top - tap::TAP_HEIGHT, strip_length, tap_top),
+        true,
+        "vss",
+    );
+    cell.add_pin(
+        "iref",
+        Layer::Metal1,
+        gate_bar,
+        PinDirection::Inout,
+        PinUse::Signal,
+    );
+    cell.add_pin(
+        "iout",
+        Layer::Metal2,
+        iout_bar,
+        PinDirection::Output,
+        PinUse::Signal,
+    );
+    cell.add_pin(
+        "vss",
+        Layer::Metal1,
+        vss_bar,
+        PinDirection::Inout,
+        PinUse::Ground,
+    );
 
-    cell.normalise_origin();
-    let mut library = Library::new(CELL);
-    library.cells.push(cell);
-    library
+    cell.into_library()
 }
 
 #[cfg(test)]
@@ -181,7 +273,13 @@ mod tests {
     fn order_goes_by_pairs() {
         use Slot::*;
         let order = params(4, 1).unwrap().order();
-        assert_eq!(order, vec![Dummy, Reference, Reference, Output, Output, Output, Output, Reference, Reference, Dummy]);
+        assert_eq!(
+            order,
+            vec![
+                Dummy, Reference, Reference, Output, Output, Output, Output, Reference, Reference,
+                Dummy
+            ]
+        );
     }
 
     #[test]
@@ -190,15 +288,26 @@ mod tests {
         assert!(params(6, 1).is_err());
         assert!(params(0, 1).is_err());
         assert!(params(4, -1).unwrap_err().contains("negative"));
-        assert!(Params::new(Nm::nm(295), Nm::nm(500), 4, 1).unwrap_err().contains("below"));
+        assert!(Params::new(Nm::nm(295), Nm::nm(500), 4, 1)
+            .unwrap_err()
+            .contains("below"));
         assert!(params(8, 0).is_ok());
     }
 
     #[test]
     fn schematic_lines() {
         let text = schematic(&params(4, 1).unwrap()).to_spice();
-        assert!(text.contains("XMREF iref iref vss vss sg13_lv_nmos w=4u l=0.5u ng=4"), "{text}");
-        assert!(text.contains("XMOUT iout iref vss vss sg13_lv_nmos w=4u l=0.5u ng=4"), "{text}");
-        assert!(text.contains("XMD2 vss vss vss vss sg13_lv_nmos w=1u l=0.5u ng=1"), "{text}");
+        assert!(
+            text.contains("XMREF iref iref vss vss sg13_lv_nmos w=4u l=0.5u ng=4"),
+            "{text}"
+        );
+        assert!(
+            text.contains("XMOUT iout iref vss vss sg13_lv_nmos w=4u l=0.5u ng=4"),
+            "{text}"
+        );
+        assert!(
+            text.contains("XMD2 vss vss vss vss sg13_lv_nmos w=1u l=0.5u ng=1"),
+            "{text}"
+        );
     }
 }

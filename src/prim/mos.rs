@@ -20,12 +20,16 @@ impl Mos {
         if device.is_resistor() {
             return Err(format!("{device} is not a transistor"));
         }
-        device.check_size(width, length).map_err(|e| e.to_string())?;
+        device
+            .check_size(width, length)
+            .map_err(|e| e.to_string())?;
         if fingers < 1 {
             return Err(format!("{device} needs at least one finger, not {fingers}"));
         }
         if fingers as usize > MAX_FINGERS {
-            return Err(format!("{device} with {fingers} fingers is above the {MAX_FINGERS} drawn"));
+            return Err(format!(
+                "{device} with {fingers} fingers is above the {MAX_FINGERS} drawn"
+            ));
         }
         Ok(Mos {
             device,
@@ -119,8 +123,10 @@ impl Mos {
         // an odd step count puts the stack one grid step below the centre
         let contact_bottom = floor_grid((w - contact_span).value().div_euclid(2));
         let middle = floor_grid(contact_bottom.value() + contact_span.value().div_euclid(2));
-        let strap_low = (contact_bottom - rules::METAL1_ENDCAP_CONT).min(middle - LANDING_HALF_HEIGHT);
-        let strap_high = (contact_bottom + contact_span + rules::METAL1_ENDCAP_CONT).max(middle + LANDING_HALF_HEIGHT);
+        let strap_low =
+            (contact_bottom - rules::METAL1_ENDCAP_CONT).min(middle - LANDING_HALF_HEIGHT);
+        let strap_high = (contact_bottom + contact_span + rules::METAL1_ENDCAP_CONT)
+            .max(middle + LANDING_HALF_HEIGHT);
         let head = (w + Nm::nm(180)).max(strap_high + Nm::nm(180));
         let strip_length = pitch * self.fingers as i64 + Nm::nm(300);
         Drawing {
@@ -162,7 +168,12 @@ impl Mos {
         for k in 0..=self.fingers as i64 {
             let x = enclose + d.pitch * k;
             if d.dog_bone {
-                let pad = at(x - enclose, d.contact_bottom - enclose, x + cont + enclose, d.contact_bottom + cont + enclose);
+                let pad = at(
+                    x - enclose,
+                    d.contact_bottom - enclose,
+                    x + cont + enclose,
+                    d.contact_bottom + cont + enclose,
+                );
                 activ_low = activ_low.min(pad.y0 - y0);
                 activ_high = activ_high.max(pad.y1 - y0);
                 cell.add(Layer::Activ, pad);
@@ -182,14 +193,28 @@ impl Mos {
         let contact_x = |i: i64| gate_x(i) + floor_grid((l - cont).value().div_euclid(2));
         let last = self.fingers as i64 - 1;
         for i in 0..=last {
-            cell.add(Layer::GatPoly, at(gate_x(i), -Nm::nm(180), gate_x(i) + l, d.head));
+            cell.add(
+                Layer::GatPoly,
+                at(gate_x(i), -Nm::nm(180), gate_x(i) + l, d.head),
+            );
             let cx = contact_x(i);
-            cell.add(Layer::Cont, at(cx, d.head + Nm::nm(70), cx + cont, d.head + Nm::nm(230)));
+            cell.add(
+                Layer::Cont,
+                at(cx, d.head + Nm::nm(70), cx + cont, d.head + Nm::nm(230)),
+            );
         }
         let head_left = gate_x(0).min(contact_x(0) - Nm::nm(70));
         let head_right = (gate_x(last) + l).max(contact_x(last) + Nm::nm(230));
-        cell.add(Layer::GatPoly, at(head_left, d.head, head_right, d.head + GATE_HEAD));
-        let gate_pad = at(contact_x(0) - Nm::nm(70), d.head, contact_x(last) + Nm::nm(230), d.head + GATE_HEAD);
+        cell.add(
+            Layer::GatPoly,
+            at(head_left, d.head, head_right, d.head + GATE_HEAD),
+        );
+        let gate_pad = at(
+            contact_x(0) - Nm::nm(70),
+            d.head,
+            contact_x(last) + Nm::nm(230),
+            d.head + GATE_HEAD,
+        );
         cell.add_net(Layer::Metal1, gate_pad, gate);
 
         // source and drain bars
@@ -199,7 +224,11 @@ impl Mos {
             let last_source = (self.fingers as i64 / 2) * 2;
             for k in (0..=last_source).step_by(2) {
                 let x = enclose + d.pitch * k;
-                cell.add_net(Layer::Metal1, at(x, d.strap_low - Nm::nm(180), x + cont, d.strap_low), source);
+                cell.add_net(
+                    Layer::Metal1,
+                    at(x, d.strap_low - Nm::nm(180), x + cont, d.strap_low),
+                    source,
+                );
             }
             let bar = at(
                 enclose,
@@ -212,14 +241,32 @@ impl Mos {
             let half_via = Nm::steps(rules::VIA1_SIZE.grid_steps() / 2);
             for k in (1..=self.fingers as i64).step_by(2) {
                 let centre = enclose + d.pitch * k + Nm::nm(80);
-                cell.add(Layer::Via1, at(centre - half_via, d.middle - half_via, centre + half_via, d.middle + half_via));
+                cell.add(
+                    Layer::Via1,
+                    at(
+                        centre - half_via,
+                        d.middle - half_via,
+                        centre + half_via,
+                        d.middle + half_via,
+                    ),
+                );
                 cell.add_net(
                     Layer::Metal1,
-                    at(centre - LANDING_HALF_WIDTH, d.middle - LANDING_HALF_HEIGHT, centre + LANDING_HALF_WIDTH, d.middle + LANDING_HALF_HEIGHT),
+                    at(
+                        centre - LANDING_HALF_WIDTH,
+                        d.middle - LANDING_HALF_HEIGHT,
+                        centre + LANDING_HALF_WIDTH,
+                        d.middle + LANDING_HALF_HEIGHT,
+                    ),
                     drain,
                 );
             }
-            let bar = at(Nm::ZERO, d.middle - BAR_HALF_WIDTH, d.strip_length, d.middle + BAR_HALF_WIDTH);
+            let bar = at(
+                Nm::ZERO,
+                d.middle - BAR_HALF_WIDTH,
+                d.strip_length,
+                d.middle + BAR_HALF_WIDTH,
+            );
             cell.add_net(Layer::Metal2, bar, drain);
             drain_bar = Some(bar);
         }
@@ -259,9 +306,15 @@ mod tests {
     fn smallest_sizes() {
         assert!(Mos::nmos(nm(150), nm(130)).is_ok());
         let message = Mos::nmos(nm(145), nm(130)).unwrap_err();
-        assert!(message.contains("width 0.145 um is below the minimum of 0.15 um"), "{message}");
+        assert!(
+            message.contains("width 0.145 um is below the minimum of 0.15 um"),
+            "{message}"
+        );
         let message = Mos::pmos(nm(300), nm(125)).unwrap_err();
-        assert!(message.contains("length 0.125 um is below the minimum of 0.13 um"), "{message}");
+        assert!(
+            message.contains("length 0.125 um is below the minimum of 0.13 um"),
+            "{message}"
+        );
     }
 
     #[test]
@@ -269,7 +322,9 @@ mod tests {
         assert!(Mos::new(Device::LvNmos, nm(300), nm(130), 0).is_err());
         assert!(Mos::new(Device::LvNmos, nm(300), nm(130), -1).is_err());
         assert!(Mos::new(Device::LvNmos, nm(300), nm(130), 65).is_err());
-        assert!(Mos::new(Device::Rppd, nm(500), nm(6000), 1).unwrap_err().contains("not a transistor"));
+        assert!(Mos::new(Device::Rppd, nm(500), nm(6000), 1)
+            .unwrap_err()
+            .contains("not a transistor"));
     }
 
     fn drawn(width: i64, length: i64, fingers: i64) -> (Mos, Cell, Placed) {
@@ -285,7 +340,13 @@ mod tests {
 
     #[test]
     fn fingers_and_contacts() {
-        for (width, length, fingers, per_column) in [(300, 130, 1, 1), (1000, 500, 1, 3), (1000, 500, 4, 3), (600, 130, 2, 1), (640, 130, 3, 2)] {
+        for (width, length, fingers, per_column) in [
+            (300, 130, 1, 1),
+            (1000, 500, 1, 3),
+            (1000, 500, 4, 3),
+            (600, 130, 2, 1),
+            (640, 130, 3, 2),
+        ] {
             let (mos, cell, placed) = drawn(width, length, fingers);
             let gates = cell
                 .shapes_on(Layer::GatPoly)
@@ -294,8 +355,14 @@ mod tests {
             assert_eq!(gates, fingers as usize, "fingers of {width} x {fingers}");
             assert_eq!(placed.columns.len(), fingers as usize + 1);
             let strip = placed.strip;
-            let diffusion = count(&cell, Layer::Cont, |r| r.y1 <= strip.y1 + Nm::nm(100) && r.y0 >= strip.y0 - Nm::nm(100));
-            assert_eq!(diffusion as i64, (fingers + 1) * per_column, "diffusion contacts of {width} x {fingers}");
+            let diffusion = count(&cell, Layer::Cont, |r| {
+                r.y1 <= strip.y1 + Nm::nm(100) && r.y0 >= strip.y0 - Nm::nm(100)
+            });
+            assert_eq!(
+                diffusion as i64,
+                (fingers + 1) * per_column,
+                "diffusion contacts of {width} x {fingers}"
+            );
             assert_eq!(mos.diffusion_contacts(), (fingers + 1) * per_column);
             let gate_contacts = count(&cell, Layer::Cont, |r| r.y0 > strip.y1 + Nm::nm(100));
             assert_eq!(gate_contacts, fingers as usize);
@@ -306,11 +373,18 @@ mod tests {
     fn smallest_width_is_a_dog_bone() {
         let (_, cell, placed) = drawn(150, 130, 1);
         assert_eq!(placed.strip.height(), nm(150));
-        let contacts: Vec<Rect> = cell.shapes_on(Layer::Cont).map(|s| s.rect).filter(|r| r.y1 < nm(400)).collect();
+        let contacts: Vec<Rect> = cell
+            .shapes_on(Layer::Cont)
+            .map(|s| s.rect)
+            .filter(|r| r.y1 < nm(400))
+            .collect();
         assert_eq!(contacts.len(), 2);
         for contact in &contacts {
             assert!(
-                cell.shapes_on(Layer::Activ).any(|a| a.rect.grow(Nm::ZERO).contains(&contact.grow(rules::ACTIV_ENCLOSE_CONT))),
+                cell.shapes_on(Layer::Activ).any(|a| a
+                    .rect
+                    .grow(Nm::ZERO)
+                    .contains(&contact.grow(rules::ACTIV_ENCLOSE_CONT))),
                 "contact without 0.07 of Activ around it"
             );
         }
@@ -322,13 +396,21 @@ mod tests {
     #[test]
     fn odd_step_width_puts_the_contact_one_step_low() {
         let (_, cell, placed) = drawn(295, 130, 1);
-        let contact = cell.shapes_on(Layer::Cont).map(|s| s.rect).find(|r| r.y1 < nm(400)).unwrap();
+        let contact = cell
+            .shapes_on(Layer::Cont)
+            .map(|s| s.rect)
+            .find(|r| r.y1 < nm(400))
+            .unwrap();
         let below = contact.y0 - placed.strip.y0;
         let above = placed.strip.y1 - contact.y1;
         assert_eq!(above - below, nm(5));
         assert_eq!(contact.y0.value() % 5, 0);
         let (_, cell, placed) = drawn(695, 130, 1);
-        let contacts: Vec<Rect> = cell.shapes_on(Layer::Cont).map(|s| s.rect).filter(|r| r.y1 < nm(800) && r.x0 < nm(300)).collect();
+        let contacts: Vec<Rect> = cell
+            .shapes_on(Layer::Cont)
+            .map(|s| s.rect)
+            .filter(|r| r.y1 < nm(800) && r.x0 < nm(300))
+            .collect();
         let low = contacts.iter().map(|r| r.y0).min().unwrap() - placed.strip.y0;
         let high = placed.strip.y1 - contacts.iter().map(|r| r.y1).max().unwrap();
         assert_eq!(high - low, nm(5));
@@ -349,7 +431,11 @@ mod tests {
     #[test]
     fn kit_line() {
         let mut cell = Subckt::new("t", &["d", "g", "s", "b"]);
-        Mos::new(Device::LvPmos, nm(600), nm(130), 2).unwrap().add_to(&mut cell, "MP1", ["d", "g", "s", "b"]);
-        assert!(cell.to_spice().contains("XMP1 d g s b sg13_lv_pmos w=1.2u l=0.13u ng=2"));
+        Mos::new(Device::LvPmos, nm(600), nm(130), 2)
+            .unwrap()
+            .add_to(&mut cell, "MP1", ["d", "g", "s", "b"]);
+        assert!(cell
+            .to_spice()
+            .contains("XMP1 d g s b sg13_lv_pmos w=1.2u l=0.13u ng=2"));
     }
 }

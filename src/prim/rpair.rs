@@ -51,9 +51,13 @@ impl Params {
                 "--dev {device} is not a resistor; rpair draws rppd"
             ));
         }
-        device.check_size(width, length).map_err(|e| e.to_string())?;
+        device
+            .check_size(width, length)
+            .map_err(|e| e.to_string())?;
         if fingers < 1 {
-            return Err(format!("--fingers {fingers}: each resistor needs at least 2 fingers"));
+            return Err(format!(
+                "--fingers {fingers}: each resistor needs at least 2 fingers"
+            ));
         }
         if fingers % 2 != 0 {
             return Err(format!(
@@ -61,13 +65,17 @@ impl Params {
             ));
         }
         if fingers > MAX_FINGERS {
-            return Err(format!("--fingers {fingers} is above the {MAX_FINGERS} the row takes"));
+            return Err(format!(
+                "--fingers {fingers} is above the {MAX_FINGERS} the row takes"
+            ));
         }
         if dummies < 0 {
             return Err(format!("--dummies {dummies} is negative"));
         }
         if dummies > MAX_DUMMIES {
-            return Err(format!("--dummies {dummies} is above the {MAX_DUMMIES} the row takes"));
+            return Err(format!(
+                "--dummies {dummies} is above the {MAX_DUMMIES} the row takes"
+            ));
         }
         Ok(Params {
             device,
@@ -104,14 +112,29 @@ pub fn schematic(params: &Params) -> Subckt {
     let mut subckt = Subckt::new(CELL, &PORTS);
     let sizes = params.size_params();
     for index in 1..=params.fingers {
-        subckt.add_device(&format!("RA{index}"), params.device, &["a1", "a2", "vss"], &sizes);
+        subckt.add_device(
+            &format!("RA{index}"),
+            params.device,
+            &["a1", "a2", "vss"],
+            &sizes,
+        );
     }
     for index in 1..=params.fingers {
-        subckt.add_device(&format!("RB{index}"), params.device, &["b1", "b2", "vss"], &sizes);
+        subckt.add_device(
+            &format!("RB{index}"),
+            params.device,
+            &["b1", "b2", "vss"],
+            &sizes,
+        );
     }
     // dummies with both ends on the substrate net
     for index in 1..=2 * params.dummies {
-        subckt.add_device(&format!("RD{index}"), params.device, &["vss", "vss", "vss"], &sizes);
+        subckt.add_device(
+            &format!("RD{index}"),
+            params.device,
+            &["vss", "vss", "vss"],
+            &sizes,
+        );
     }
     subckt
 }
@@ -145,7 +168,12 @@ pub fn layout(params: &Params) -> Library {
     rppd::row_implants(&mut cell, Nm::ZERO, row_right, length);
 
     // guard ring
-    let opening = Rect::new(-RING_SIDE_GAP, -RING_END_GAP, row_right + RING_SIDE_GAP, length + RING_END_GAP);
+    let opening = Rect::new(
+        -RING_SIDE_GAP,
+        -RING_END_GAP,
+        row_right + RING_SIDE_GAP,
+        length + RING_END_GAP,
+    );
     let outer = guard::draw_p_ring(&mut cell, opening, "vss");
 
     // fingers: A takes the near rail on top and the far one below, B the reverse
@@ -154,15 +182,36 @@ pub fn layout(params: &Params) -> Library {
         let x = pitch * index as i64;
         match slot {
             Slot::Dummy => {
-                rppd::finger(&mut cell, x, width, length, ("vss", "vss"), (dummy_reach, dummy_reach));
+                rppd::finger(
+                    &mut cell,
+                    x,
+                    width,
+                    length,
+                    ("vss", "vss"),
+                    (dummy_reach, dummy_reach),
+                );
             }
             Slot::A => {
-                rppd::finger(&mut cell, x, width, length, ("a2", "a1"), (FAR_RAIL.1, NEAR_RAIL.1));
+                rppd::finger(
+                    &mut cell,
+                    x,
+                    width,
+                    length,
+                    ("a2", "a1"),
+                    (FAR_RAIL.1, NEAR_RAIL.1),
+                );
                 via_at(&mut cell, x, width, rppd::End::Bottom, FAR_RAIL, length);
                 via_at(&mut cell, x, width, rppd::End::Top, NEAR_RAIL, length);
             }
             Slot::B => {
-                rppd::finger(&mut cell, x, width, length, ("b2", "b1"), (NEAR_RAIL.1, FAR_RAIL.1));
+                rppd::finger(
+                    &mut cell,
+                    x,
+                    width,
+                    length,
+                    ("b2", "b1"),
+                    (NEAR_RAIL.1, FAR_RAIL.1),
+                );
                 via_at(&mut cell, x, width, rppd::End::Bottom, NEAR_RAIL, length);
                 via_at(&mut cell, x, width, rppd::End::Top, FAR_RAIL, length);
             }
@@ -180,7 +229,13 @@ pub fn layout(params: &Params) -> Library {
     ];
     for (net, end, rail) in rails {
         let rect = rail_rect(end, rail, rail_left, rail_right, length);
-        cell.add_pin(net, Layer::Metal2, rect, PinDirection::Inout, PinUse::Signal);
+        cell.add_pin(
+            net,
+            Layer::Metal2,
+            rect,
+            PinDirection::Inout,
+            PinUse::Signal,
+        );
     }
     cell.add_pin(
         "vss",
@@ -190,10 +245,7 @@ pub fn layout(params: &Params) -> Library {
         PinUse::Ground,
     );
 
-    cell.normalise_origin();
-    let mut library = Library::new(CELL);
-    library.cells.push(cell);
-    library
+    cell.into_library()
 }
 
 #[cfg(test)]
@@ -234,7 +286,10 @@ mod tests {
         let subckt = schematic(&params(4, 1).unwrap());
         assert_eq!(subckt.devices().count(), 10);
         let text = subckt.to_spice();
-        assert!(text.contains("XRA1 a1 a2 vss rppd w=0.5u l=6u b=0"), "{text}");
+        assert!(
+            text.contains("XRA1 a1 a2 vss rppd w=0.5u l=6u b=0"),
+            "{text}"
+        );
         assert!(text.contains("XRD2 vss vss vss rppd"), "{text}");
     }
 }

@@ -25,14 +25,7 @@ pub enum End {
 /// One rppd finger with its body from y = 0 to y = length and its left edge
 /// at x; the heads are contacted, and each gets a Metal1 pad that reaches
 /// `reach` beyond the body end on its own side.
-pub fn finger(
-    cell: &mut Cell,
-    x: Nm,
-    width: Nm,
-    length: Nm,
-    nets: (&str, &str),
-    reach: (Nm, Nm),
-) {
+pub fn finger(cell: &mut Cell, x: Nm, width: Nm, length: Nm, nets: (&str, &str), reach: (Nm, Nm)) {
     cell.add(
         Layer::GatPoly,
         Rect::new(x, -HEAD, x + width, length + HEAD),
@@ -40,7 +33,10 @@ pub fn finger(
     cell.add(Layer::PolyRes, Rect::new(x, Nm::ZERO, x + width, length));
     let bar_left = x + rules::POLY_ENCLOSE_CONT;
     let bar_right = x + width - rules::POLY_ENCLOSE_CONT;
-    cell.add(Layer::Cont, Rect::new(bar_left, -CONT_FAR, bar_right, -CONT_NEAR));
+    cell.add(
+        Layer::Cont,
+        Rect::new(bar_left, -CONT_FAR, bar_right, -CONT_NEAR),
+    );
     cell.add(
         Layer::Cont,
         Rect::new(bar_left, length + CONT_NEAR, bar_right, length + CONT_FAR),
@@ -49,12 +45,22 @@ pub fn finger(
     let (bottom_reach, top_reach) = reach;
     cell.add_net(
         Layer::Metal1,
-        Rect::new(x + PAD_INSET, -bottom_reach, x + width - PAD_INSET, -PAD_NEAR),
+        Rect::new(
+            x + PAD_INSET,
+            -bottom_reach,
+            x + width - PAD_INSET,
+            -PAD_NEAR,
+        ),
         bottom_net,
     );
     cell.add_net(
         Layer::Metal1,
-        Rect::new(x + PAD_INSET, length + PAD_NEAR, x + width - PAD_INSET, length + top_reach),
+        Rect::new(
+            x + PAD_INSET,
+            length + PAD_NEAR,
+            x + width - PAD_INSET,
+            length + top_reach,
+        ),
         top_net,
     );
 }
@@ -66,7 +72,12 @@ pub fn row_implants(cell: &mut Cell, left: Nm, right: Nm, length: Nm) {
         Layer::SalBlock,
         Rect::new(left - margin, Nm::ZERO, right + margin, length),
     );
-    let implant = Rect::new(left - margin, -HEAD - margin, right + margin, length + HEAD + margin);
+    let implant = Rect::new(
+        left - margin,
+        -HEAD - margin,
+        right + margin,
+        length + HEAD + margin,
+    );
     cell.add(Layer::PSd, implant);
     cell.add(Layer::ExtBlock, implant);
 }

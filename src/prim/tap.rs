@@ -25,7 +25,10 @@ pub fn strip(cell: &mut Cell, area: Rect, p_type: bool, net: &str) {
     for offset in contact_offsets(area.width()) {
         let x = area.x0 + offset;
         let y = area.y0 + inset;
-        cell.add(Layer::Cont, Rect::new(x, y, x + rules::CONT_SIZE, y + rules::CONT_SIZE));
+        cell.add(
+            Layer::Cont,
+            Rect::new(x, y, x + rules::CONT_SIZE, y + rules::CONT_SIZE),
+        );
     }
     if p_type {
         cell.add(Layer::PSd, area.grow(rules::PSD_ENCLOSE_ACTIV_PWELL));

@@ -38,7 +38,9 @@ impl Nm {
 
     pub fn new(nm: i64) -> Result<Nm, UnitError> {
         if nm % GRID_NM != 0 {
-            return Err(UnitError::OffGrid { text: format_um(nm) });
+            return Err(UnitError::OffGrid {
+                text: format_um(nm),
+            });
         }
         Ok(Nm(nm))
     }
@@ -55,7 +57,11 @@ impl Nm {
 
     pub fn parse_um(text: &str) -> Result<Nm, UnitError> {
         let off_grid = || UnitError::OffGrid {
-            text: text.trim().trim_end_matches("um").trim_end_matches('u').to_string(),
+            text: text
+                .trim()
+                .trim_end_matches("um")
+                .trim_end_matches('u')
+                .to_string(),
         };
         match parse_nm_exact(text) {
             None => Err(UnitError::NotANumber(text.to_string())),
@@ -86,7 +92,9 @@ impl Nm {
 
     /// The point midway between two coordinates.
     pub fn centre(low: Nm, high: Nm) -> Result<Nm, UnitError> {
-        let offset = (high - low).half().map_err(|_| UnitError::OddSteps(high - low))?;
+        let offset = (high - low)
+            .half()
+            .map_err(|_| UnitError::OddSteps(high - low))?;
         Ok(low + offset)
     }
 
@@ -139,7 +147,11 @@ fn parse_nm_exact(text: &str) -> Option<Option<i64>> {
     if fraction_trimmed.len() > 3 {
         return Some(None);
     }
-    let whole_nm: i64 = if whole.is_empty() { 0 } else { whole.parse::<i64>().ok()?.checked_mul(1000)? };
+    let whole_nm: i64 = if whole.is_empty() {
+        0
+    } else {
+        whole.parse::<i64>().ok()?.checked_mul(1000)?
+    };
     let fraction_nm: i64 = if fraction_trimmed.is_empty() {
         0
     } else {
@@ -228,14 +240,22 @@ mod tests {
     #[test]
     fn refuses_values_finer_than_a_nanometre() {
         for text in ["0.5001", "0.50001", "6.0000001"] {
-            assert!(matches!(Nm::parse_um(text), Err(UnitError::OffGrid { .. })), "{text}");
+            assert!(
+                matches!(Nm::parse_um(text), Err(UnitError::OffGrid { .. })),
+                "{text}"
+            );
         }
     }
 
     #[test]
     fn refuses_garbage() {
-        for text in ["", "abc", "1.2.3", "0,5", "1e-6", "--1", "u", "0.5 x", "nan"] {
-            assert!(matches!(Nm::parse_um(text), Err(UnitError::NotANumber(_))), "{text}");
+        for text in [
+            "", "abc", "1.2.3", "0,5", "1e-6", "--1", "u", "0.5 x", "nan",
+        ] {
+            assert!(
+                matches!(Nm::parse_um(text), Err(UnitError::NotANumber(_))),
+                "{text}"
+            );
         }
         assert!(Nm::parse_um("99999999999999999999").is_err());
     }
@@ -244,11 +264,17 @@ mod tests {
     fn centring_needs_an_even_step_count() {
         assert_eq!(Nm::centre(Nm::nm(0), Nm::nm(10)).unwrap(), Nm::nm(5));
         assert_eq!(Nm::centre(Nm::nm(100), Nm::nm(300)).unwrap(), Nm::nm(200));
-        assert!(matches!(Nm::centre(Nm::nm(0), Nm::nm(5)), Err(UnitError::OddSteps(_))));
+        assert!(matches!(
+            Nm::centre(Nm::nm(0), Nm::nm(5)),
+            Err(UnitError::OddSteps(_))
+        ));
         assert!(matches!(Nm::nm(295).half(), Err(UnitError::OddSteps(_))));
         assert_eq!(Nm::nm(290).half().unwrap(), Nm::nm(145));
         let message = Nm::nm(15).half().unwrap_err().to_string();
-        assert!(message.contains("0.015") && message.contains("odd"), "{message}");
+        assert!(
+            message.contains("0.015") && message.contains("odd"),
+            "{message}"
+        );
     }
 
     #[test]

@@ -43,8 +43,14 @@ pub fn encloses(shapes: &[Rect], point: (i64, i64)) -> bool {
     if shapes.is_empty() {
         return false;
     }
-    let mut xs: Vec<i64> = shapes.iter().flat_map(|r| [r.x0.value(), r.x1.value()]).collect();
-    let mut ys: Vec<i64> = shapes.iter().flat_map(|r| [r.y0.value(), r.y1.value()]).collect();
+    let mut xs: Vec<i64> = shapes
+        .iter()
+        .flat_map(|r| [r.x0.value(), r.x1.value()])
+        .collect();
+    let mut ys: Vec<i64> = shapes
+        .iter()
+        .flat_map(|r| [r.y0.value(), r.y1.value()])
+        .collect();
     xs.sort();
     xs.dedup();
     ys.sort();
@@ -53,7 +59,10 @@ pub fn encloses(shapes: &[Rect], point: (i64, i64)) -> bool {
     let covered = |i: usize, j: usize| {
         let (cx, cy) = (xs[i] + xs[i + 1], ys[j] + ys[j + 1]);
         shapes.iter().any(|r| {
-            2 * r.x0.value() < cx && cx < 2 * r.x1.value() && 2 * r.y0.value() < cy && cy < 2 * r.y1.value()
+            2 * r.x0.value() < cx
+                && cx < 2 * r.x1.value()
+                && 2 * r.y0.value() < cy
+                && cy < 2 * r.y1.value()
         })
     };
     let find = |values: &[i64], v: i64| values.windows(2).position(|w| w[0] <= v && v < w[1]);

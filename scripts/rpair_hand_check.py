@@ -41,7 +41,7 @@ def check(text, w_um=0.5, l_um=6.0, fingers=4):
     figures = read_figures(text)
     name, deviation = worst_deviation(figures, hand)
     message = (
-        f"rpair at tt: {name} = {figures[name]:.2f} ohm against {hand:.2f} ohm by hand, "
+        f"rpair at tt: {name} = {figures[name]:.2f} ohm against {hand:.2f} ohm from the hand calculation, "
         f"{100 * deviation:+.2f} % (limit {100 * TOLERANCE:.0f} %)"
     )
     return abs(deviation) <= TOLERANCE, message

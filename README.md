@@ -104,7 +104,7 @@ The figures below come from `signoff run signoff/prims.toml` in `make check` unl
 | figure | tt, 27 C | ss, 125 C | ff, -40 C |
 | --- | --- | --- | --- |
 | rpair mismatch, sigma of 40 samples (limit 1.0 %) | 0.765 % | | |
-| resistor A of rpair (`make figures`; 796.72 ohm by hand) | 796.72 ohm | | |
+| resistor A of rpair (`make figures`; the hand calculation gives 796.72 ohm) | 796.72 ohm | | |
 | delay_cell stage delay, ring voltage 1.2 V | 53.9 ps | 70.1 ps | 41.3 ps |
 | the same, 0.8 V | 188 ps | 239 ps | 138 ps |
 | the same, 0.6 V | 1078 ps | 1358 ps | 655 ps |
@@ -115,7 +115,7 @@ The figures below come from `signoff run signoff/prims.toml` in `make check` unl
 
 The delay bench (tb/delay.sp) drives a chain of four cells differentially and measures the second against the first, and the skew is the time between the mid-rail crossings of the second cell's two outputs. The output that rises on its PMOS leads, and the gap grows as the ring voltage falls, because the NMOS sources sit above their bodies. The lowest ring voltage is stepped down in 25 mV steps (tb/delay_vmin.sp). At ss and -40 C, a crossing outside the configured corners, the schematic cell needs 0.600 V (`signoff sim` of delay_vmin with `--schematic --corner ss --at temp=-40`, not run in CI).
 
-The resistor's hand value comes from the sheet and end resistance of the kit's rppd model (`scripts/rppd_hand.py`), and `tests/test_rppd_hand.py` holds it to ngspice within 3 %. The stage delay at tt and 1.2 V is estimated by hand from the devices' drive currents and the node capacitance (`scripts/delay_hand.py`) at 46.1 ps, against 42.0 ps for the schematic chain, and `tests/test_delay_hand.py` holds the ratio between 0.7 and 1.4.
+The resistor's hand value comes from the sheet and end resistance of the kit's rppd model (`scripts/rppd_hand.py`), and `tests/test_rppd_hand.py` holds it to ngspice within 3 %. A hand calculation of the stage delay at tt and 1.2 V from the devices' drive currents and the node capacitance (`scripts/delay_hand.py`) gives 46.1 ps, against 42.0 ps for the schematic chain, and `tests/test_delay_hand.py` holds the ratio between 0.7 and 1.4.
 
 | run | time |
 | --- | --- |

@@ -1,6 +1,6 @@
 # Review table
 
-Each finding of the design review of the plan is listed with the test or run that shows its fix and its state in this repository. A finding whose block is not built yet is open, and its block's rows stand in `signoff/pending`.
+Each finding of the design review of the glade-ring architecture is listed with the test or run that shows its fix and its state in this repository. A finding whose block is not built yet is open, and its block's rows stand in `signoff/pending`.
 
 | id | finding | shown by | state |
 | --- | --- | --- | --- |
@@ -19,7 +19,7 @@ Each finding of the design review of the plan is listed with the test or run tha
 
 ## Second review
 
-A second reading of the plan raised three cases. Each is kept here with the run that shows it and its state.
+A second reading of the architecture raised three cases. Each is kept here with the run that shows it and its state.
 
 | id | case | shown by | state |
 | --- | --- | --- | --- |

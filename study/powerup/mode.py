@@ -10,7 +10,11 @@ PHASES = 2 * STAGES
 def load(path):
     with open(path) as handle:
         names = handle.readline().split()
-    data = np.loadtxt(path, skiprows=1)
+    data = np.loadtxt(path, skiprows=1, comments=None, ndmin=2)
+    if len(data) < 2 or data.shape[1] != len(names):
+        raise ValueError(f"{path}: {len(data)} rows of {data.shape[1]} columns under {len(names)} names")
+    if not np.isfinite(data).all():
+        raise ValueError(f"{path}: value not finite")
     columns = {name: data[:, k] for k, name in enumerate(names)}
     phases = np.array([columns[f"v(p{j})"] for j in range(PHASES)])
     return columns["time"], phases

@@ -43,3 +43,12 @@ The study ran a schematic ring of 15 delay cells at tt, 27 C, vin = 0.6 V, with 
 | three wavefronts set | both | 0 to 10 each | 22 of 22 | | 283 to 291, 514 to 519 |
 
 Every trapped run reached the harmonic mode within 12 ns and stayed in it, two of them for 1 us. The harmonic mode runs at 2.2 to 2.6 times the fundamental. The ss and ff corners, rppd resistors, the extracted pair, samplers on the phases and transient noise were not simulated.
+
+## Mode finder
+
+study/powerup/mode.py reads a run's phase record and gives the frequency from the crossings of p0 minus p15 over the last third of the run, with hysteresis at 20 % of the differential swing, and the mode as the number of wavefronts in the loop. A record with under 0.1 V of differential swing is reported as stopped or common mode, and a missing or garbled record fails. tests/test_powerup_mode.py checks it on synthetic records. Two of its cases are listed misses (strict xfail):
+
+| case | miss |
+| --- | --- |
+| third-harmonic mode with unequally spaced wavefronts | the frequency is off by up to 1.6 %, because the crossings are counted over the window and not over whole turns of the loop |
+| a swinging ring with too few crossings in the window | it is reported as stopped instead of failing as too short to measure |

@@ -120,8 +120,9 @@ The resistor's hand value comes from the sheet and end resistance of the kit's r
 | run | time |
 | --- | --- |
 | `glade prim rpair` with the example arguments (`/usr/bin/time` on the release build) | under 10 ms |
-| `signoff run signoff/prims.toml`, whole, on 8 cores | 6 s before the delay cell, 10 s with it (`.ci/run` on a clean clone, then `make check`) |
-| `.ci/run`, whole, on 8 cores | 40 s before the delay cell |
+| `signoff run signoff/prims.toml`, whole, on 8 cores | 6 s before the delay cell (`.ci/run` on a clean clone), 10 s with it (`make check`) |
+| `signoff run signoff/prims.toml`, whole, on 2 cores | 28 s (`.ci/run` on a clean clone under `taskset -c 0,1`, empty HOME) |
+| `.ci/run`, whole | 40 s on 8 cores before the delay cell; 100 s on 2 cores with it, building the crate from an empty cargo cache |
 
 ## Open items
 

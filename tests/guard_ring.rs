@@ -31,7 +31,6 @@ fn flood_check_sees_a_gap() {
 struct Ring {
     cell: glade::layout::gds::ReadCell,
     activ: Vec<Rect>,
-    outer: Rect,
     centre: (i64, i64),
 }
 
@@ -85,7 +84,6 @@ fn closed_ring(folder: &std::path::Path, kind: &str, w: &str, h: &str, port: &st
     Ring {
         cell,
         activ,
-        outer,
         centre,
     }
 }

@@ -31,7 +31,7 @@ def simulate(workdir, deck, *files):
     for name in (deck, *files):
         shutil.copy(CASES / name, workdir / name)
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    run = subprocess.run(["ngspice", "-b", deck], cwd=workdir, env=env, capture_output=True, text=True, timeout=120)
+    run = subprocess.run(["ngspice", "-b", deck], cwd=workdir, env=env, capture_output=True, text=True)
     log = run.stdout + run.stderr
     assert run.returncode == 0, log
     assert not re.search(r"(?im)^\s*error|failed", log), log

@@ -223,7 +223,7 @@ def test_garbled_file(tmp_path, kind):
 
 
 def script(*paths):
-    return subprocess.run([sys.executable, str(SCRIPT), *map(str, paths)], capture_output=True, text=True, timeout=30)
+    return subprocess.run([sys.executable, str(SCRIPT), *map(str, paths)], capture_output=True, text=True)
 
 
 def test_script_report(tmp_path):

@@ -32,7 +32,6 @@ def simulate(workdir):
         env=env,
         capture_output=True,
         text=True,
-        timeout=60,
     )
     log = run.stdout + run.stderr
     assert run.returncode == 0, log

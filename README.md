@@ -22,7 +22,7 @@ The project needs these on the machine, and CI fails when one is missing:
 | `signoff` | the project's sign-off command; only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed stands in `signoff/pending` |
 | ngspice, Magic, Netgen, KLayout | simulation, extraction, LVS and DRC, called by `signoff` and by the tests |
 | the IHP SG13G2 kit under `$PDK_ROOT` | models, rules and decks |
-| Rust (cargo), Python 3 with pytest | `glade` and the tests; `.ci/run` installs pytest |
+| Rust (cargo), Python 3 with pytest and NumPy | `glade` and the tests; `.ci/run` installs pytest and NumPy |
 
 ## Commands
 

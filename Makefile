@@ -2,7 +2,7 @@ GLADE := target/release/glade
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 CORES := $(shell nproc)
-CELLS := rpair guard_p guard_n inverter_pair mirror delay_cell
+CELLS := rpair guard_p guard_n lv_nmos lv_pmos inverter_pair mirror delay_cell
 
 .PHONY: all cells glade views test check signoff sign-off drc lvs pex figures pending clean
 
@@ -15,6 +15,8 @@ cells: glade
 	$(GLADE) prim rpair --dev rppd --w 0.5 --l 6 --fingers 4 --dummies 1 -o build/rpair
 	$(GLADE) prim guard --kind p -o build/guard_p
 	$(GLADE) prim guard --kind n -o build/guard_n
+	$(GLADE) prim mos --dev sg13_lv_nmos --w 1 --l 0.5 --ng 4 -o build/lv_nmos
+	$(GLADE) prim mos --dev sg13_lv_pmos --w 0.295 --l 0.13 --ng 2 -o build/lv_pmos
 	$(GLADE) prim inverter-pair --wn 0.3 --wp 0.6 -o build/inverter_pair
 	$(GLADE) prim mirror --w 1 --l 0.5 --fingers 4 --dummies 1 -o build/mirror
 	$(GLADE) prim delay --wn 0.3 --wp 0.6 --wn-aux 0.15 --wp-aux 0.3 -o build/delay_cell

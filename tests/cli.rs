@@ -288,6 +288,19 @@ fn issue_commands_write_their_views() {
         (vec!["prim", "guard", "--kind", "n"], "guard_n"),
         (
             vec![
+                "prim",
+                "mos",
+                "--dev",
+                "sg13_lv_pmos",
+                "--w",
+                "0.295",
+                "--ng",
+                "2",
+            ],
+            "lv_pmos",
+        ),
+        (
+            vec![
                 "prim", "delay", "--wn", "0.3", "--wp", "0.6", "--wn-aux", "0.15", "--wp-aux",
                 "0.3",
             ],
@@ -311,4 +324,33 @@ fn issue_commands_write_their_views() {
             );
         }
     }
+}
+
+#[test]
+fn refused_transistors() {
+    refused(
+        &["prim", "mos"],
+        "--dev sg13_lv_nmos or --dev sg13_lv_pmos is required",
+    );
+    refused(&["prim", "mos", "--dev", "nokit"], "unknown device 'nokit'");
+    refused(
+        &["prim", "mos", "--dev", "rppd"],
+        "rppd is not a transistor",
+    );
+    refused(
+        &["prim", "mos", "--dev", "sg13_lv_nmos", "--w", "0.145"],
+        "width 0.145 um is below the minimum of 0.15 um",
+    );
+    refused(
+        &["prim", "mos", "--dev", "sg13_lv_pmos", "--l", "0.125"],
+        "length 0.125 um is below the minimum of 0.13 um",
+    );
+    refused(
+        &["prim", "mos", "--dev", "sg13_lv_nmos", "--ng", "0"],
+        "needs at least one finger",
+    );
+    refused(
+        &["prim", "mos", "--dev", "sg13_lv_nmos", "--w", "0.2951"],
+        "0.2951 um is off the 5 nm grid",
+    );
 }

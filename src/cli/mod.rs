@@ -3,13 +3,14 @@ use crate::layout::Library;
 use crate::netlist::Subckt;
 use crate::output::{self, Views};
 use crate::pdk::Device;
+use crate::prim::mos::Mos;
 use crate::prim::{guard, inverter_pair, mirror, rpair};
 use crate::units::Nm;
 use crate::{input, Error};
 use std::path::{Path, PathBuf};
 
 const USAGE: &str =
-    "usage: glade prim rpair|guard|inverter-pair|mirror|delay [--option value ...] [-o folder]";
+    "usage: glade prim rpair|guard|mos|inverter-pair|mirror|delay [--option value ...] [-o folder]";
 
 /// Options of one command, each given at most once.
 struct Options {
@@ -92,6 +93,7 @@ pub fn run(args: &[String]) -> Result<String, Error> {
         ["prim", "inverter-pair"] => prim_inverter_pair(&args[2..]),
         ["prim", "delay"] => prim_delay(&args[2..]),
         ["prim", "mirror"] => prim_mirror(&args[2..]),
+        ["prim", "mos"] => prim_mos(&args[2..]),
         ["prim", other] => Err(input(format!("unknown primitive '{other}'; {USAGE}"))),
         ["help"] | ["--help"] | ["-h"] => Ok(format!("{USAGE}\n")),
         _ => Err(input(USAGE)),
@@ -193,4 +195,20 @@ fn prim_mirror(args: &[String]) -> Result<String, Error> {
     let params = mirror::Params::new(width, length, fingers, dummies)
         .map_err(|e| input(format!("prim mirror: {e}")))?;
     write_one(&out, &mirror::layout(&params), &mirror::schematic(&params))
+}
+
+fn prim_mos(args: &[String]) -> Result<String, Error> {
+    let mut options = Options::parse("prim mos", args, &["dev", "w", "l", "ng", "out"])?;
+    let device: Device = options
+        .text("dev")
+        .ok_or_else(|| input("prim mos: --dev sg13_lv_nmos or --dev sg13_lv_pmos is required"))?
+        .parse()
+        .map_err(|e| input(format!("prim mos: {e}")))?;
+    let width = options.length("w", "1")?;
+    let length = options.length("l", "0.13")?;
+    let fingers = options.count("ng", 1)?;
+    let mos =
+        Mos::new(device, width, length, fingers).map_err(|e| input(format!("prim mos: {e}")))?;
+    let out = options.out(&format!("build/{}", mos.cell_name()));
+    write_one(&out, &mos.layout(), &mos.schematic())
 }

@@ -1,5 +1,6 @@
+use super::tap;
 use crate::geom::Rect;
-use crate::layout::Cell;
+use crate::layout::{Cell, Library, PinDirection, PinUse};
 use crate::netlist::{length_param, Subckt};
 use crate::pdk::{rules, Device, Layer};
 use crate::units::Nm;
@@ -291,6 +292,73 @@ impl Mos {
             activ_low,
             activ_high,
         }
+    }
+}
+
+impl Mos {
+    /// Name of the cell that holds this device alone.
+    pub fn cell_name(&self) -> &'static str {
+        match self.device {
+            Device::LvPmos => "lv_pmos",
+            _ => "lv_nmos",
+        }
+    }
+
+    /// The device alone with its body tap below it, ports d, g, s and b.
+    pub fn layout(&self) -> Library {
+        let mut cell = Cell::new(self.cell_name());
+        let placed = self.draw(&mut cell, Nm::ZERO, Nm::ZERO, ["d", "g", "s"], true);
+        let source_bar = placed.source_bar.expect("drawn with bars");
+        let drain_bar = placed.drain_bar.expect("drawn with bars");
+        let nm = Nm::nm;
+
+        // the tap keeps pSD.i or pSD.j from the gate and Metal1 space to the source bar
+        let top = (placed.activ_low - nm(330)).min(source_bar.y0 - nm(180));
+        let length = self.drawing().strip_length;
+        let body = Rect::new(Nm::ZERO, top - tap::TAP_HEIGHT, length, top);
+        let pmos = self.device == Device::LvPmos;
+        tap::strip(&mut cell, body, !pmos, "b");
+        if pmos {
+            cell.add(
+                Layer::NWell,
+                Rect::new(
+                    -nm(310),
+                    body.y0 - nm(240),
+                    length + nm(310),
+                    placed.activ_high.max(placed.gate_pad.y1 - nm(300)) + nm(310),
+                ),
+            );
+        }
+        cell.add_pin(
+            "g",
+            Layer::Metal1,
+            placed.gate_pad,
+            PinDirection::Input,
+            PinUse::Signal,
+        );
+        cell.add_pin(
+            "s",
+            Layer::Metal1,
+            source_bar,
+            PinDirection::Inout,
+            PinUse::Signal,
+        );
+        cell.add_pin(
+            "d",
+            Layer::Metal2,
+            drain_bar,
+            PinDirection::Inout,
+            PinUse::Signal,
+        );
+        let body_use = if pmos { PinUse::Power } else { PinUse::Ground };
+        cell.add_pin("b", Layer::Metal1, body, PinDirection::Inout, body_use);
+        cell.into_library()
+    }
+
+    pub fn schematic(&self) -> Subckt {
+        let mut subckt = Subckt::new(self.cell_name(), &["d", "g", "s", "b"]);
+        self.add_to(&mut subckt, "M1", ["d", "g", "s", "b"]);
+        subckt
     }
 }
 

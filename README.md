@@ -2,7 +2,7 @@
 
 glade-ring designs the analog blocks of a VCO-based ADC front end on IHP SG13G2 at a 1.2 V supply, using sg13_lv_nmos, sg13_lv_pmos and the rppd poly resistor. The blocks are drawn by `glade`, a Rust program in this repository. Every command of `glade` writes a SPICE subcircuit, a GDS layout and a LEF abstract of each cell it makes, and the cells are judged by the machine's sign-off command `signoff`.
 
-This release draws the primitives of the ring VCO: the interdigitated rppd pair `rpair`, the p+ substrate ring `guard_p`, the n-well ring `guard_n`, the inverter pair `inverter_pair`, the NMOS current mirror `mirror` and the differential delay cell `delay_cell` of the reference paper (A highly linear VCO for use in VCO-ADCs, Fig. 2).
+This release draws the primitives of the ring VCO: the interdigitated rppd pair `rpair`, the p+ substrate ring `guard_p`, the n-well ring `guard_n`, single transistors `lv_nmos` and `lv_pmos`, the inverter pair `inverter_pair`, the NMOS current mirror `mirror` and the differential delay cell `delay_cell` of the reference paper (A highly linear VCO for use in VCO-ADCs, Fig. 2).
 
 ## Set-up
 
@@ -31,13 +31,14 @@ The project needs these on the machine, and CI fails when one is missing:
 | `glade prim rpair --dev rppd --w 0.5 --l 6 --fingers 4 --dummies 1 -o build/rpair` | rpair |
 | `glade prim guard --kind p [--w 5 --h 5] [-o build/guard_p]` | guard_p |
 | `glade prim guard --kind n [--w 5 --h 5] [-o build/guard_n]` | guard_n |
+| `glade prim mos --dev sg13_lv_nmos --w 1 --l 0.5 --ng 4 [-o build/lv_nmos]` | lv_nmos (lv_pmos for `--dev sg13_lv_pmos`) |
 | `glade prim inverter-pair --wn 0.3 --wp 0.6 [-o build/inverter_pair]` | inverter_pair |
 | `glade prim mirror --w 1 --l 0.5 --fingers 4 --dummies 1 [-o build/mirror]` | mirror |
 | `glade prim delay --wn 0.3 --wp 0.6 --wn-aux 0.15 --wp-aux 0.3 [-o build/delay_cell]` | delay_cell |
 
 Lengths are in micrometres and must lie on the 5 nm grid. For `rpair`, `--fingers` is the finger count of each resistor and must be even, because the centroids of the two resistors meet at the row centre only for an even count, and `--dummies` dummy fingers stand at each end of the row. For `guard` the `--w` and `--h` options give the opening inside the ring's Activ, at least 1 um each for the p ring and 1.1 um for the n ring. For `mirror`, `--fingers` is the finger count of each device and must be a multiple of 4, because fingers that share a drain go in pairs and the pairs in the order ABBA. Transistors take widths from 0.15 um and lengths from 0.13 um. The inverter pair and the main devices of the delay cell start at 0.3 um, and the auxiliary devices of the delay cell may not be wider than the main ones. Bad input is refused with a one-line message and exit code 2, and the earlier views in the output folder are left as they were.
 
-Every transistor is drawn by the project's own drawer with contacted source and drain columns and its gate contacts outside the Activ. A finger narrower than 0.3 um gets Activ widened to 0.3 um around each contact (a dog-bone), and a finger whose width is an odd number of 5 nm steps has its contacts one grid step below the centre.
+Every transistor follows the project's own drawer (src/prim/mos.rs): `--w` is the width of one finger, the fingers share source and drain columns of contacts, and the gate contacts sit outside the Activ on one poly head. A finger narrower than 0.3 um gets Activ widened to 0.3 um around each contact (a dog-bone), and a finger whose width is an odd number of 5 nm steps has its contacts one grid step below the centre.
 
 ## Cells
 
@@ -63,6 +64,17 @@ guard_p is a closed ring of p+ substrate tap (Activ with pSD, contacts and Metal
 | --- | --- | --- | --- |
 | guard_p | vss | Metal1 | the ring |
 | guard_n | vdd | Metal1 | the ring and its NWell |
+
+### lv_nmos and lv_pmos
+
+One transistor of `--ng` fingers with its body tap below it. The sources join a Metal1 bar below the device and the drains a Metal2 bar across it. The PMOS sits in an NWell tied by an n+ tap, the NMOS on the substrate with a p+ tap. The cells signed off are an NMOS of 4 fingers of 1 um by 0.5 um and a PMOS of 2 fingers of 0.295 um by 0.13 um, which has a dog-bone and contacts one grid step below the centre.
+
+| port | layer | meaning |
+| --- | --- | --- |
+| d | Metal2 | drain bar |
+| g | Metal1 | gate pad |
+| s | Metal1 | source bar |
+| b | Metal1 | body tap |
 
 ### inverter_pair
 

@@ -129,6 +129,15 @@ The delay bench (tb/delay.sp) drives a chain of four cells differentially and me
 
 The resistor's hand value comes from the sheet and end resistance of the kit's rppd model (`scripts/rppd_hand.py`), and `tests/test_rppd_hand.py` holds it to ngspice within 3 %. A hand calculation of the stage delay at tt and 1.2 V from the devices' drive currents and the node capacitance (`scripts/delay_hand.py`) gives 46.1 ps, against 42.0 ps for the schematic chain, and `tests/test_delay_hand.py` holds the ratio between 0.7 and 1.4.
 
+Sizes other than the examples were drawn by `glade` and run through `signoff run --only drc,lvs` in a scratch configuration with the same corners, outside CI. Each passed both checks:
+
+| command | sizes |
+| --- | --- |
+| `prim delay` | `--wn 0.6 --wp 1.2 --wn-aux 0.3 --wp-aux 0.6`, and `--wn 1.005 --wp 2 --wn-aux 0.295 --wp-aux 0.15` |
+| `prim inverter-pair` | `--wn 1 --wp 2.005`, and `--wn 0.6 --wp 0.3` |
+| `prim mirror` | `--w 0.3 --l 0.13 --fingers 8 --dummies 2`, `--w 2.005 --l 1 --fingers 4 --dummies 0`, and `--w 0.645 --l 0.135 --fingers 4 --dummies 1` |
+| `prim mos` | NMOS `--w 0.15 --ng 1`, PMOS `--w 0.6 --ng 3`, and NMOS `--w 0.645 --l 0.135 --ng 2` |
+
 | run | time |
 | --- | --- |
 | `glade prim rpair` with the example arguments (`/usr/bin/time` on the release build) | under 10 ms |

@@ -139,7 +139,7 @@ fn half(
     plan: &Plan,
     nets: [&str; 3],
     mirror: bool,
-) -> (Rect, Rect, Rect) {
+) -> (Rect, Rect) {
     let [input, output, other] = nets;
     let place = |r: Rect| {
         if mirror {
@@ -291,7 +291,7 @@ fn half(
             plan.pmos_top + nm(300),
         ),
     );
-    (place(main_pad), place(drain), place(aux_pad))
+    (place(main_pad), place(drain))
 }
 
 pub fn layout(params: &Params) -> Library {
@@ -301,8 +301,8 @@ pub fn layout(params: &Params) -> Library {
     let base = plan.base;
     let right = HALF_WIDTH * 2;
 
-    let (inp, outp, _) = half(&mut cell, params, &plan, ["inp", "outp", "outn"], false);
-    let (inn, outn, _) = half(&mut cell, params, &plan, ["inn", "outn", "outp"], true);
+    let (inp, outp) = half(&mut cell, params, &plan, ["inp", "outp", "outn"], false);
+    let (inn, outn) = half(&mut cell, params, &plan, ["inn", "outn", "outp"], true);
 
     // cross-coupling: the only shapes that are not mirrored, one track a net
     let via = |x: i64, y: Nm| Rect::new(nm(x), y, nm(x + 190), y + nm(190));

@@ -142,8 +142,8 @@ Sizes other than the examples were drawn by `glade` and run through `signoff run
 | --- | --- |
 | `glade prim rpair` with the example arguments (`/usr/bin/time` on the release build) | under 10 ms |
 | `signoff run signoff/prims.toml`, whole, on 8 cores | 6 s before the delay cell (`.ci/run` on a clean clone), 10 s with it (`make check`) |
-| `signoff run signoff/prims.toml`, whole, on 2 cores | 28 s (`.ci/run` on a clean clone under `taskset -c 0,1`, empty HOME) |
-| `.ci/run`, whole | 40 s on 8 cores before the delay cell; 100 s on 2 cores with it, building the crate from an empty cargo cache |
+| `signoff run signoff/prims.toml`, whole, on 2 cores | 28 s (`.ci/run` on a clean clone under `taskset -c 0,1`, empty HOME, with all eight cells) |
+| `.ci/run`, whole | 43 s on 8 cores and 103 s on 2 cores with all eight cells, building the crate from an empty cargo cache |
 
 ## Open items
 

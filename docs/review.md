@@ -9,7 +9,7 @@ Each finding of the design review of the glade-ring architecture is listed with 
 | DR3 | R1 = R2 misses the linearity row | the study's ratio table at three corners and the linearity row | open: the study is not run |
 | DR4 | pair mismatch is over budget at the first sizes | for the resistors, the even finger count: `glade prim rpair` refuses an odd count (tests `odd_fingers` in tests/cli.rs and `refused_counts` in src/prim/rpair.rs), and the centroids of A and B are equal to the nanometre (tests/rpair_geometry.rs); for the pair, the 40-sample schematic run and the pair_mismatch row | resistors: the example rpair has a sigma of 0.765 % over 40 samples at tt (`signoff run signoff/prims.toml`); pair: open |
 | DR5 | each phase carries two sampler inputs | the tune bench with two sampler loads per phase, the sampler comparison run and the kickback run | open: no bench is written |
-| DR6 | CI does not fit 60 minutes on a 2-core machine | the CI log, which prints the core count and the wall time of each `signoff run` | met for the primitives: on a clean clone pinned to 2 cores, `.ci/run` took 100 s and `signoff run signoff/prims.toml` 28 s; the VCO and sampler benches, which carry most of the budget, are not written |
+| DR6 | CI does not fit 60 minutes on a 2-core machine | the CI log, which prints the core count and the wall time of each `signoff run` | met for the primitives: on a clean clone pinned to 2 cores, `.ci/run` took 103 s and `signoff run signoff/prims.toml` 28 s; the VCO and sampler benches, which carry most of the budget, are not written |
 | DR7 | signs and folding of the reported figures | tests of the figure script with a falling curve and with A and B in both orders | open: the figure script is not written |
 | DR8 | start-up mode and measurement windows | a counter test with a common-mode waveform, and a tune run whose slowest step fits its window | open |
 | DR9 | the noise rule holds only for R1 = R2 | a sizing test against a hand calculation and against .noise | open: the sizing module is not written |

@@ -2,7 +2,7 @@ use crate::geom::Rect;
 use crate::layout::{Cell, Library, PinDirection, PinUse};
 use crate::netlist::Subckt;
 use crate::pdk::{rules, Layer};
-use crate::prim::mos::{Mos, CONT_PITCH};
+use crate::prim::mos::Mos;
 use crate::prim::tap;
 use crate::units::Nm;
 
@@ -195,13 +195,10 @@ fn half(
     // contacts of the source and drain columns; the shared column is drawn once
     let shared = if mirror { vec![] } else { vec![SHARED_X] };
     for x in [SOURCE_X, DRAIN_X].into_iter().chain(shared) {
-        for j in 0..n.contacts_per_column {
-            let y = plan.nmos_contact_bottom + CONT_PITCH * j;
-            cell.add(Layer::Cont, place(Rect::new(x, y, x + cont, y + cont)));
-        }
-        for j in 0..p.contacts_per_column {
-            let y = plan.pmos_contact_bottom + CONT_PITCH * j;
-            cell.add(Layer::Cont, place(Rect::new(x, y, x + cont, y + cont)));
+        let nmos = Mos::column(&n, x, plan.nmos_contact_bottom);
+        let pmos = Mos::column(&p, x, plan.pmos_contact_bottom);
+        for contact in nmos.into_iter().chain(pmos) {
+            cell.add(Layer::Cont, place(contact));
         }
     }
 

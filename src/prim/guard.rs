@@ -1,3 +1,4 @@
+use super::tap;
 use crate::geom::Rect;
 use crate::layout::{Cell, Library, PinDirection, PinUse};
 use crate::netlist::Subckt;
@@ -11,9 +12,6 @@ pub const DEFAULT_INNER_HEIGHT: &str = "5";
 
 /// Width of the ring's Activ and Metal1.
 pub const RING_WIDTH: Nm = Nm::nm(360);
-pub const CONT_PITCH: Nm = Nm::nm(360);
-/// Least distance from the end of a side to its first contact.
-pub const CONT_END: Nm = Nm::nm(100);
 pub const MAX_OPENING: Nm = Nm::nm(1_000_000);
 
 /// NWell beyond an n+ tie (NW.e).
@@ -104,15 +102,6 @@ impl Params {
     }
 }
 
-/// Contact positions along a side, centred and on the grid.
-fn contact_offsets(length: Nm) -> Vec<Nm> {
-    let usable = length - CONT_END * 2 - rules::CONT_SIZE;
-    let count = usable.value() / CONT_PITCH.value() + 1;
-    let spread = CONT_PITCH * (count - 1) + rules::CONT_SIZE;
-    let start = Nm::steps((length - spread).grid_steps() / 2);
-    (0..count).map(|k| start + CONT_PITCH * k).collect()
-}
-
 /// Draws a closed p+ tap ring around `opening`, on net `net`, and returns
 /// the ring's outer edge.
 pub fn draw_p_ring(cell: &mut Cell, opening: Rect, net: &str) -> Rect {
@@ -139,13 +128,13 @@ pub fn draw_ring(cell: &mut Cell, opening: Rect, kind: Kind, net: &str) -> Rect 
     }
     let inset = Nm::steps((RING_WIDTH - rules::CONT_SIZE).grid_steps() / 2);
     let size = rules::CONT_SIZE;
-    for offset in contact_offsets(outer.width()) {
+    for offset in tap::contact_offsets(outer.width()) {
         let x = outer.x0 + offset;
         for y in [outer.y0 + inset, opening.y1 + inset] {
             cell.add(Layer::Cont, Rect::new(x, y, x + size, y + size));
         }
     }
-    for offset in contact_offsets(opening.height()) {
+    for offset in tap::contact_offsets(opening.height()) {
         let y = opening.y0 + offset;
         for x in [outer.x0 + inset, opening.x1 + inset] {
             cell.add(Layer::Cont, Rect::new(x, y, x + size, y + size));
@@ -177,20 +166,6 @@ pub fn schematic(params: &Params) -> Subckt {
 #[cfg(test)]
 mod tests {
     use super::*;
-
-    #[test]
-    fn contacts_fit_each_side() {
-        for steps in [200, 201, 333, 1000] {
-            let length = Nm::steps(steps);
-            let offsets = contact_offsets(length);
-            assert!(!offsets.is_empty());
-            let first = offsets[0];
-            let last = *offsets.last().unwrap() + rules::CONT_SIZE;
-            assert!(first >= CONT_END, "{length}: first {first}");
-            assert!(length - last >= CONT_END, "{length}: last {last}");
-            assert!((first - (length - last)).abs() <= Nm::nm(5));
-        }
-    }
 
     #[test]
     fn opening_limits() {

@@ -125,13 +125,10 @@ fn inverter(
         None,
     );
     for x in [source_x, drain_x] {
-        for j in 0..n.contacts_per_column {
-            let y = n.contact_bottom + super::mos::CONT_PITCH * j;
-            add(cell, Layer::Cont, Rect::new(x, y, x + cont, y + cont), None);
-        }
-        for j in 0..p.contacts_per_column {
-            let y = plan.pmos_bottom + p.contact_bottom + super::mos::CONT_PITCH * j;
-            add(cell, Layer::Cont, Rect::new(x, y, x + cont, y + cont), None);
+        let nmos = Mos::column(&n, x, n.contact_bottom);
+        let pmos = Mos::column(&p, x, plan.pmos_bottom + p.contact_bottom);
+        for contact in nmos.into_iter().chain(pmos) {
+            add(cell, Layer::Cont, contact, None);
         }
     }
     add(

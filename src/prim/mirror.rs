@@ -1,6 +1,4 @@
-use super::mos::{
-    Mos, BAR_HALF_WIDTH, CONT_PITCH, GATE_HEAD, LANDING_HALF_HEIGHT, LANDING_HALF_WIDTH,
-};
+use super::mos::{Mos, BAR_HALF_WIDTH, GATE_HEAD, LANDING_HALF_HEIGHT, LANDING_HALF_WIDTH};
 use super::tap;
 use crate::geom::Rect;
 use crate::layout::{Cell, Library, PinDirection, PinUse};
@@ -116,12 +114,8 @@ pub fn layout(params: &Params) -> Library {
 
     cell.add(Layer::Activ, Rect::new(Nm::ZERO, Nm::ZERO, strip_length, w));
     for k in 0..=count {
-        for j in 0..d.contacts_per_column {
-            let y = d.contact_bottom + CONT_PITCH * j;
-            cell.add(
-                Layer::Cont,
-                Rect::new(column_x(k), y, column_x(k) + cont, y + cont),
-            );
+        for contact in Mos::column(&d, column_x(k), d.contact_bottom) {
+            cell.add(Layer::Cont, contact);
         }
     }
 

@@ -145,6 +145,17 @@ impl Mos {
         }
     }
 
+    /// The contacts of one source or drain column at `x`, the lowest at
+    /// `bottom` (the drawing's contact_bottom plus the channel's offset).
+    pub fn column(d: &Drawing, x: Nm, bottom: Nm) -> Vec<Rect> {
+        (0..d.contacts_per_column)
+            .map(|j| {
+                let y = bottom + CONT_PITCH * j;
+                Rect::new(x, y, x + rules::CONT_SIZE, y + rules::CONT_SIZE)
+            })
+            .collect()
+    }
+
     /// Contact count in the source and drain columns, gates aside.
     pub fn diffusion_contacts(&self) -> i64 {
         (self.fingers as i64 + 1) * self.drawing().contacts_per_column
@@ -179,9 +190,8 @@ impl Mos {
                 activ_high = activ_high.max(pad.y1 - y0);
                 cell.add(Layer::Activ, pad);
             }
-            for j in 0..d.contacts_per_column {
-                let y = d.contact_bottom + CONT_PITCH * j;
-                cell.add(Layer::Cont, at(x, y, x + cont, y + cont));
+            for contact in Mos::column(&d, x, d.contact_bottom) {
+                cell.add(Layer::Cont, contact.translate(x0, y0));
             }
             let net = if k % 2 == 0 { source } else { drain };
             let strap = at(x, d.strap_low, x + cont, d.strap_high);

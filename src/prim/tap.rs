@@ -34,3 +34,22 @@ pub fn strip(cell: &mut Cell, area: Rect, p_type: bool, net: &str) {
         cell.add(Layer::PSd, area.grow(rules::PSD_ENCLOSE_ACTIV_PWELL));
     }
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn contacts_fit_each_side() {
+        for steps in [200, 201, 333, 1000] {
+            let length = Nm::steps(steps);
+            let offsets = contact_offsets(length);
+            assert!(!offsets.is_empty());
+            let first = offsets[0];
+            let last = *offsets.last().unwrap() + rules::CONT_SIZE;
+            assert!(first >= TAP_CONT_END, "{length}: first {first}");
+            assert!(length - last >= TAP_CONT_END, "{length}: last {last}");
+            assert!((first - (length - last)).abs() <= Nm::nm(5));
+        }
+    }
+}

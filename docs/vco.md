@@ -42,7 +42,7 @@ The study ran a schematic ring of 15 delay cells at tt, 27 C, vin = 0.6 V, with 
 | three stages set | both | 0 to 10 each | 0 | | |
 | three wavefronts set | both | 0 to 10 each | 22 of 22 | | 283 to 291, 514 to 519 |
 
-Every trapped run reached the harmonic mode within 12 ns and stayed in it, two of them for 1 us. The harmonic mode runs at 2.2 to 2.6 times the fundamental. The ss and ff corners, rppd resistors, the extracted pair, samplers on the phases and transient noise were not simulated.
+Each row came from `python3 study/powerup/run.py --deck DECK --out FOLDER --scale S [--tramp T] --samples LIST` (powerup.sp for the ramps with T of 100p, 1n or 10n, seed_one.sp, seed_three.sp and seed_mode3.sp for the seeded starts, S of 1 or 4), followed by `python3 study/powerup/mode.py FOLDER/*/phases.dat`. The 1 us reruns added `--tstop 1u`. One 200 ns run costs about 18 s of CPU. Every trapped run reached the harmonic mode within 12 ns and stayed in it, two of them for 1 us. The harmonic mode runs at 2.2 to 2.6 times the fundamental. The ss and ff corners, rppd resistors, the extracted pair, samplers on the phases and transient noise were not simulated.
 
 ## Mode finder
 

@@ -125,7 +125,7 @@ The figures below come from `signoff run signoff/prims.toml` in `make check` unl
 | the same, 0.6 V | 459 ps | 563 ps | 281 ps |
 | lowest ring voltage at which delay_cell toggles within 20 ns | 0.500 V | 0.500 V | 0.475 V |
 
-The delay bench (tb/delay.sp) drives a chain of four cells differentially and measures the second against the first, and the skew is the time between the mid-rail crossings of the second cell's two outputs. The output that rises on its PMOS leads, and the gap grows as the ring voltage falls, because the NMOS sources sit above their bodies. The lowest ring voltage is stepped down in 25 mV steps (tb/delay_vmin.sp). At ss and -40 C, a crossing outside the configured corners, the schematic cell needs 0.600 V (`signoff sim` of delay_vmin with `--schematic --corner ss --at temp=-40`, not run in CI).
+The delay bench (tb/delay.sp) drives a chain of four cells differentially and measures the second against the first, and the skew is the time between the mid-rail crossings of the second cell's two outputs. The output that rises on its PMOS leads, and the gap grows as the ring voltage falls, because the NMOS sources sit above their bodies. The lowest ring voltage is stepped down in 25 mV steps (tb/delay_vmin.sp). At ss and -40 C, a crossing outside the configured corners, the schematic of the cell needs 0.600 V (`signoff sim` of delay_vmin with `--schematic --corner ss --at temp=-40` in a scratch configuration whose schematic was tests/cases/delay_cell_schematic.sp, the same eight devices; not run in CI, and not on the extracted cell).
 
 The resistor's hand value comes from the sheet and end resistance of the kit's rppd model (`scripts/rppd_hand.py`), and `tests/test_rppd_hand.py` holds it to ngspice within 3 %. A hand calculation of the stage delay at tt and 1.2 V from the devices' drive currents and the node capacitance (`scripts/delay_hand.py`) gives 46.1 ps, against 42.0 ps for the schematic chain, and `tests/test_delay_hand.py` holds the ratio between 0.7 and 1.4.
 

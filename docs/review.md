@@ -4,7 +4,7 @@ Each finding of the design review of the glade-ring architecture is listed with 
 
 | id | finding | shown by | state |
 | --- | --- | --- | --- |
-| DR1 | the ring stops at the top of the input range | the lowest ring voltage of the delay cell (row delay_cell_vring_min), a sizing test of the headroom rule, the study's ratio table, the tune bench at every corner and a cold start at ss and -40 C | open: the extracted delay_cell at its example sizes toggles within 20 ns down to 0.500 V at tt and ss and 0.475 V at ff (`signoff run signoff/prims.toml`, bench delay_vmin); the schematic cell needs 0.600 V at ss and -40 C (`signoff sim` of delay_vmin at that crossing, outside CI), so the headroom rule asks for at least 0.7 V on the ring at vin = 1.0 V at these sizes; the ring, VCO and sizing are not built |
+| DR1 | the ring stops at the top of the input range | the lowest ring voltage of the delay cell (row delay_cell_vring_min), a sizing test of the headroom rule, the study's ratio table, the tune bench at every corner and a cold start at ss and -40 C | open: the extracted delay_cell at its example sizes toggles within 20 ns down to 0.500 V at tt and ss and 0.475 V at ff (`signoff run signoff/prims.toml`, bench delay_vmin); the schematic of the cell (tests/cases/delay_cell_schematic.sp) needs 0.600 V at ss and -40 C (`signoff sim --schematic` of delay_vmin at that crossing, in a scratch configuration outside CI; the extracted cell was not run there), so the headroom rule asks for at least 0.7 V on the ring at vin = 1.0 V at these sizes; the ring, VCO and sizing are not built |
 | DR2 | a dead state after power-up at the top of the range | the descending tune bench from a supply ramp, and the crossing runs | open: the tune bench is not written |
 | DR3 | R1 = R2 misses the linearity row | the study's ratio table at three corners and the linearity row | open: the study is not run |
 | DR4 | pair mismatch is over budget at the first sizes | for the resistors, the even finger count: `glade prim rpair` refuses an odd count (tests `odd_fingers` in tests/cli.rs and `refused_counts` in src/prim/rpair.rs), and the centroids of A and B are equal to the nanometre (tests/rpair_geometry.rs); for the pair, the 40-sample schematic run and the pair_mismatch row | resistors: the example rpair has a sigma of 0.765 % over 40 samples at tt (`signoff run signoff/prims.toml`); pair: open |

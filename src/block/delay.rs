@@ -22,7 +22,7 @@ pub struct Params {
 }
 
 impl Params {
-    pub fn new(wn: Nm, wp: Nm, wn_aux: Nm, wp_aux: Nm, length: Nm) -> Result<Params, String> {
+    pub fn new(wn: Nm, wp: Nm, wn_aux: Nm, wp_aux: Nm) -> Result<Params, String> {
         let check =
             |name: &str, mos: Result<Mos, String>| mos.map_err(|e| format!("--{name}: {e}"));
         for (name, width) in [("wn", wn), ("wp", wp)] {
@@ -39,10 +39,10 @@ impl Params {
             return Err(format!("--wp-aux {wp_aux} um is wider than --wp {wp} um"));
         }
         Ok(Params {
-            main_n: check("wn", Mos::nmos(wn, length))?,
-            main_p: check("wp", Mos::pmos(wp, length))?,
-            aux_n: check("wn-aux", Mos::nmos(wn_aux, length))?,
-            aux_p: check("wp-aux", Mos::pmos(wp_aux, length))?,
+            main_n: check("wn", Mos::nmos(wn, LENGTH))?,
+            main_p: check("wp", Mos::pmos(wp, LENGTH))?,
+            aux_n: check("wn-aux", Mos::nmos(wn_aux, LENGTH))?,
+            aux_p: check("wp-aux", Mos::pmos(wp_aux, LENGTH))?,
         })
     }
 }
@@ -387,7 +387,7 @@ mod tests {
 
     fn example() -> Params {
         let nm = Nm::nm;
-        Params::new(nm(300), nm(600), nm(150), nm(300), nm(130)).unwrap()
+        Params::new(nm(300), nm(600), nm(150), nm(300)).unwrap()
     }
 
     #[test]
@@ -451,7 +451,7 @@ mod tests {
     #[test]
     fn refused_sizes_name_the_option() {
         let nm = Nm::nm;
-        let message = Params::new(nm(300), nm(600), nm(145), nm(300), nm(130)).unwrap_err();
+        let message = Params::new(nm(300), nm(600), nm(145), nm(300)).unwrap_err();
         assert!(message.starts_with("--wn-aux:"), "{message}");
     }
 }

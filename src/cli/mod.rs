@@ -176,7 +176,7 @@ fn prim_delay(args: &[String]) -> Result<String, Error> {
     let wn_aux = options.length("wn-aux", "0.15")?;
     let wp_aux = options.length("wp-aux", "0.3")?;
     let out = options.out("build/delay_cell");
-    let params = delay::Params::new(wn, wp, wn_aux, wp_aux, delay::LENGTH)
+    let params = delay::Params::new(wn, wp, wn_aux, wp_aux)
         .map_err(|e| input(format!("prim delay: {e}")))?;
     write_one(&out, &delay::layout(&params), &delay::schematic(&params))
 }

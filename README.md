@@ -147,4 +147,4 @@ Sizes other than the examples were drawn by `glade` and run through `signoff run
 
 ## Open items
 
-`signoff run signoff/prims.toml` ends in SIGNOFF OPEN, not PASS. Its lvs refuses guard_p and guard_n because these cells hold no device, only taps, which the analog lvs counts as wires. The row `prims:lvs:guard_*` in `signoff/pending` keeps them open as a fault of the tool, and the tests `guard_p_is_one_closed_ring_on_vss` and `guard_n_is_one_closed_ring_on_vdd` (tests/guard_ring.rs) stand in. They check that the Activ, the Metal1 and, for guard_n, the NWell of the ring each close around the opening, that the implant or well covers the tap, that every side holds contacts and that the port's label sits on the ring metal. Every other open item of the release is listed in `signoff/pending`, and the rules that the VCO must meet beyond its rows are in docs/vco.md.
+`signoff run signoff/prims.toml` ends in SIGNOFF OPEN, not PASS. Its lvs refuses guard_p and guard_n because these cells hold no device, only taps, which the analog lvs counts as wires. The row `prims:lvs:guard_*` in `signoff/pending` keeps them open as a fault of the tool, and the tests `guard_p_is_one_closed_ring_on_vss` and `guard_n_is_one_closed_ring_on_vdd` (tests/guard_ring.rs) stand in. They check that the Activ, the Metal1 and, for guard_n, the NWell of the ring each close around the opening, that the implant or well covers the tap, that every side holds contacts and that the port's label sits on the ring metal. Every other open item of the release is listed in `signoff/pending`, and the rules that the VCO must meet beyond its rows are in doc/vco.md.

@@ -48,7 +48,7 @@ The table holds the findings of the Design review of the first plan (DR1 to DR12
      - medium
      - CI is planned for 2 cores with about 80 CPU-minutes of ngspice split among the benches (DR20). Every bench is timed with ``signoff sim`` before it joins CI, and CI prints the core count and the time of each configuration.
      - The CI log of ``.ci/run``, which prints the core count and the wall time of each ``signoff run``.
-     - open for the VCO and sampler benches (``vco:spec:*`` and ``samp:spec``), which carry most of the budget and are not written. The primitives meet it: on a clean clone pinned to 2 cores, ``.ci/run`` took 103 s and ``signoff run signoff/prims.toml`` 28 s.
+     - open for the VCO and sampler benches (``vco:spec:*`` and ``samp:spec:*``), which carry most of the budget and are not written. The primitives meet it: on a clean clone pinned to 2 cores, ``.ci/run`` took 103 s and ``signoff run signoff/prims.toml`` 28 s.
    * - DR7
      - The tuning gain is negative, so a span taken as f(1.0 V) minus f(0.2 V) fails. A signed offset fails whenever VCO B is faster, a mismatch printed as a magnitude shows 0.6 of the true sigma, and i(vdd) is negative and shared by both VCOs.
      - medium
@@ -156,7 +156,7 @@ The table holds the findings of the Design review of the first plan (DR1 to DR12
      - high
      - Binding rows set from that run: decision within 450 ps at 10 mV at 0.65 V and 0.85 V common mode, no wrong decision over an alternating pattern, at most 6 fF per input averaged over a cycle and 2.0 mA for the bank. The VCO benches load every phase with 12 fF, and the offset is reported against its stretch row.
      - The clocked, load and bank benches of the sampler at every corner, and the run of the pair with clocked extracted samplers on every phase.
-     - open as ``glade:cell:strongarm``, ``glade:cell:samp``, ``samp:spec`` and ``glade:run:sampler_load``.
+     - open as ``glade:cell:strongarm``, ``glade:cell:samp``, ``samp:spec:*`` and ``glade:run:sampler_load``.
    * - DR25
      - A 4x ring with 12 fF per phase at a 20 ps step read its frequencies 0.08 % to 0.78 % low against a 2 ps step at ss and ff, which moved the linearity figure by up to 0.2 points of span, a third of the 0.6 % stretch row.
      - high

@@ -1,5 +1,6 @@
 """Compares the simulated resistors of rpair with the hand value of rppd_hand."""
 
+import math
 import re
 import sys
 from pathlib import Path
@@ -10,22 +11,41 @@ from rppd_hand import rppd_ohms  # noqa: E402
 
 TOLERANCE = 0.03
 FIGURES = ("ra_ohm", "rb_ohm")
+NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 
 
 def read_figures(text, corner="tt"):
     """Figures of the bench line for one corner in the output of signoff sim."""
-    lines = [line for line in text.splitlines() if line.startswith(f"rpair {corner}:")]
+    bench = f"rpair {corner}:"
+    lines = [line for line in text.splitlines() if line.startswith(bench)]
     if len(lines) != 1:
-        raise ValueError(f"expected one 'rpair {corner}:' line, found {len(lines)}")
+        raise ValueError(f"expected one '{bench}' line, found {len(lines)}")
+
+    # the raw text of a bad item is left out of the message, so that no bench output reaches the log
     figures = {}
-    for item in lines[0].split(":", 1)[1].split(","):
+    for position, item in enumerate(lines[0].split(":", 1)[1].split(","), start=1):
         match = re.fullmatch(r"\s*(\w+)=(\S+)\s*", item)
         if not match:
-            raise ValueError(f"cannot read '{item.strip()}'")
-        figures[match.group(1)] = float(match.group(2))
+            raise ValueError(f"item {position} of the '{bench}' line is not name=value")
+        name, text_value = match.groups()
+        if name in figures:
+            raise ValueError(f"{name} appears twice in the '{bench}' line")
+        try:
+            value = float(text_value)
+        except ValueError:
+            raise ValueError(f"the value of {name} is not a number") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{name} is {value}, not a finite number")
+        if not NUMBER.fullmatch(text_value):
+            raise ValueError(f"the value of {name} is not a plain number")
+        figures[name] = value
+
     missing = [name for name in FIGURES if name not in figures]
     if missing:
-        raise ValueError(f"no {', '.join(missing)} in the bench line")
+        raise ValueError(f"no {', '.join(missing)} in the '{bench}' line")
+    for name in FIGURES:
+        if figures[name] <= 0:
+            raise ValueError(f"{name} is {figures[name]:g} ohm, but a resistance must be positive")
     return figures
 
 
@@ -51,11 +71,21 @@ def main():
     if len(sys.argv) != 2:
         print("usage: rpair_hand_check.py SIM_OUTPUT", file=sys.stderr)
         return 2
+    path = sys.argv[1]
+
+    # a refusal is one line on stderr and never a verdict on stdout
     try:
-        passed, message = check(Path(sys.argv[1]).read_text())
-    except (OSError, ValueError) as error:
-        print(f"rpair hand check FAIL: {error}")
-        return 1
+        passed, message = check(Path(path).read_bytes().decode("utf-8"))
+    except OSError as error:
+        print(f"rpair_hand_check.py: {path}: {error.strerror or error}", file=sys.stderr)
+        return 2
+    except UnicodeDecodeError:
+        print(f"rpair_hand_check.py: {path}: not a text file", file=sys.stderr)
+        return 2
+    except ValueError as error:
+        print(f"rpair_hand_check.py: {path}: {error}", file=sys.stderr)
+        return 2
+
     print(f"rpair hand check {'PASS' if passed else 'FAIL'}: {message}")
     return 0 if passed else 1
 

@@ -1,3 +1,7 @@
+import bz2
+import gzip
+import lzma
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -16,7 +20,6 @@ STEP_S = 50e-12
 FUNDAMENTAL_DELAY_S = 300e-12
 HARMONIC_DELAY_S = 350e-12
 EQUAL_THREE = (0, 10, 20)
-FAILURES = (OSError, ValueError, KeyError, IndexError)
 
 
 def loop_frequency(fronts, delay_s):
@@ -149,13 +152,11 @@ def test_just_over_two_periods_in_window(tmp_path):
 
 
 def test_under_two_periods_in_window(tmp_path):
-    result = mode.analyse(ring(tmp_path / "phases.dat", 5.7, fronts=(7.5,)))
-    assert result["f_mhz"] is None
-    assert result["mode"] not in (1, 3)
+    path = ring(tmp_path / "phases.dat", 5.7, fronts=(7.5,))
+    with pytest.raises(ValueError, match=f"^{re.escape(str(path))}: 0.900 V of swing but only 2 rising crossings"):
+        mode.analyse(path)
 
 
-@pytest.mark.xfail(strict=True, reason="a swinging ring with too few crossings in the window is reported as stopped "
-                   "instead of failing as too short to measure")
 def test_under_two_periods_fails(tmp_path):
     with pytest.raises(ValueError):
         mode.analyse(ring(tmp_path / "phases.dat", 5.7, fronts=(7.5,)))
@@ -172,42 +173,169 @@ def test_runt_above_hysteresis(tmp_path):
     assert result["f_mhz"] * 1e6 > 1.5 * loop_frequency((0,), FUNDAMENTAL_DELAY_S)
 
 
+def retime(lines, change):
+    rows = [line.split() for line in lines[1:]]
+    time = change(np.array([float(row[0]) for row in rows]))
+    return lines[:1] + [" ".join([f"{t: .8e}"] + row[1:]) + "\n" for t, row in zip(time, rows)]
+
+
+def swap_columns(lines, first, second):
+    swapped = []
+    for line in lines[1:]:
+        values = line.split()
+        values[first], values[second] = values[second], values[first]
+        swapped.append(" ".join(values) + "\n")
+    return lines[:1] + swapped
+
+
 def garble(path, kind):
-    lines = ring(path, 12).read_text().splitlines(keepends=True)
+    text = ring(path, 12).read_text()
+    lines = text.splitlines(keepends=True)
     middle = len(lines) // 2
+
+    # binary and compressed records
+    if kind == "gzip":
+        path.write_bytes(gzip.compress(text.encode()))
+        return path
+    if kind == "bzip2":
+        path.write_bytes(bz2.compress(text.encode()))
+        return path
+    if kind == "xz":
+        path.write_bytes(lzma.compress(text.encode()))
+        return path
+    if kind == "random bytes":
+        path.write_bytes(np.random.default_rng(7).bytes(4096))
+        return path
+    if kind == "random bytes without NUL":
+        path.write_bytes(np.random.default_rng(7).bytes(4096).replace(b"\0", b"\xff"))
+        return path
+    if kind == "NUL bytes":
+        path.write_bytes(text.encode().replace(lines[middle].encode(), b"\0" * len(lines[middle])))
+        return path
+    if kind == "NUL padding":
+        path.write_bytes(text.encode() + b"\0" * 4096)
+        return path
+    if kind == "non-ASCII byte":
+        path.write_bytes(text.encode().replace(b"v(p3)", b"v(p\xb5)"))
+        return path
+
+    # header
     if kind == "empty":
         lines = []
     elif kind == "header only":
         lines = lines[:1]
-    elif kind == "one row":
-        lines = lines[:2]
     elif kind == "no header":
         lines = lines[1:]
+    elif kind == "blank header":
+        lines[0] = "\n"
+    elif kind == "phase missing":
+        lines[0] = lines[0].replace("v(p7) ", "")
+        lines = lines[:1] + [" ".join(line.split()[:8] + line.split()[9:]) + "\n" for line in lines[1:]]
+    elif kind == "time missing":
+        lines[0] = lines[0].replace("time ", "")
+        lines = lines[:1] + [" ".join(line.split()[1:]) + "\n" for line in lines[1:]]
+    elif kind == "phase renamed":
+        lines[0] = lines[0].replace("v(p7) ", "v(q7) ")
+    elif kind == "phase renamed to a bare name":
+        lines[0] = lines[0].replace("v(p7) ", "p7 ")
+    elif kind == "time renamed":
+        lines[0] = lines[0].replace("time ", "t ")
+    elif kind == "phase named twice":
+        lines[0] = lines[0].replace("v(ctrl) ", "v(p3) ")
+    elif kind == "scale before every vector":
+        names = lines[0].split()
+        lines = [" ".join(f"time {name}" for name in names[1:]) + "\n"]
+        lines += [" ".join(f"{line.split()[0]} {value}" for value in line.split()[1:]) + "\n"
+                  for line in text.splitlines()[1:]]
+
+    # time column
+    elif kind == "time and phase swapped":
+        lines = swap_columns(lines, 0, 8)
+    elif kind == "time and supply swapped":
+        lines = swap_columns(lines, 0, 32)
+    elif kind == "time constant":
+        lines = retime(lines, lambda time: np.full_like(time, 1e-9))
+    elif kind == "time reversed":
+        lines = lines[:1] + lines[:0:-1]
+    elif kind == "time steps back":
+        lines[middle], lines[middle + 1] = lines[middle + 1], lines[middle]
+    elif kind == "row repeated":
+        lines.insert(middle, lines[middle])
+    elif kind == "time before zero":
+        lines = retime(lines, lambda time: time - 1e-9)
+
+    # rows
+    elif kind == "one row":
+        lines = lines[:2]
     elif kind == "repeated header":
         lines.insert(middle, lines[0])
     elif kind == "commented row":
         lines[middle] = "#" + lines[middle]
-    elif kind in ("word in a row", "nan in a row"):
+    elif kind == "blank row":
+        lines.insert(middle, "\n")
+    elif kind in ("word in a row", "nan in a row", "inf in a row", "overflow in a row"):
         values = lines[-5].split()
-        values[1] = "ringing" if kind == "word in a row" else "nan"
+        values[1] = {"word in a row": "ringing", "nan in a row": "nan", "inf in a row": "-inf",
+                     "overflow in a row": "1e999"}[kind]
         lines[-5] = " ".join(values) + "\n"
     elif kind == "truncated last row":
         lines[-1] = lines[-1][:len(lines[-1]) // 2]
+    elif kind == "last value cut short":
+        lines[-1] = lines[-1].rstrip()[:-4]
     elif kind == "short row":
         lines[middle] = " ".join(lines[middle].split()[:-1]) + "\n"
     elif kind == "column dropped":
         lines = lines[:1] + [" ".join(line.split()[:-1]) + "\n" for line in lines[1:]]
     elif kind == "column added":
         lines = lines[:1] + [line.rstrip("\n") + " 0.0\n" for line in lines[1:]]
-    elif kind == "phase missing":
-        lines[0] = lines[0].replace("v(p7) ", "")
-        lines = lines[:1] + [" ".join(line.split()[:8] + line.split()[9:]) + "\n" for line in lines[1:]]
+    else:
+        raise AssertionError(f"no garble named {kind}")
     path.write_text("".join(lines))
     return path
 
 
-GARBLED = ["empty", "header only", "one row", "no header", "repeated header", "commented row", "word in a row",
-           "nan in a row", "truncated last row", "short row", "column dropped", "column added", "phase missing"]
+# each garbled record with the fault its message must name
+GARBLED = {
+    "gzip": "gzip compressed",
+    "bzip2": "bzip2 compressed",
+    "xz": "xz compressed",
+    "random bytes": "binary data, NUL byte at offset",
+    "random bytes without NUL": "not a text record, byte 0x",
+    "NUL bytes": "NUL byte at offset",
+    "NUL padding": "NUL byte at offset",
+    "non-ASCII byte": "not a text record, byte 0xb5",
+    "empty": "empty file",
+    "header only": "fewer than 2 rows",
+    "no header": "no header, line 1 holds numbers",
+    "blank header": "line 1 is blank",
+    "phase missing": r"header lacks v\(p7\)$",
+    "time missing": "header lacks time$",
+    "phase renamed": r"header lacks v\(p7\)$",
+    "phase renamed to a bare name": r"header lacks v\(p7\) and has unknown name p7$",
+    "time renamed": "header lacks time and has unknown name t$",
+    "phase named twice": r"header names v\(p3\) more than once$",
+    "scale before every vector": "header names time more than once$",
+    "time and phase swapped": "time does not rise at line",
+    "time and supply swapped": "time does not rise at line 3 ",
+    "time constant": "time does not rise at line 3 ",
+    "time reversed": "time does not rise at line 3 ",
+    "time steps back": "time does not rise at line",
+    "row repeated": "time does not rise at line",
+    "time before zero": "time starts at -1e-09 s, before zero",
+    "one row": "fewer than 2 rows",
+    "repeated header": "column time: cannot read 'time'",
+    "commented row": "holds 34 values under 33 names",
+    "blank row": "holds 0 values under 33 names",
+    "word in a row": r"column v\(p0\): cannot read 'ringing'",
+    "nan in a row": r"column v\(p0\): nan is not a finite number",
+    "inf in a row": r"column v\(p0\): -inf is not a finite number",
+    "overflow in a row": r"column v\(p0\): 1e999 is not a finite number",
+    "truncated last row": "has no newline, the record is cut short",
+    "last value cut short": "has no newline, the record is cut short",
+    "short row": "holds 32 values under 33 names",
+    "column dropped": "line 2 holds 32 values under 33 names",
+    "column added": "line 2 holds 34 values under 33 names",
+}
 
 
 def test_missing_file(tmp_path):
@@ -215,11 +343,20 @@ def test_missing_file(tmp_path):
         mode.analyse(tmp_path / "phases.dat")
 
 
-@pytest.mark.filterwarnings("ignore:loadtxt. input contained no data")
 @pytest.mark.parametrize("kind", GARBLED)
 def test_garbled_file(tmp_path, kind):
-    with pytest.raises(FAILURES):
-        mode.analyse(garble(tmp_path / "phases.dat", kind))
+    path = garble(tmp_path / "phases.dat", kind)
+    with pytest.raises(ValueError, match=f"^{re.escape(str(path))}: .*({GARBLED[kind]})"):
+        mode.analyse(path)
+
+
+def test_one_phase_pair_ringing(tmp_path):
+    time = np.arange(0, 12 / loop_frequency((0,), FUNDAMENTAL_DELAY_S), STEP_S)
+    phases = np.full((mode.PHASES, len(time)), 0.6)
+    phases[0] += 0.45 * np.sign(np.sin(2 * np.pi * loop_frequency((0,), FUNDAMENTAL_DELAY_S) * time))
+    path = write(tmp_path / "phases.dat", time, phases)
+    with pytest.raises(ValueError, match="no rising edge in the window passes on to the next phase"):
+        mode.analyse(path)
 
 
 def script(*paths):
@@ -238,10 +375,39 @@ def test_script_report(tmp_path):
     assert rows[str(stopped)][:2] == ["-", "stopped"]
 
 
-@pytest.mark.parametrize("kind", ["missing", "word in a row", "column added"])
+def bad_record(path, kind):
+    if kind == "missing":
+        return path
+    if kind == "too few crossings":
+        return ring(path, 5.7, fronts=(7.5,))
+    return garble(path, kind)
+
+
+@pytest.mark.parametrize("kind", ["missing", "too few crossings", *GARBLED])
 def test_script_fails(tmp_path, kind):
     good = ring(tmp_path / "good.dat", 12)
-    bad = tmp_path / "bad.dat" if kind == "missing" else garble(tmp_path / "bad.dat", kind)
+    bad = bad_record(tmp_path / "bad.dat", kind)
     run = script(good, bad)
+    assert run.returncode == 1
+    assert "Traceback" not in run.stderr
+    lines = run.stderr.splitlines()
+    assert len(lines) == 1, run.stderr
+    assert lines[0].startswith(f"mode.py: {bad}: ")
+    rows = [line.split()[0] for line in run.stdout.splitlines()[1:]]
+    assert rows == [str(good)]
+
+
+def test_script_reports_every_bad_file(tmp_path):
+    first = garble(tmp_path / "first.dat", "gzip")
+    second = garble(tmp_path / "second.dat", "time and phase swapped")
+    good = ring(tmp_path / "good.dat", 12)
+    run = script(first, good, second)
+    assert run.returncode == 1
+    assert [line.split(": ")[1] for line in run.stderr.splitlines()] == [str(first), str(second)]
+    assert [line.split()[0] for line in run.stdout.splitlines()[1:]] == [str(good)]
+
+
+def test_script_usage():
+    run = script()
     assert run.returncode != 0
-    assert str(bad) not in run.stdout.split()
+    assert "usage" in run.stderr

@@ -1,23 +1,101 @@
 #!/usr/bin/env python3
+import math
+import re
 import sys
 
 import numpy as np
 
 STAGES = 15
 PHASES = 2 * STAGES
+PHASE_NAMES = [f"v(p{j})" for j in range(PHASES)]
+
+NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+VECTOR = re.compile(r"v\([^()\s]+\)")
+COMPRESSED = {b"\x1f\x8b": "gzip", b"BZh": "bzip2", b"\xfd7zXZ\x00": "xz", b"\x28\xb5\x2f\xfd": "zstd"}
+
+
+def text_of(path):
+    with open(path, "rb") as handle:
+        raw = handle.read()
+    for magic, kind in COMPRESSED.items():
+        if raw.startswith(magic):
+            raise ValueError(f"{kind} compressed, not a text record")
+    if b"\0" in raw:
+        offset = raw.index(b"\0")
+        raise ValueError(f"binary data, NUL byte at offset {offset}")
+    try:
+        return raw.decode("ascii")
+    except UnicodeDecodeError as error:
+        raise ValueError(f"not a text record, byte 0x{raw[error.start]:02x} at offset {error.start}") from None
+
+
+def header_of(line):
+    names = line.split()
+    if not names:
+        raise ValueError("line 1 is blank, not a header of vector names")
+    if all(NUMBER.fullmatch(name) for name in names):
+        raise ValueError("no header, line 1 holds numbers instead of vector names")
+
+    missing = [name for name in ["time"] + PHASE_NAMES if name not in names]
+    unknown = [name for name in names if name not in ["time"] + PHASE_NAMES and not VECTOR.fullmatch(name)]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    faults = []
+    if missing:
+        faults.append(f"lacks {', '.join(missing)}")
+    if unknown:
+        faults.append(f"has unknown name {', '.join(unknown)}")
+    if repeated:
+        faults.append(f"names {', '.join(repeated)} more than once")
+    if faults:
+        raise ValueError(f"header {' and '.join(faults)}")
+    return names
+
+
+def value_of(text, number, name):
+    place = f"line {number}, column {name}"
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"{place}: cannot read '{text}'") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{place}: {text} is not a finite number")
+    if not NUMBER.fullmatch(text):
+        raise ValueError(f"{place}: cannot read '{text}'")
+    return value
 
 
 def load(path):
-    with open(path) as handle:
-        names = handle.readline().split()
-    data = np.loadtxt(path, skiprows=1, comments=None, ndmin=2)
-    if len(data) < 2 or data.shape[1] != len(names):
-        raise ValueError(f"{path}: {len(data)} rows of {data.shape[1]} columns under {len(names)} names")
-    if not np.isfinite(data).all():
-        raise ValueError(f"{path}: value not finite")
+    text = text_of(path)
+    if not text:
+        raise ValueError("empty file")
+
+    # ngspice ends every row with a newline, so a missing one means the record was cut short
+    if not text.endswith("\n"):
+        last = text.count("\n") + 1
+        raise ValueError(f"line {last} has no newline, the record is cut short")
+
+    lines = text[:-1].split("\n")
+    names = header_of(lines[0])
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        values = line.split()
+        if len(values) != len(names):
+            raise ValueError(f"line {number} holds {len(values)} values under {len(names)} names")
+        rows.append([value_of(value, number, name) for value, name in zip(values, names)])
+    if len(rows) < 2:
+        raise ValueError("fewer than 2 rows of data")
+
+    data = np.array(rows)
     columns = {name: data[:, k] for k, name in enumerate(names)}
-    phases = np.array([columns[f"v(p{j})"] for j in range(PHASES)])
-    return columns["time"], phases
+    time = columns["time"]
+    if time[0] < 0:
+        raise ValueError(f"time starts at {time[0]:.9g} s, before zero")
+    steps = np.diff(time)
+    if (steps <= 0).any():
+        first = int(np.argmax(steps <= 0))
+        raise ValueError(f"time does not rise at line {first + 3} "
+                         f"({time[first + 1]:.9g} s after {time[first]:.9g} s)")
+    return time, np.array([columns[name] for name in PHASE_NAMES])
 
 
 def rising(time, signal, hysteresis):
@@ -50,11 +128,12 @@ def step_delay(edges, start):
             later = following[following > crossing]
             if len(later):
                 delays.append(later[0] - crossing)
+    if not delays:
+        raise ValueError("no rising edge in the window passes on to the next phase")
     return np.median(delays)
 
 
-def analyse(path, window_fraction=1 / 3):
-    time, phases = load(path)
+def measure(time, phases, window_fraction):
     differential = np.concatenate([phases[:STAGES] - phases[STAGES:],
                                    phases[STAGES:] - phases[:STAGES]])
     window = time[-1] * (1 - window_fraction)
@@ -70,8 +149,8 @@ def analyse(path, window_fraction=1 / 3):
     edges = [rising(time, differential[j], 0.2 * swing) for j in range(PHASES)]
     counted = edges[0][edges[0] >= window]
     if len(counted) < 3:
-        result["mode"] = "stopped"
-        return result
+        raise ValueError(f"{swing:.3f} V of swing but only {len(counted)} rising crossings after "
+                         f"{window * 1e9:.1f} ns, too few to measure")
     frequency = (len(counted) - 1) / (counted[-1] - counted[0])
     result["f_mhz"] = frequency / 1e6
 
@@ -90,17 +169,36 @@ def analyse(path, window_fraction=1 / 3):
     return result
 
 
+def analyse(path, window_fraction=1 / 3):
+    try:
+        time, phases = load(path)
+        return measure(time, phases, window_fraction)
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from None
+
+
 def main():
     if len(sys.argv) < 2:
         sys.exit("usage: mode.py phases.dat ...")
+    status = 0
     print("file f_mhz mode settle_ns swing_v modes_seen")
     for path in sys.argv[1:]:
-        r = analyse(path)
+        try:
+            r = analyse(path)
+        except OSError as error:
+            print(f"mode.py: {path}: {error.strerror or error}", file=sys.stderr)
+            status = 1
+            continue
+        except ValueError as error:
+            print(f"mode.py: {error}", file=sys.stderr)
+            status = 1
+            continue
         frequency = f"{r['f_mhz']:.1f}" if r["f_mhz"] else "-"
         settle = f"{r['settle_ns']:.1f}" if r["settle_ns"] is not None else "-"
         seen = ",".join(str(m) for m in r["seen"]) or "-"
         print(f"{path} {frequency} {r['mode']} {settle} {r['swing_v']:.3f} {seen}")
+    return status
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

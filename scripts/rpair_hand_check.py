@@ -21,7 +21,7 @@ def read_figures(text, corner="tt"):
     if len(lines) != 1:
         raise ValueError(f"expected one '{bench}' line, found {len(lines)}")
 
-    # the raw text of a bad item is left out of the message, so that no bench output reaches the log
+    # messages quote no raw value text, so that a refusal never carries a stray PASS into the log
     figures = {}
     for position, item in enumerate(lines[0].split(":", 1)[1].split(","), start=1):
         match = re.fullmatch(r"\s*(\w+)=(\S+)\s*", item)

@@ -46,9 +46,10 @@ Each row came from `python3 study/powerup/run.py --deck DECK --out FOLDER --scal
 
 ## Mode finder
 
-study/powerup/mode.py reads a run's phase record and gives the frequency from the crossings of p0 minus p15 over the last third of the run, with hysteresis at 20 % of the differential swing, and the mode as the number of wavefronts in the loop. A record with under 0.1 V of differential swing is reported as stopped or common mode, and a missing or garbled record fails. tests/test_powerup_mode.py checks it on synthetic records. Two of its cases are listed misses (strict xfail):
+study/powerup/mode.py reads a run's phase record and gives the frequency from the crossings of p0 minus p15 over the last third of the run, with hysteresis at 20 % of the differential swing, and the mode as the number of wavefronts in the loop. A record with under 0.1 V of differential swing is reported as stopped or common mode. A record that swings but has fewer than three rising crossings in the last third is too short to measure and fails.
+
+The record is the text that ngspice's wrdata writes with wr_vecnames and wr_singlescale. Its header names time and v(p0) to v(p29) once each and may name other v() vectors. Every row holds one finite number for each name and ends with a newline, and time starts at or after zero and rises from row to row, which also catches a time column swapped with a phase. A missing, compressed, binary or garbled record fails with one line on stderr (`mode.py: FILE: FAULT`), no row is printed for it, and the exit status is non-zero. tests/test_powerup_mode.py checks it on synthetic records. One case is a listed miss (strict xfail):
 
 | case | miss |
 | --- | --- |
 | third-harmonic mode with unequally spaced wavefronts | the frequency is off by up to 1.6 %, because the crossings are counted over the window and not over whole turns of the loop |
-| a swinging ring with too few crossings in the window | it is reported as stopped instead of failing as too short to measure |

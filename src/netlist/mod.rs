@@ -159,19 +159,15 @@ mod tests {
     }
 
     #[test]
-    fn project_subcircuits_never_get_a_multiplier() {
+    fn instance_names_get_exactly_one_x() {
         let leaf = Subckt::new("leaf", &["a", "b"]);
         let mut top = Subckt::new("top", &["a", "b"]);
-        for index in 0..4 {
-            top.add_subckt(&format!("leaf{index}"), &leaf, &["a", "b"]);
-        }
-        let text = to_spice_file("test", &[&leaf, &top]);
-        let instance_lines: Vec<&str> = text.lines().filter(|l| l.starts_with('X')).collect();
-        assert_eq!(instance_lines.len(), 4);
-        for line in instance_lines {
-            assert!(!line.to_lowercase().contains("m="), "{line}");
-            assert!(line.ends_with(" leaf"), "{line}");
-        }
+        top.add_subckt("U1", &leaf, &["a", "b"]);
+        top.add_subckt("X2", &leaf, &["b", "a"]);
+        top.add_subckt("x3", &leaf, &["a", "a"]);
+        let text = top.to_spice();
+        let lines: Vec<&str> = text.lines().collect();
+        assert_eq!(lines[1..4], ["XU1 a b leaf", "X2 b a leaf", "x3 a a leaf"]);
     }
 
     #[test]

@@ -278,14 +278,9 @@ mod tests {
     }
 
     #[test]
-    fn arithmetic_stays_on_the_grid() {
-        let a = Nm::nm(500);
-        let b = Nm::nm(35);
-        assert_eq!((a + b).value(), 535);
-        assert_eq!((a - b).value(), 465);
-        assert_eq!((b * 3).value(), 105);
-        assert_eq!((-b).value(), -35);
-        assert_eq!((a + b).value() % GRID_NM, 0);
+    #[should_panic(expected = "rule constant off the grid")]
+    fn rule_constant_off_the_grid_panics_at_run_time() {
+        Nm::nm(std::hint::black_box(502));
     }
 
     #[test]

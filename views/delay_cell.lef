@@ -84,6 +84,17 @@ MACRO delay_cell
                 RECT 0.000 0.030 3.120 0.330 ; 
         END 
     END vss 
+    OBS 
+        LAYER Metal1 ;
+            RECT 0.650 0.970 0.780 1.270 ; 
+            RECT 0.650 2.140 0.780 2.740 ; 
+            RECT 1.190 1.045 1.320 1.195 ; 
+            RECT 1.190 2.290 1.320 2.590 ; 
+            RECT 2.340 0.970 2.470 1.270 ; 
+            RECT 2.340 2.140 2.470 2.740 ; 
+            RECT 1.800 1.045 1.930 1.195 ; 
+            RECT 1.800 2.290 1.930 2.590 ; 
+    END 
 END delay_cell 
 END LIBRARY 
 

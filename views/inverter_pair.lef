@@ -63,6 +63,13 @@ MACRO inverter_pair
                 RECT 0.240 0.030 2.210 0.330 ; 
         END 
     END vss 
+    OBS 
+        LAYER Metal1 ;
+            RECT 0.650 0.660 0.780 0.960 ; 
+            RECT 0.650 1.580 0.780 2.180 ; 
+            RECT 1.670 0.660 1.800 0.960 ; 
+            RECT 1.670 1.580 1.800 2.180 ; 
+    END 
 END inverter_pair 
 END LIBRARY 
 

@@ -52,6 +52,13 @@ MACRO lv_nmos
                 RECT 0.030 0.030 3.850 0.330 ; 
         END 
     END b 
+    OBS 
+        LAYER Metal1 ;
+            RECT 0.370 0.960 0.870 1.960 ; 
+            RECT 1.250 0.960 1.750 1.960 ; 
+            RECT 2.130 0.960 2.630 1.960 ; 
+            RECT 3.010 0.960 3.510 1.960 ; 
+    END 
 END lv_nmos 
 END LIBRARY 
 

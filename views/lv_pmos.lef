@@ -48,6 +48,11 @@ MACRO lv_pmos
                 RECT 0.310 0.240 1.750 0.540 ; 
         END 
     END b 
+    OBS 
+        LAYER Metal1 ;
+            RECT 0.680 1.210 0.810 1.505 ; 
+            RECT 1.250 1.210 1.380 1.505 ; 
+    END 
 END lv_pmos 
 END LIBRARY 
 

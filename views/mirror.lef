@@ -44,6 +44,19 @@ MACRO mirror
                 RECT 0.030 0.030 9.130 0.680 ; 
         END 
     END vss 
+    OBS 
+        LAYER Metal1 ;
+            RECT 0.370 0.830 0.870 1.830 ; 
+            RECT 1.250 0.830 1.750 1.830 ; 
+            RECT 2.130 0.830 2.630 1.830 ; 
+            RECT 3.010 0.830 3.510 1.830 ; 
+            RECT 3.890 0.830 4.390 1.830 ; 
+            RECT 4.770 0.830 5.270 1.830 ; 
+            RECT 5.650 0.830 6.150 1.830 ; 
+            RECT 6.530 0.830 7.030 1.830 ; 
+            RECT 7.410 0.830 7.910 1.830 ; 
+            RECT 8.290 0.830 8.790 1.830 ; 
+    END 
 END mirror 
 END LIBRARY 
 

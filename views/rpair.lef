@@ -73,6 +73,85 @@ MACRO rpair
                 RECT 0.030 0.030 9.650 0.390 ; 
         END 
     END vss 
+    OBS 
+        LAYER Metal1 ;
+            RECT 0.990 2.140 1.490 8.140 ; 
+            RECT 1.790 2.140 2.290 8.140 ; 
+            RECT 2.590 2.140 3.090 8.140 ; 
+            RECT 3.390 2.140 3.890 8.140 ; 
+            RECT 4.190 2.140 4.690 8.140 ; 
+            RECT 4.990 2.140 5.490 8.140 ; 
+            RECT 5.790 2.140 6.290 8.140 ; 
+            RECT 6.590 2.140 7.090 8.140 ; 
+            RECT 7.390 2.140 7.890 8.140 ; 
+            RECT 8.190 2.140 8.690 8.140 ; 
+        LAYER Metal2 ;
+            RECT 0.990 2.140 1.490 8.140 ; 
+            RECT 1.790 2.140 2.290 8.140 ; 
+            RECT 2.590 2.140 3.090 8.140 ; 
+            RECT 3.390 2.140 3.890 8.140 ; 
+            RECT 4.190 2.140 4.690 8.140 ; 
+            RECT 4.990 2.140 5.490 8.140 ; 
+            RECT 5.790 2.140 6.290 8.140 ; 
+            RECT 6.590 2.140 7.090 8.140 ; 
+            RECT 7.390 2.140 7.890 8.140 ; 
+            RECT 8.190 2.140 8.690 8.140 ; 
+        LAYER Metal3 ;
+            RECT 0.990 2.140 1.490 8.140 ; 
+            RECT 1.790 2.140 2.290 8.140 ; 
+            RECT 2.590 2.140 3.090 8.140 ; 
+            RECT 3.390 2.140 3.890 8.140 ; 
+            RECT 4.190 2.140 4.690 8.140 ; 
+            RECT 4.990 2.140 5.490 8.140 ; 
+            RECT 5.790 2.140 6.290 8.140 ; 
+            RECT 6.590 2.140 7.090 8.140 ; 
+            RECT 7.390 2.140 7.890 8.140 ; 
+            RECT 8.190 2.140 8.690 8.140 ; 
+        LAYER Metal4 ;
+            RECT 0.990 2.140 1.490 8.140 ; 
+            RECT 1.790 2.140 2.290 8.140 ; 
+            RECT 2.590 2.140 3.090 8.140 ; 
+            RECT 3.390 2.140 3.890 8.140 ; 
+            RECT 4.190 2.140 4.690 8.140 ; 
+            RECT 4.990 2.140 5.490 8.140 ; 
+            RECT 5.790 2.140 6.290 8.140 ; 
+            RECT 6.590 2.140 7.090 8.140 ; 
+            RECT 7.390 2.140 7.890 8.140 ; 
+            RECT 8.190 2.140 8.690 8.140 ; 
+        LAYER Metal5 ;
+            RECT 0.990 2.140 1.490 8.140 ; 
+            RECT 1.790 2.140 2.290 8.140 ; 
+            RECT 2.590 2.140 3.090 8.140 ; 
+            RECT 3.390 2.140 3.890 8.140 ; 
+            RECT 4.190 2.140 4.690 8.140 ; 
+            RECT 4.990 2.140 5.490 8.140 ; 
+            RECT 5.790 2.140 6.290 8.140 ; 
+            RECT 6.590 2.140 7.090 8.140 ; 
+            RECT 7.390 2.140 7.890 8.140 ; 
+            RECT 8.190 2.140 8.690 8.140 ; 
+        LAYER TopMetal1 ;
+            RECT 0.990 2.140 1.490 8.140 ; 
+            RECT 1.790 2.140 2.290 8.140 ; 
+            RECT 2.590 2.140 3.090 8.140 ; 
+            RECT 3.390 2.140 3.890 8.140 ; 
+            RECT 4.190 2.140 4.690 8.140 ; 
+            RECT 4.990 2.140 5.490 8.140 ; 
+            RECT 5.790 2.140 6.290 8.140 ; 
+            RECT 6.590 2.140 7.090 8.140 ; 
+            RECT 7.390 2.140 7.890 8.140 ; 
+            RECT 8.190 2.140 8.690 8.140 ; 
+        LAYER TopMetal2 ;
+            RECT 0.990 2.140 1.490 8.140 ; 
+            RECT 1.790 2.140 2.290 8.140 ; 
+            RECT 2.590 2.140 3.090 8.140 ; 
+            RECT 3.390 2.140 3.890 8.140 ; 
+            RECT 4.190 2.140 4.690 8.140 ; 
+            RECT 4.990 2.140 5.490 8.140 ; 
+            RECT 5.790 2.140 6.290 8.140 ; 
+            RECT 6.590 2.140 7.090 8.140 ; 
+            RECT 7.390 2.140 7.890 8.140 ; 
+            RECT 8.190 2.140 8.690 8.140 ; 
+    END 
 END rpair 
 END LIBRARY 
 

@@ -1,6 +1,6 @@
 use super::{Cell, PinDirection, PinUse};
 use crate::geom::Rect;
-use crate::pdk::Layer;
+use crate::pdk::{Layer, ROUTING_LAYERS};
 use crate::units::Nm;
 use lef21::{
     LefDecimal, LefForeign, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass,
@@ -23,19 +23,58 @@ fn rect_shape(rect: &Rect) -> LefGeometry {
 fn layer_geometries(by_layer: BTreeMap<Layer, Vec<Rect>>) -> Vec<LefLayerGeometries> {
     by_layer
         .into_iter()
-        .filter_map(|(layer, rects)| {
-            let name = layer.lef_name()?;
-            Some(LefLayerGeometries {
-                layer_name: name.to_string(),
-                geometries: rects.iter().map(rect_shape).collect(),
-                ..Default::default()
-            })
-        })
+        .filter_map(|(layer, rects)| Some((layer.lef_name()?, rects)))
+        .map(|(name, rects)| named_geometries(name, &rects))
         .collect()
 }
 
+fn named_geometries(name: &str, rects: &[Rect]) -> LefLayerGeometries {
+    LefLayerGeometries {
+        layer_name: name.to_string(),
+        geometries: rects.iter().map(rect_shape).collect(),
+        ..Default::default()
+    }
+}
+
+fn overlap(a: &Rect, b: &Rect) -> Option<Rect> {
+    a.overlaps(b).then(|| {
+        Rect::new(
+            a.x0.max(b.x0),
+            a.y0.max(b.y0),
+            a.x1.min(b.x1),
+            a.y1.min(b.y1),
+        )
+    })
+}
+
+/// Device areas that routing must keep clear of, by routing layer: every
+/// rppd body (PolyRes) on every layer of the kit, and every transistor
+/// channel (GatPoly over Activ) on Metal1.
+pub fn device_obstructions(cell: &Cell) -> Vec<(&'static str, Rect)> {
+    let mut areas = Vec::new();
+    for body in cell.shapes_on(Layer::PolyRes) {
+        for name in ROUTING_LAYERS {
+            areas.push((name, body.rect));
+        }
+    }
+    for gate in cell.shapes_on(Layer::GatPoly) {
+        for activ in cell.shapes_on(Layer::Activ) {
+            if let Some(channel) = overlap(&gate.rect, &activ.rect) {
+                areas.push((ROUTING_LAYERS[0], channel));
+            }
+        }
+    }
+    let mut unique = Vec::new();
+    for area in areas {
+        if !unique.contains(&area) {
+            unique.push(area);
+        }
+    }
+    unique
+}
+
 /// The abstract: every metal shape of a port's net goes under its pin, all
-/// other metal under OBS.
+/// other metal and the device areas under OBS.
 pub fn to_lef(cell: &Cell) -> Result<LefLibrary, String> {
     let bbox = cell
         .bbox()
@@ -77,19 +116,21 @@ pub fn to_lef(cell: &Cell) -> Result<LefLibrary, String> {
             ..Default::default()
         });
     }
-    let mut obstructions: BTreeMap<Layer, Vec<Rect>> = BTreeMap::new();
+    let mut obstructions: Vec<Vec<Rect>> = vec![Vec::new(); ROUTING_LAYERS.len()];
+    let slot = |name: &str| ROUTING_LAYERS.iter().position(|n| *n == name);
     for shape in &cell.shapes {
         let is_pin_net = shape
             .net
             .as_deref()
             .map(|net| pin_names.contains(&net))
             .unwrap_or(false);
-        if !is_pin_net && shape.layer.lef_name().is_some() {
-            obstructions
-                .entry(shape.layer)
-                .or_default()
-                .push(shape.rect);
+        if let (false, Some(index)) = (is_pin_net, shape.layer.lef_name().and_then(slot)) {
+            obstructions[index].push(shape.rect);
         }
+    }
+    for (name, area) in device_obstructions(cell) {
+        let index = slot(name).expect("device obstructions are on routing layers");
+        obstructions[index].push(area);
     }
     let mut lef_macro = LefMacro::new(cell.name.clone());
     lef_macro.class = Some(LefMacroClass::Block { tp: None });
@@ -101,7 +142,12 @@ pub fn to_lef(cell: &Cell) -> Result<LefLibrary, String> {
     lef_macro.origin = Some(LefPoint::new(decimal(Nm::ZERO), decimal(Nm::ZERO)));
     lef_macro.size = Some((decimal(bbox.width()), decimal(bbox.height())));
     lef_macro.pins = pins;
-    lef_macro.obs = layer_geometries(obstructions);
+    lef_macro.obs = ROUTING_LAYERS
+        .iter()
+        .zip(&obstructions)
+        .filter(|(_, rects)| !rects.is_empty())
+        .map(|(name, rects)| named_geometries(name, rects))
+        .collect();
     let mut library = LefLibrary::new();
     library.version = Some(LefDecimal::new(58, 1));
     library.macros = vec![lef_macro];
@@ -126,4 +172,64 @@ pub fn write(cell: &Cell, path: &Path) -> Result<(), String> {
 
 pub fn read(path: &Path) -> Result<LefLibrary, String> {
     LefLibrary::open(path).map_err(|e| format!("cannot read {}: {e}", path.display()))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn rect(x0: i64, y0: i64, x1: i64, y1: i64) -> Rect {
+        Rect::new(Nm::nm(x0), Nm::nm(y0), Nm::nm(x1), Nm::nm(y1))
+    }
+
+    fn resistor_and_transistor() -> Cell {
+        let mut cell = Cell::new("t");
+        cell.add(Layer::GatPoly, rect(0, -430, 500, 2430));
+        cell.add(Layer::PolyRes, rect(0, 0, 500, 2000));
+        cell.add(Layer::Activ, rect(1000, 0, 2000, 600));
+        cell.add(Layer::GatPoly, rect(1300, -180, 1430, 780));
+        cell.add_pin(
+            "a",
+            Layer::Metal1,
+            rect(0, 2560, 500, 2860),
+            PinDirection::Inout,
+            PinUse::Signal,
+        );
+        cell
+    }
+
+    #[test]
+    fn bodies_on_every_layer_and_channels_on_metal1() {
+        let areas = device_obstructions(&resistor_and_transistor());
+        let body = rect(0, 0, 500, 2000);
+        for name in ROUTING_LAYERS {
+            assert!(areas.contains(&(name, body)), "{name}");
+        }
+        assert!(areas.contains(&("Metal1", rect(1300, 0, 1430, 600))));
+        assert_eq!(areas.len(), ROUTING_LAYERS.len() + 1, "{areas:?}");
+    }
+
+    #[test]
+    fn poly_beside_or_abutting_activ_is_no_channel() {
+        let mut cell = Cell::new("t");
+        cell.add(Layer::Activ, rect(0, 0, 1000, 600));
+        cell.add(Layer::GatPoly, rect(1000, -180, 1130, 780));
+        cell.add(Layer::GatPoly, rect(200, 600, 330, 900));
+        cell.add(Layer::GatPoly, rect(1500, -180, 1630, 780));
+        assert!(device_obstructions(&cell).is_empty());
+    }
+
+    #[test]
+    fn obstructions_go_under_obs_in_layer_order() {
+        let cell = resistor_and_transistor().into_library().cells.remove(0);
+        let library = to_lef(&cell).unwrap();
+        let names: Vec<&str> = library.macros[0]
+            .obs
+            .iter()
+            .map(|l| l.layer_name.as_str())
+            .collect();
+        assert_eq!(names, ROUTING_LAYERS);
+        assert_eq!(library.macros[0].obs[0].geometries.len(), 2);
+        assert_eq!(library.macros[0].pins.len(), 1);
+    }
 }

@@ -79,7 +79,7 @@ impl Layer {
         Layer::Text,
     ];
 
-    /// Routing metals, with the names of the kit's technology LEF.
+    /// Routing metals drawn here, with the names of the kit's technology LEF.
     pub fn lef_name(self) -> Option<&'static str> {
         match self {
             Layer::Metal1 => Some("Metal1"),
@@ -96,6 +96,17 @@ impl Layer {
         }
     }
 }
+
+/// Every routing layer of the kit's technology LEF, lowest first.
+pub const ROUTING_LAYERS: [&str; 7] = [
+    "Metal1",
+    "Metal2",
+    "Metal3",
+    "Metal4",
+    "Metal5",
+    "TopMetal1",
+    "TopMetal2",
+];
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Hash)]
 pub enum Device {
@@ -258,6 +269,16 @@ mod tests {
         assert!(Device::Rppd.check_size(Nm::nm(495), Nm::nm(6000)).is_err());
         assert!(Device::Rppd.check_size(Nm::nm(500), Nm::nm(495)).is_err());
         assert!(Device::Rppd.check_size(Nm::nm(500), Nm::nm(500)).is_ok());
+    }
+
+    #[test]
+    fn drawn_metals_are_routing_layers() {
+        for layer in Layer::ALL {
+            if let Some(name) = layer.lef_name() {
+                assert!(ROUTING_LAYERS.contains(&name), "{name}");
+            }
+        }
+        assert_eq!(ROUTING_LAYERS[0], "Metal1");
     }
 
     #[test]

@@ -2,6 +2,7 @@ mod common;
 
 use common::*;
 use std::fs;
+use std::path::{Path, PathBuf};
 
 fn refused(args: &[&str], expected: &str) {
     let folder = scratch(&format!(
@@ -38,6 +39,185 @@ fn refused(args: &[&str], expected: &str) {
         .map(|e| e.file_name())
         .collect();
     assert_eq!(leftovers.len(), 1, "{leftovers:?}");
+}
+
+fn accepted(args: &[&str], folder: &Path) {
+    let run = glade(args, folder);
+    assert!(
+        run.status.success(),
+        "{args:?}: {}",
+        String::from_utf8_lossy(&run.stderr)
+    );
+}
+
+/// Problems with a refused run: its exit code, a stderr of other than one
+/// line behind "glade: ", a missing fragment, a temporary name or any output.
+fn check_refusal(run: &std::process::Output, code: i32, fragment: &str) -> Vec<String> {
+    let stderr = String::from_utf8_lossy(&run.stderr);
+    let mut problems = Vec::new();
+    if run.status.code() != Some(code) {
+        problems.push(format!("exit code {:?}, not {code}", run.status.code()));
+    }
+    if !stderr.starts_with("glade: ") || stderr.lines().count() != 1 || !stderr.ends_with('\n') {
+        problems.push("stderr is not one line behind 'glade: '".to_string());
+    }
+    if !stderr.contains(fragment) {
+        problems.push(format!("no '{fragment}' in the message"));
+    }
+    if stderr.contains(".tmp-") {
+        problems.push("the message names a temporary file".to_string());
+    }
+    if !run.stdout.is_empty() {
+        problems.push(format!(
+            "stdout holds {}",
+            String::from_utf8_lossy(&run.stdout)
+        ));
+    }
+    problems
+        .into_iter()
+        .map(|problem| format!("{problem} (stderr: {})", stderr.trim_end()))
+        .collect()
+}
+
+fn changes(
+    before: &std::collections::BTreeMap<PathBuf, Option<Vec<u8>>>,
+    after: &std::collections::BTreeMap<PathBuf, Option<Vec<u8>>>,
+) -> Vec<String> {
+    let mut changes = Vec::new();
+    for (path, contents) in before {
+        match after.get(path) {
+            None => changes.push(format!("{} is gone", path.display())),
+            Some(now) if now != contents => changes.push(format!("{} changed", path.display())),
+            Some(_) => {}
+        }
+    }
+    for path in after.keys().filter(|path| !before.contains_key(*path)) {
+        changes.push(format!("{} is new", path.display()));
+    }
+    changes
+}
+
+/// Views of an earlier rpair run in out/, another cell's folder and a loose
+/// file beside them, and the file taken.
+fn earlier_run(folder: &Path) {
+    accepted(&["prim", "rpair", "-o", "out"], folder);
+    accepted(
+        &["prim", "guard", "--kind", "p", "-o", "out/guard_p"],
+        folder,
+    );
+    fs::write(folder.join("out/notes.txt"), "guard_p drawn by hand\n").unwrap();
+    fs::write(folder.join("taken"), "a file").unwrap();
+}
+
+#[test]
+fn other_cells_and_files_survive() {
+    let folder = scratch("other_cells");
+    accepted(
+        &["prim", "guard", "--kind", "p", "-o", "build/guard_p"],
+        &folder,
+    );
+    accepted(&["prim", "mirror", "-o", "build/mirror"], &folder);
+    fs::write(folder.join("build/notes.txt"), "ring sizes\n").unwrap();
+    fs::write(folder.join("build/inverter_pair.spice"), "* loose copy\n").unwrap();
+    let before = snapshot(&folder.join("build"));
+
+    accepted(&["prim", "rpair", "-o", "build"], &folder);
+    let after = snapshot(&folder.join("build"));
+    for (path, contents) in &before {
+        assert_eq!(after.get(path), Some(contents), "{}", path.display());
+    }
+    let added: Vec<_> = after
+        .keys()
+        .filter(|path| !before.contains_key(*path))
+        .collect();
+    assert_eq!(
+        added,
+        [
+            Path::new("rpair.gds"),
+            Path::new("rpair.lef"),
+            Path::new("rpair.spice")
+        ]
+    );
+}
+
+#[test]
+fn rerun_replaces_the_views() {
+    let folder = scratch("rerun");
+    accepted(&["prim", "rpair", "--fingers", "2", "-o", "out"], &folder);
+    let small = snapshot(&folder);
+    fs::write(folder.join("out/stale.txt"), "old").unwrap();
+
+    accepted(&["prim", "rpair", "--fingers", "4", "-o", "out"], &folder);
+    let large = snapshot(&folder);
+    for view in ["out/rpair.spice", "out/rpair.gds", "out/rpair.lef"] {
+        assert_ne!(small[Path::new(view)], large[Path::new(view)], "{view}");
+    }
+    assert_eq!(fs::read(folder.join("out/stale.txt")).unwrap(), b"old");
+    let names: Vec<_> = large.keys().collect();
+    assert_eq!(
+        names,
+        [
+            Path::new("out"),
+            Path::new("out/rpair.gds"),
+            Path::new("out/rpair.lef"),
+            Path::new("out/rpair.spice"),
+            Path::new("out/stale.txt")
+        ]
+    );
+}
+
+#[test]
+fn refused_call_leaves_views() {
+    let folder = scratch("refused_call");
+    accepted(&["prim", "rpair", "--fingers", "2", "-o", "out"], &folder);
+    fs::write(folder.join("out/stale.txt"), "old").unwrap();
+    let before = snapshot(&folder);
+
+    for (args, fragment) in [
+        (vec!["--fingers", "3", "-o", "out"], "--fingers 3 is odd"),
+        (vec!["--w", "0.501", "-o", "out"], "off the 5 nm grid"),
+        (vec!["-o", "out/."], "output path 'out/.' ends in ."),
+        (
+            vec!["-o", "out/rpair.gds"],
+            "output path 'out/rpair.gds' is a file",
+        ),
+        (
+            vec!["-o", "out/rpair.gds/new"],
+            "lies under 'out/rpair.gds'",
+        ),
+    ] {
+        let command: Vec<&str> = ["prim", "rpair"].into_iter().chain(args).collect();
+        let run = glade(&command, &folder);
+        let mut problems = check_refusal(&run, 2, fragment);
+        problems.extend(changes(&before, &snapshot(&folder)));
+        assert!(problems.is_empty(), "{command:?}: {problems:?}");
+    }
+}
+
+#[test]
+fn bad_path_messages_name_the_path_as_given() {
+    let folder = scratch("path_as_given");
+    earlier_run(&folder);
+    for (path, code) in [
+        ("taken", 2),
+        ("taken/", 2),
+        ("taken/sub", 2),
+        ("./taken/sub/", 2),
+        (".", 2),
+        ("..", 2),
+        ("./", 2),
+        ("out/..", 2),
+        ("out/./", 2),
+        ("", 2),
+        ("/proc", 1),
+        ("/proc/glade_out", 1),
+        ("/proc/glade_out/", 1),
+        ("/sys", 1),
+    ] {
+        let run = glade(&["prim", "rpair", "-o", path], &folder);
+        let problems = check_refusal(&run, code, &format!("'{path}'"));
+        assert!(problems.is_empty(), "-o '{path}': {problems:?}");
+    }
 }
 
 #[test]
@@ -139,38 +319,10 @@ fn output_path_is_a_file() {
     let stderr = String::from_utf8_lossy(&run.stderr);
     assert_eq!(run.status.code(), Some(2), "{stderr}");
     assert_eq!(stderr.trim_end().lines().count(), 1);
-    assert!(
-        stderr.contains("output path taken is an existing file"),
-        "{stderr}"
-    );
+    assert!(stderr.contains("output path 'taken' is a file"), "{stderr}");
     assert_eq!(fs::read_to_string(folder.join("taken")).unwrap(), "a file");
     let run = glade(&["prim", "guard", "--kind", "p", "-o", "taken"], &folder);
     assert_eq!(run.status.code(), Some(2));
-}
-
-#[test]
-fn rerun_replaces_the_views() {
-    let folder = scratch("rerun");
-    assert!(
-        glade(&["prim", "rpair", "--fingers", "2", "-o", "out"], &folder)
-            .status
-            .success()
-    );
-    let small = fs::read(folder.join("out/rpair.gds")).unwrap();
-    fs::write(folder.join("out/stale.txt"), "old").unwrap();
-    assert!(
-        glade(&["prim", "rpair", "--fingers", "4", "-o", "out"], &folder)
-            .status
-            .success()
-    );
-    assert_ne!(fs::read(folder.join("out/rpair.gds")).unwrap(), small);
-    assert!(!folder.join("out/stale.txt").exists());
-    let names: Vec<_> = fs::read_dir(&folder)
-        .unwrap()
-        .filter_map(|e| e.ok())
-        .map(|e| e.file_name())
-        .collect();
-    assert_eq!(names.len(), 1, "{names:?}");
 }
 
 #[test]

@@ -4,41 +4,73 @@ use common::*;
 use std::fs;
 use std::path::{Path, PathBuf};
 
-fn refused(args: &[&str], expected: &str) {
-    let folder = scratch(&format!(
-        "refused_{}",
-        args.join("_").replace(['-', '.', '/'], "")
-    ));
-    let good = glade(&["prim", "rpair", "-o", "out"], &folder);
-    assert!(good.status.success());
-    let before = fs::read(folder.join("out/rpair.gds")).unwrap();
-    let spice_before = fs::read(folder.join("out/rpair.spice")).unwrap();
+#[derive(Debug)]
+struct Row {
+    line: usize,
+    code: i32,
+    fragment: String,
+    args: Vec<String>,
+}
 
-    let mut command: Vec<&str> = args.to_vec();
-    if !args.contains(&"-o") {
-        command.extend_from_slice(&["-o", "out"]);
+/// Rows of the refusal table; a garbled row is an error, never a skip.
+fn parse_table(text: &str) -> Result<Vec<Row>, String> {
+    let mut rows = Vec::new();
+    for (index, raw) in text.lines().enumerate() {
+        let line = index + 1;
+        let trimmed = raw.trim();
+        if trimmed.is_empty() || trimmed.starts_with('#') {
+            continue;
+        }
+        let fields: Vec<&str> = trimmed.split(" | ").map(str::trim).collect();
+        let [code, fragment, args] = fields[..] else {
+            return Err(format!(
+                "line {line}: {} fields, not 3: {raw}",
+                fields.len()
+            ));
+        };
+        let code = match code {
+            "1" => 1,
+            "2" => 2,
+            other => {
+                return Err(format!(
+                    "line {line}: exit code '{other}' is neither 1 nor 2"
+                ))
+            }
+        };
+        if fragment.is_empty() {
+            return Err(format!("line {line}: no message fragment"));
+        }
+        let args = match args {
+            "" => return Err(format!("line {line}: no arguments; write (none)")),
+            "(none)" => Vec::new(),
+            words => words
+                .split_whitespace()
+                .map(|word| {
+                    if word == "\"\"" {
+                        String::new()
+                    } else {
+                        word.to_string()
+                    }
+                })
+                .collect(),
+        };
+        rows.push(Row {
+            line,
+            code,
+            fragment: fragment.to_string(),
+            args,
+        });
     }
-    let run = glade(&command, &folder);
-    let stderr = String::from_utf8_lossy(&run.stderr);
-    assert_eq!(run.status.code(), Some(2), "{args:?}: {stderr}");
-    assert_eq!(stderr.trim_end().lines().count(), 1, "{args:?}: {stderr}");
-    assert!(stderr.contains(expected), "{args:?}: {stderr}");
-    assert!(run.stdout.is_empty());
-    assert_eq!(
-        fs::read(folder.join("out/rpair.gds")).unwrap(),
-        before,
-        "{args:?} touched the views"
-    );
-    assert_eq!(
-        fs::read(folder.join("out/rpair.spice")).unwrap(),
-        spice_before
-    );
-    let leftovers: Vec<_> = fs::read_dir(&folder)
-        .unwrap()
-        .filter_map(|e| e.ok())
-        .map(|e| e.file_name())
-        .collect();
-    assert_eq!(leftovers.len(), 1, "{leftovers:?}");
+    Ok(rows)
+}
+
+fn table() -> Vec<Row> {
+    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/refused_commands.txt");
+    let text =
+        fs::read_to_string(&path).unwrap_or_else(|e| panic!("cannot read {}: {e}", path.display()));
+    let rows = parse_table(&text).unwrap_or_else(|e| panic!("{}: {e}", path.display()));
+    assert!(!rows.is_empty(), "{} holds no rows", path.display());
+    rows
 }
 
 fn accepted(args: &[&str], folder: &Path) {
@@ -107,6 +139,69 @@ fn earlier_run(folder: &Path) {
     );
     fs::write(folder.join("out/notes.txt"), "guard_p drawn by hand\n").unwrap();
     fs::write(folder.join("taken"), "a file").unwrap();
+}
+
+#[test]
+fn refused_commands_leave_every_file() {
+    let mut misses = Vec::new();
+    let rows = table();
+    for row in &rows {
+        let folder = scratch(&format!("refused_line_{}", row.line));
+        earlier_run(&folder);
+        let before = snapshot(&folder);
+
+        let args: Vec<&str> = row.args.iter().map(String::as_str).collect();
+        let run = glade(&args, &folder);
+        let mut problems = check_refusal(&run, row.code, &row.fragment);
+        problems.extend(changes(&before, &snapshot(&folder)));
+        if !problems.is_empty() {
+            misses.push(format!(
+                "line {} {args:?}: {}",
+                row.line,
+                problems.join("; ")
+            ));
+        }
+    }
+    assert!(
+        misses.is_empty(),
+        "{} of {} rows failed:\n{}",
+        misses.len(),
+        rows.len(),
+        misses.join("\n")
+    );
+}
+
+#[test]
+fn garbled_table_rows_are_errors() {
+    for garbled in [
+        "2 | only two fields",
+        "2 | fragment | prim rpair | extra",
+        "3 | fragment | prim rpair",
+        "0 | fragment | prim rpair",
+        "two | fragment | prim rpair",
+        "2 |  | prim rpair",
+        "2 | fragment | ",
+        "2 | fragment |",
+        "2|fragment|prim rpair",
+    ] {
+        assert!(parse_table(garbled).is_err(), "{garbled}");
+        let among_good = format!("# comment\n1 | x | (none)\n{garbled}\n");
+        assert!(parse_table(&among_good).is_err(), "{garbled}");
+    }
+
+    let rows = parse_table("# comment\n\n2 | a | b | prim rpair -o \"\"\n1 | c | (none)\n");
+    assert!(
+        rows.is_err(),
+        "a fragment holding ' | ' splits into four fields"
+    );
+    let rows =
+        parse_table("# comment\n\n2 | <p|n> | prim rpair -o \"\"\n1 | c | (none)\n").unwrap();
+    assert_eq!(rows.len(), 2);
+    assert_eq!((rows[0].line, rows[0].code), (3, 2));
+    assert_eq!(rows[0].fragment, "<p|n>");
+    assert_eq!(rows[0].args, ["prim", "rpair", "-o", ""]);
+    assert_eq!((rows[1].line, rows[1].code), (4, 1));
+    assert!(rows[1].args.is_empty());
 }
 
 #[test]
@@ -220,109 +315,167 @@ fn bad_path_messages_name_the_path_as_given() {
     }
 }
 
-#[test]
-fn width_off_the_grid() {
-    refused(
-        &["prim", "rpair", "--w", "0.501"],
-        "0.501 um is off the 5 nm grid",
-    );
-    refused(
-        &["prim", "rpair", "--w", "0.499"],
-        "0.499 um is off the 5 nm grid",
-    );
+/// The example commands of the README's Commands table, with the primitive
+/// each one draws.
+fn readme_examples() -> Vec<(String, String)> {
+    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("README.md");
+    let text = fs::read_to_string(&path).unwrap();
+    let section = text
+        .split("\n## ")
+        .find(|section| section.starts_with("Commands\n"))
+        .expect("README has a Commands section");
+    let examples: Vec<(String, String)> = section
+        .lines()
+        .filter_map(|line| line.strip_prefix("| `glade "))
+        .map(|rest| {
+            let command = format!("glade {}", rest.split('`').next().unwrap());
+            let primitive = command.split_whitespace().nth(2).unwrap().to_string();
+            (primitive, command)
+        })
+        .collect();
+    for primitive in ["rpair", "guard", "mos", "inverter-pair", "mirror", "delay"] {
+        assert!(
+            examples.iter().any(|(p, _)| p == primitive),
+            "README has no example of prim {primitive}"
+        );
+    }
+    examples
+}
+
+fn help(args: &[&str]) -> String {
+    let folder = scratch(&format!("help_{}", args.join("_")));
+    let run = glade(args, &folder);
+    assert_eq!(run.status.code(), Some(0), "{args:?}");
+    assert!(run.stderr.is_empty(), "{args:?}");
+    assert!(snapshot(&folder).is_empty(), "{args:?} wrote files");
+    String::from_utf8(run.stdout).unwrap()
 }
 
 #[test]
-fn length_off_the_grid() {
-    refused(
-        &["prim", "rpair", "--l", "6.001"],
-        "6.001 um is off the 5 nm grid",
-    );
-    refused(
-        &["prim", "rpair", "--l", "5.999"],
-        "5.999 um is off the 5 nm grid",
-    );
+fn help_shows_the_readme_examples() {
+    let examples = readme_examples();
+    for args in [
+        &["--help"][..],
+        &["-h"],
+        &["help"],
+        &["prim", "--help"],
+        &["help", "prim"],
+    ] {
+        let text = help(args);
+        for (_, example) in &examples {
+            assert!(
+                text.contains(example.as_str()),
+                "{args:?} lacks {example}:\n{text}"
+            );
+        }
+    }
+    for (primitive, example) in &examples {
+        for args in [
+            &["prim", primitive, "--help"][..],
+            &["prim", primitive, "-h"],
+            &["help", "prim", primitive],
+        ] {
+            let text = help(args);
+            assert!(
+                text.contains(example.as_str()),
+                "{args:?} lacks {example}:\n{text}"
+            );
+            assert!(
+                text.contains(&format!("Usage: glade prim {primitive}")),
+                "{text}"
+            );
+        }
+    }
 }
 
 #[test]
-fn unknown_device() {
-    refused(
-        &["prim", "rpair", "--dev", "nokit"],
-        "unknown device 'nokit'",
-    );
-}
-
-#[test]
-fn zero_fingers() {
-    refused(&["prim", "rpair", "--fingers", "0"], "at least 2 fingers");
-}
-
-#[test]
-fn odd_fingers() {
-    refused(&["prim", "rpair", "--fingers", "3"], "--fingers 3 is odd");
-}
-
-#[test]
-fn negative_dummies() {
-    refused(
-        &["prim", "rpair", "--dummies", "-1"],
-        "--dummies -1 is negative",
-    );
-}
-
-#[test]
-fn narrow_or_short_resistor() {
-    refused(
-        &["prim", "rpair", "--w", "0.495"],
-        "below the minimum of 0.5 um",
-    );
-    refused(
-        &["prim", "rpair", "--l", "0.495"],
-        "below the minimum of 0.5 um",
-    );
-}
-
-#[test]
-fn garbled_values() {
-    refused(&["prim", "rpair", "--w", "half"], "'half' is not a length");
-    refused(
-        &["prim", "rpair", "--fingers", "four"],
-        "'four' is not a whole number",
-    );
-    refused(&["prim", "rpair", "--fingers"], "needs a value");
-    refused(&["prim", "rpair", "--size", "2"], "unknown option '--size'");
-    refused(
-        &["prim", "rpair", "--w", "0.5", "--w", "0.6"],
-        "given twice",
-    );
-    refused(&["prim", "nokit"], "unknown primitive 'nokit'");
-    refused(
-        &["prim", "guard", "--kind", "nokit"],
-        "unknown guard ring kind 'nokit'",
-    );
-    refused(&["prim", "guard"], "--kind p or --kind n is required");
-    refused(
-        &["prim", "guard", "--kind", "n", "--h", "1.095"],
-        "--h 1.095 um is outside",
-    );
-    refused(
-        &["prim", "guard", "--kind", "p", "--w", "0.995"],
-        "--w 0.995 um is outside",
-    );
-}
-
-#[test]
-fn output_path_is_a_file() {
-    let folder = scratch("output_file");
-    fs::write(folder.join("taken"), "a file").unwrap();
-    let run = glade(&["prim", "rpair", "-o", "taken"], &folder);
-    let stderr = String::from_utf8_lossy(&run.stderr);
-    assert_eq!(run.status.code(), Some(2), "{stderr}");
-    assert_eq!(stderr.trim_end().lines().count(), 1);
-    assert!(stderr.contains("output path 'taken' is a file"), "{stderr}");
-    assert_eq!(fs::read_to_string(folder.join("taken")).unwrap(), "a file");
-    let run = glade(&["prim", "guard", "--kind", "p", "-o", "taken"], &folder);
-    assert_eq!(run.status.code(), Some(2));
+fn limits_are_accepted() {
+    let folder = scratch("limits");
+    for args in [
+        &[
+            "prim",
+            "rpair",
+            "--w",
+            "0.5",
+            "--l",
+            "0.5",
+            "--fingers",
+            "2",
+            "--dummies",
+            "0",
+        ][..],
+        &[
+            "prim",
+            "rpair",
+            "--w",
+            "10",
+            "--l",
+            "100",
+            "--fingers",
+            "64",
+            "--dummies",
+            "8",
+        ],
+        &["prim", "guard", "--kind", "p", "--w", "1", "--h", "1"],
+        &["prim", "guard", "--kind", "n", "--w", "1.1", "--h", "1.1"],
+        &["prim", "guard", "--kind", "p", "--w", "1000", "--h", "1000"],
+        &[
+            "prim",
+            "mos",
+            "--dev",
+            "sg13_lv_nmos",
+            "--w",
+            "0.15",
+            "--l",
+            "0.13",
+            "--ng",
+            "1",
+        ],
+        &[
+            "prim",
+            "mos",
+            "--dev",
+            "sg13_lv_pmos",
+            "--w",
+            "10",
+            "--l",
+            "10",
+            "--ng",
+            "64",
+        ],
+        &["prim", "inverter-pair", "--wn", "0.3", "--wp", "5"],
+        &[
+            "prim",
+            "mirror",
+            "--w",
+            "0.3",
+            "--l",
+            "0.13",
+            "--fingers",
+            "4",
+            "--dummies",
+            "0",
+        ],
+        &[
+            "prim",
+            "mirror",
+            "--w",
+            "10",
+            "--l",
+            "10",
+            "--fingers",
+            "64",
+            "--dummies",
+            "8",
+        ],
+        &[
+            "prim", "delay", "--wn", "3", "--wp", "0.3", "--wn-aux", "3", "--wp-aux", "0.15",
+        ],
+    ] {
+        let mut command = args.to_vec();
+        command.extend_from_slice(&["-o", "out"]);
+        accepted(&command, &folder);
+    }
 }
 
 #[test]
@@ -374,44 +527,6 @@ fn build_is_repeatable() {
             "{view}"
         );
     }
-}
-
-#[test]
-fn refused_cell_sizes() {
-    refused(
-        &["prim", "inverter-pair", "--wn", "0.295"],
-        "--wn 0.295 um is outside",
-    );
-    refused(
-        &["prim", "inverter-pair", "--wp", "0.601"],
-        "0.601 um is off the 5 nm grid",
-    );
-    refused(
-        &["prim", "delay", "--wn-aux", "0.145"],
-        "--wn-aux: sg13_lv_nmos width 0.145 um is below the minimum of 0.15 um",
-    );
-    refused(
-        &["prim", "delay", "--wn-aux", "0.35"],
-        "--wn-aux 0.35 um is wider than --wn 0.3 um",
-    );
-    refused(
-        &["prim", "delay", "--wp", "0.25"],
-        "--wp 0.25 um is outside",
-    );
-    refused(&["prim", "delay", "--wl", "0.2"], "unknown option '--wl'");
-    refused(
-        &["prim", "mirror", "--fingers", "6"],
-        "--fingers 6 is no multiple of 4",
-    );
-    refused(
-        &["prim", "mirror", "--dummies", "-1"],
-        "--dummies -1 is negative",
-    );
-    refused(
-        &["prim", "mirror", "--l", "0.125"],
-        "length 0.125 um is below the minimum of 0.13 um",
-    );
-    refused(&["prim", "mirror", "--w", "0.295"], "--w 0.295 um is below");
 }
 
 #[test]
@@ -476,33 +591,4 @@ fn issue_commands_write_their_views() {
             );
         }
     }
-}
-
-#[test]
-fn refused_transistors() {
-    refused(
-        &["prim", "mos"],
-        "--dev sg13_lv_nmos or --dev sg13_lv_pmos is required",
-    );
-    refused(&["prim", "mos", "--dev", "nokit"], "unknown device 'nokit'");
-    refused(
-        &["prim", "mos", "--dev", "rppd"],
-        "rppd is not a transistor",
-    );
-    refused(
-        &["prim", "mos", "--dev", "sg13_lv_nmos", "--w", "0.145"],
-        "width 0.145 um is below the minimum of 0.15 um",
-    );
-    refused(
-        &["prim", "mos", "--dev", "sg13_lv_pmos", "--l", "0.125"],
-        "length 0.125 um is below the minimum of 0.13 um",
-    );
-    refused(
-        &["prim", "mos", "--dev", "sg13_lv_nmos", "--ng", "0"],
-        "needs at least one finger",
-    );
-    refused(
-        &["prim", "mos", "--dev", "sg13_lv_nmos", "--w", "0.2951"],
-        "0.2951 um is off the 5 nm grid",
-    );
 }

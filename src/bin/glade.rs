@@ -1,7 +1,11 @@
+use std::io::Write;
+
 fn main() {
-    let args: Vec<String> = std::env::args().skip(1).collect();
-    match glade::cli::run(&args) {
-        Ok(report) => print!("{report}"),
+    match glade::cli::run(std::env::args_os().skip(1)) {
+        Ok(report) => {
+            // a closed pipe, as in `glade --help | head`, is no failure
+            let _ = std::io::stdout().write_all(report.as_bytes());
+        }
         Err(error) => {
             let text = error.to_string().replace('\n', " ");
             eprintln!("glade: {text}");

@@ -7,96 +7,289 @@ use crate::prim::mos::Mos;
 use crate::prim::{guard, inverter_pair, mirror, rpair};
 use crate::units::Nm;
 use crate::{input, Error};
+use clap::error::ErrorKind;
+use clap::{Arg, ArgMatches, Command};
+use std::ffi::OsString;
 use std::path::{Path, PathBuf};
 
-const USAGE: &str =
-    "usage: glade prim rpair|guard|mos|inverter-pair|mirror|delay [--option value ...] [-o folder]";
+/// The example commands of the README, by primitive.
+const EXAMPLES: [(&str, &[&str]); 6] = [
+    (
+        "rpair",
+        &["glade prim rpair --dev rppd --w 0.5 --l 6 --fingers 4 --dummies 1 -o build/rpair"],
+    ),
+    (
+        "guard",
+        &[
+            "glade prim guard --kind p [--w 5 --h 5] [-o build/guard_p]",
+            "glade prim guard --kind n [--w 5 --h 5] [-o build/guard_n]",
+        ],
+    ),
+    (
+        "mos",
+        &["glade prim mos --dev sg13_lv_nmos --w 1 --l 0.5 --ng 4 [-o build/lv_nmos]"],
+    ),
+    (
+        "inverter-pair",
+        &["glade prim inverter-pair --wn 0.3 --wp 0.6 [-o build/inverter_pair]"],
+    ),
+    (
+        "mirror",
+        &["glade prim mirror --w 1 --l 0.5 --fingers 4 --dummies 1 [-o build/mirror]"],
+    ),
+    (
+        "delay",
+        &["glade prim delay --wn 0.3 --wp 0.6 --wn-aux 0.15 --wp-aux 0.3 [-o build/delay_cell]"],
+    ),
+];
 
-/// Options of one command, each given at most once.
-struct Options {
-    command: String,
-    values: Vec<(String, String)>,
-    used: Vec<String>,
+fn examples(name: Option<&str>) -> String {
+    let lines: Vec<String> = EXAMPLES
+        .iter()
+        .filter(|(command, _)| name.is_none_or(|n| n == *command))
+        .flat_map(|(_, lines)| lines.iter().map(|line| format!("  {line}")))
+        .collect();
+    let heading = if lines.len() == 1 {
+        "Example"
+    } else {
+        "Examples"
+    };
+    format!("{heading}:\n{}", lines.join("\n"))
 }
 
-impl Options {
-    fn parse(command: &str, args: &[String], known: &[&str]) -> Result<Options, Error> {
-        let mut values: Vec<(String, String)> = Vec::new();
-        let mut index = 0;
-        while index < args.len() {
-            let flag = &args[index];
-            let key = match flag.as_str() {
-                "-o" => "out".to_string(),
-                _ => match flag.strip_prefix("--") {
-                    Some(key) if !key.is_empty() => key.to_string(),
-                    _ => return Err(input(format!("{command}: unexpected argument '{flag}'"))),
-                },
-            };
-            if !known.contains(&key.as_str()) {
-                return Err(input(format!(
-                    "{command}: unknown option '{flag}'; options are --{}",
-                    known.join(", --")
-                )));
-            }
-            if values.iter().any(|(k, _)| *k == key) {
-                return Err(input(format!("{command}: option '{flag}' is given twice")));
-            }
-            let value = args
-                .get(index + 1)
-                .filter(|v| *v != "-o" && !v.starts_with("--"))
-                .ok_or_else(|| input(format!("{command}: option '{flag}' needs a value")))?;
-            values.push((key, value.clone()));
-            index += 2;
-        }
-        Ok(Options {
-            command: command.to_string(),
-            values,
-            used: Vec::new(),
-        })
+fn length(name: &'static str, default: &'static str, help: &'static str) -> Arg {
+    Arg::new(name)
+        .long(name)
+        .value_name("um")
+        .default_value(default)
+        .allow_negative_numbers(true)
+        .help(help)
+}
+
+fn count(name: &'static str, default: &'static str, help: &'static str) -> Arg {
+    Arg::new(name)
+        .long(name)
+        .value_name("count")
+        .default_value(default)
+        .allow_negative_numbers(true)
+        .help(help)
+}
+
+fn out(default: &str) -> Arg {
+    Arg::new("out")
+        .short('o')
+        .long("out")
+        .value_name("folder")
+        .value_parser(clap::value_parser!(OsString))
+        .help(format!("output folder [default: {default}]"))
+}
+
+fn primitive(name: &'static str, about: &'static str) -> Command {
+    Command::new(name)
+        .about(about)
+        .after_help(examples(Some(name)))
+}
+
+pub fn command() -> Command {
+    let rpair = primitive(
+        "rpair",
+        "Interdigitated rppd resistor pair inside a p+ ring",
+    )
+    .arg(
+        Arg::new("dev")
+            .long("dev")
+            .value_name("device")
+            .default_value("rppd")
+            .help("resistor device"),
+    )
+    .arg(length("w", "0.5", "width of one finger"))
+    .arg(length("l", "6", "length of one finger"))
+    .arg(count("fingers", "4", "fingers of each resistor, even"))
+    .arg(count(
+        "dummies",
+        "1",
+        "dummy fingers at each end of the row",
+    ))
+    .arg(out("build/rpair"));
+    let guard = primitive("guard", "Closed p+ or n+ guard ring")
+        .arg(
+            Arg::new("kind")
+                .long("kind")
+                .value_name("p|n")
+                .required(true)
+                .help("p+ substrate ring on vss or n+ ring in NWell on vdd"),
+        )
+        .arg(length(
+            "w",
+            guard::DEFAULT_INNER_WIDTH,
+            "width of the opening inside the Activ",
+        ))
+        .arg(length(
+            "h",
+            guard::DEFAULT_INNER_HEIGHT,
+            "height of the opening inside the Activ",
+        ))
+        .arg(out("build/guard_p or build/guard_n"));
+    let mos = primitive("mos", "One transistor with its body tap")
+        .arg(
+            Arg::new("dev")
+                .long("dev")
+                .value_name("device")
+                .required(true)
+                .help("sg13_lv_nmos or sg13_lv_pmos"),
+        )
+        .arg(length("w", "1", "width of one finger"))
+        .arg(length("l", "0.13", "gate length"))
+        .arg(count("ng", "1", "number of fingers"))
+        .arg(out("build/lv_nmos or build/lv_pmos"));
+    let inverter_pair = primitive("inverter-pair", "Two inverters sharing vdd and vss rails")
+        .arg(length("wn", "0.3", "NMOS width"))
+        .arg(length("wp", "0.6", "PMOS width"))
+        .arg(out("build/inverter_pair"));
+    let mirror = primitive("mirror", "NMOS current mirror, ABBA interdigitated")
+        .arg(length("w", "1", "width of one finger"))
+        .arg(length("l", "0.5", "gate length"))
+        .arg(count(
+            "fingers",
+            "4",
+            "fingers of each device, a multiple of 4",
+        ))
+        .arg(count(
+            "dummies",
+            "1",
+            "dummy fingers at each end of the row",
+        ))
+        .arg(out("build/mirror"));
+    let delay = primitive("delay", "Differential delay cell of the ring VCO")
+        .arg(length("wn", "0.3", "main NMOS width"))
+        .arg(length("wp", "0.6", "main PMOS width"))
+        .arg(length("wn-aux", "0.15", "auxiliary NMOS width"))
+        .arg(length("wp-aux", "0.3", "auxiliary PMOS width"))
+        .arg(out("build/delay_cell"));
+    let prim = Command::new("prim")
+        .about("Draw one primitive cell and write its SPICE, GDS and LEF views")
+        .subcommand_required(true)
+        .after_help(examples(None))
+        .subcommands([rpair, guard, mos, inverter_pair, mirror, delay]);
+    Command::new("glade")
+        .about("Analog layout cells for IHP SG13G2")
+        .subcommand_required(true)
+        .after_help(examples(None))
+        .subcommand(prim)
+}
+
+/// Runs one command line, without the program name. Help text comes back
+/// as the report, like the list of written files.
+pub fn run<I, T>(args: I) -> Result<String, Error>
+where
+    I: IntoIterator<Item = T>,
+    T: Into<OsString>,
+{
+    let args: Vec<OsString> = args.into_iter().map(Into::into).collect();
+    let matches = match command()
+        .try_get_matches_from(std::iter::once(OsString::from("glade")).chain(args.iter().cloned()))
+    {
+        Ok(matches) => matches,
+        Err(error) => return clap_error(&error, &args),
+    };
+    let Some(("prim", prim)) = matches.subcommand() else {
+        unreachable!("clap requires a subcommand")
+    };
+    let (name, matches) = prim.subcommand().expect("clap requires a primitive");
+    let options = Options {
+        command: format!("prim {name}"),
+        matches,
+    };
+    match name {
+        "rpair" => prim_rpair(&options),
+        "guard" => prim_guard(&options),
+        "mos" => prim_mos(&options),
+        "inverter-pair" => prim_inverter_pair(&options),
+        "mirror" => prim_mirror(&options),
+        "delay" => prim_delay(&options),
+        other => unreachable!("primitive {other} has no drawer"),
+    }
+}
+
+/// Folds clap's message into one line behind the command's words. The
+/// first paragraph is kept, and the usage block and tips are dropped.
+fn clap_error(error: &clap::Error, args: &[OsString]) -> Result<String, Error> {
+    let text = error.render().to_string();
+    if matches!(
+        error.kind(),
+        ErrorKind::DisplayHelp | ErrorKind::DisplayVersion
+    ) {
+        return Ok(text);
+    }
+    let message = text
+        .lines()
+        .take_while(|line| !line.trim().is_empty())
+        .map(|line| line.trim().trim_start_matches("error: "))
+        .collect::<Vec<_>>()
+        .join(" ");
+    let path = command_path(args);
+    if path.is_empty() || error.kind() == ErrorKind::MissingSubcommand {
+        Err(input(message))
+    } else {
+        Err(input(format!("{path}: {message}")))
+    }
+}
+
+/// The subcommand words at the start of the arguments, such as "prim rpair".
+fn command_path(args: &[OsString]) -> String {
+    let mut command = command();
+    let mut words = Vec::new();
+    for arg in args {
+        let Some(next) = command.find_subcommand(arg).cloned() else {
+            break;
+        };
+        words.push(next.get_name().to_string());
+        command = next;
+    }
+    words.join(" ")
+}
+
+struct Options<'a> {
+    command: String,
+    matches: &'a ArgMatches,
+}
+
+impl Options<'_> {
+    fn text(&self, key: &str) -> Option<String> {
+        self.matches.get_one::<String>(key).cloned()
     }
 
-    fn text(&mut self, key: &str) -> Option<String> {
-        self.used.push(key.to_string());
-        self.values
-            .iter()
-            .find(|(k, _)| k == key)
-            .map(|(_, v)| v.clone())
-    }
-
-    fn length(&mut self, key: &str, default: &str) -> Result<Nm, Error> {
-        let text = self.text(key).unwrap_or_else(|| default.to_string());
+    fn length(&self, key: &str) -> Result<Nm, Error> {
+        let text = self.text(key).unwrap_or_default();
         Nm::parse_um(&text).map_err(|e| input(format!("{}: --{key}: {e}", self.command)))
     }
 
-    fn count(&mut self, key: &str, default: i64) -> Result<i64, Error> {
-        match self.text(key) {
-            None => Ok(default),
-            Some(text) => text.trim().parse::<i64>().map_err(|_| {
-                input(format!(
-                    "{}: --{key}: '{text}' is not a whole number",
-                    self.command
-                ))
-            }),
-        }
+    fn count(&self, key: &str) -> Result<i64, Error> {
+        let text = self.text(key).unwrap_or_default();
+        text.trim().parse::<i64>().map_err(|_| {
+            input(format!(
+                "{}: --{key}: '{text}' is not a whole number",
+                self.command
+            ))
+        })
     }
 
-    fn out(&mut self, default: &str) -> PathBuf {
-        PathBuf::from(self.text("out").unwrap_or_else(|| default.to_string()))
+    fn device(&self) -> Result<Device, Error> {
+        self.text("dev")
+            .unwrap_or_default()
+            .parse()
+            .map_err(|e| self.refused(e))
     }
-}
 
-pub fn run(args: &[String]) -> Result<String, Error> {
-    let words: Vec<&str> = args.iter().take(2).map(|s| s.as_str()).collect();
-    match words.as_slice() {
-        ["prim", "rpair"] => prim_rpair(&args[2..]),
-        ["prim", "guard"] => prim_guard(&args[2..]),
-        ["prim", "inverter-pair"] => prim_inverter_pair(&args[2..]),
-        ["prim", "delay"] => prim_delay(&args[2..]),
-        ["prim", "mirror"] => prim_mirror(&args[2..]),
-        ["prim", "mos"] => prim_mos(&args[2..]),
-        ["prim", other] => Err(input(format!("unknown primitive '{other}'; {USAGE}"))),
-        ["help"] | ["--help"] | ["-h"] => Ok(format!("{USAGE}\n")),
-        _ => Err(input(USAGE)),
+    fn out(&self, default: &str) -> PathBuf {
+        self.matches
+            .get_one::<OsString>("out")
+            .map(PathBuf::from)
+            .unwrap_or_else(|| PathBuf::from(default))
+    }
+
+    fn refused(&self, reason: impl std::fmt::Display) -> Error {
+        input(format!("{}: {reason}", self.command))
     }
 }
 
@@ -105,43 +298,6 @@ fn report(paths: &[PathBuf]) -> String {
         .iter()
         .map(|p| format!("wrote {}\n", p.display()))
         .collect()
-}
-
-fn prim_rpair(args: &[String]) -> Result<String, Error> {
-    let mut options = Options::parse(
-        "prim rpair",
-        args,
-        &["dev", "w", "l", "fingers", "dummies", "out"],
-    )?;
-    let device: Device = options
-        .text("dev")
-        .unwrap_or_else(|| "rppd".to_string())
-        .parse()
-        .map_err(|e| input(format!("prim rpair: {e}")))?;
-    let width = options.length("w", "0.5")?;
-    let length = options.length("l", "6")?;
-    let fingers = options.count("fingers", 4)?;
-    let dummies = options.count("dummies", 1)?;
-    let out = options.out("build/rpair");
-    let params = rpair::Params::new(device, width, length, fingers, dummies)
-        .map_err(|e| input(format!("prim rpair: {e}")))?;
-    write_one(&out, &rpair::layout(&params), &rpair::schematic(&params))
-}
-
-fn prim_guard(args: &[String]) -> Result<String, Error> {
-    let mut options = Options::parse("prim guard", args, &["kind", "w", "h", "out"])?;
-    let kind = options
-        .text("kind")
-        .ok_or_else(|| input("prim guard: --kind p or --kind n is required"))?;
-    let kind: guard::Kind = kind
-        .parse()
-        .map_err(|e| input(format!("prim guard: {e}")))?;
-    let width = options.length("w", guard::DEFAULT_INNER_WIDTH)?;
-    let height = options.length("h", guard::DEFAULT_INNER_HEIGHT)?;
-    let out = options.out(&format!("build/{}", kind.cell_name()));
-    let params =
-        guard::Params::new(kind, width, height).map_err(|e| input(format!("prim guard: {e}")))?;
-    write_one(&out, &guard::layout(&params), &guard::schematic(&params))
 }
 
 fn write_one(out: &Path, layout: &Library, schematic: &Subckt) -> Result<String, Error> {
@@ -155,13 +311,46 @@ fn write_one(out: &Path, layout: &Library, schematic: &Subckt) -> Result<String,
     Ok(report(&written))
 }
 
-fn prim_inverter_pair(args: &[String]) -> Result<String, Error> {
-    let mut options = Options::parse("prim inverter-pair", args, &["wn", "wp", "out"])?;
-    let wn = options.length("wn", "0.3")?;
-    let wp = options.length("wp", "0.6")?;
+fn prim_rpair(options: &Options) -> Result<String, Error> {
+    let device = options.device()?;
+    let width = options.length("w")?;
+    let length = options.length("l")?;
+    let fingers = options.count("fingers")?;
+    let dummies = options.count("dummies")?;
+    let out = options.out("build/rpair");
+    let params = rpair::Params::new(device, width, length, fingers, dummies)
+        .map_err(|e| options.refused(e))?;
+    write_one(&out, &rpair::layout(&params), &rpair::schematic(&params))
+}
+
+fn prim_guard(options: &Options) -> Result<String, Error> {
+    let kind: guard::Kind = options
+        .text("kind")
+        .unwrap_or_default()
+        .parse()
+        .map_err(|e| options.refused(e))?;
+    let width = options.length("w")?;
+    let height = options.length("h")?;
+    let out = options.out(&format!("build/{}", kind.cell_name()));
+    let params = guard::Params::new(kind, width, height).map_err(|e| options.refused(e))?;
+    write_one(&out, &guard::layout(&params), &guard::schematic(&params))
+}
+
+fn prim_mos(options: &Options) -> Result<String, Error> {
+    let device = options.device()?;
+    let width = options.length("w")?;
+    let length = options.length("l")?;
+    let fingers = options.count("ng")?;
+    let mos = Mos::new(device, width, length, fingers).map_err(|e| options.refused(e))?;
+    let out = options.out(&format!("build/{}", mos.cell_name()));
+    write_one(&out, &mos.layout(), &mos.schematic())
+}
+
+fn prim_inverter_pair(options: &Options) -> Result<String, Error> {
+    let wn = options.length("wn")?;
+    let wp = options.length("wp")?;
     let out = options.out("build/inverter_pair");
-    let params = inverter_pair::Params::new(wn, wp)
-        .map_err(|e| input(format!("prim inverter-pair: {e}")))?;
+    let params = inverter_pair::Params::new(wn, wp).map_err(|e| options.refused(e))?;
     write_one(
         &out,
         &inverter_pair::layout(&params),
@@ -169,46 +358,23 @@ fn prim_inverter_pair(args: &[String]) -> Result<String, Error> {
     )
 }
 
-fn prim_delay(args: &[String]) -> Result<String, Error> {
-    let mut options = Options::parse("prim delay", args, &["wn", "wp", "wn-aux", "wp-aux", "out"])?;
-    let wn = options.length("wn", "0.3")?;
-    let wp = options.length("wp", "0.6")?;
-    let wn_aux = options.length("wn-aux", "0.15")?;
-    let wp_aux = options.length("wp-aux", "0.3")?;
-    let out = options.out("build/delay_cell");
-    let params = delay::Params::new(wn, wp, wn_aux, wp_aux)
-        .map_err(|e| input(format!("prim delay: {e}")))?;
-    write_one(&out, &delay::layout(&params), &delay::schematic(&params))
-}
-
-fn prim_mirror(args: &[String]) -> Result<String, Error> {
-    let mut options = Options::parse(
-        "prim mirror",
-        args,
-        &["w", "l", "fingers", "dummies", "out"],
-    )?;
-    let width = options.length("w", "1")?;
-    let length = options.length("l", "0.5")?;
-    let fingers = options.count("fingers", 4)?;
-    let dummies = options.count("dummies", 1)?;
+fn prim_mirror(options: &Options) -> Result<String, Error> {
+    let width = options.length("w")?;
+    let length = options.length("l")?;
+    let fingers = options.count("fingers")?;
+    let dummies = options.count("dummies")?;
     let out = options.out("build/mirror");
-    let params = mirror::Params::new(width, length, fingers, dummies)
-        .map_err(|e| input(format!("prim mirror: {e}")))?;
+    let params =
+        mirror::Params::new(width, length, fingers, dummies).map_err(|e| options.refused(e))?;
     write_one(&out, &mirror::layout(&params), &mirror::schematic(&params))
 }
 
-fn prim_mos(args: &[String]) -> Result<String, Error> {
-    let mut options = Options::parse("prim mos", args, &["dev", "w", "l", "ng", "out"])?;
-    let device: Device = options
-        .text("dev")
-        .ok_or_else(|| input("prim mos: --dev sg13_lv_nmos or --dev sg13_lv_pmos is required"))?
-        .parse()
-        .map_err(|e| input(format!("prim mos: {e}")))?;
-    let width = options.length("w", "1")?;
-    let length = options.length("l", "0.13")?;
-    let fingers = options.count("ng", 1)?;
-    let mos =
-        Mos::new(device, width, length, fingers).map_err(|e| input(format!("prim mos: {e}")))?;
-    let out = options.out(&format!("build/{}", mos.cell_name()));
-    write_one(&out, &mos.layout(), &mos.schematic())
+fn prim_delay(options: &Options) -> Result<String, Error> {
+    let wn = options.length("wn")?;
+    let wp = options.length("wp")?;
+    let wn_aux = options.length("wn-aux")?;
+    let wp_aux = options.length("wp-aux")?;
+    let out = options.out("build/delay_cell");
+    let params = delay::Params::new(wn, wp, wn_aux, wp_aux).map_err(|e| options.refused(e))?;
+    write_one(&out, &delay::layout(&params), &delay::schematic(&params))
 }

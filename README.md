@@ -26,6 +26,8 @@ The project needs these on the machine, and CI fails when one is missing:
 
 ## Commands
 
+`glade` parses its command line with clap. `--help` (or `-h`) works on every command, as do `glade help` and `glade help prim rpair`, and prints the options, their defaults and the command's example from the table below.
+
 | command | cells written |
 | --- | --- |
 | `glade prim rpair --dev rppd --w 0.5 --l 6 --fingers 4 --dummies 1 -o build/rpair` | rpair |
@@ -36,9 +38,46 @@ The project needs these on the machine, and CI fails when one is missing:
 | `glade prim mirror --w 1 --l 0.5 --fingers 4 --dummies 1 [-o build/mirror]` | mirror |
 | `glade prim delay --wn 0.3 --wp 0.6 --wn-aux 0.15 --wp-aux 0.3 [-o build/delay_cell]` | delay_cell |
 
-Lengths are in micrometres and must lie on the 5 nm grid. For `rpair`, `--fingers` is the finger count of each resistor and must be even, because the centroids of the two resistors meet at the row centre only for an even count, and `--dummies` dummy fingers stand at each end of the row. For `guard` the `--w` and `--h` options give the opening inside the ring's Activ, at least 1 um each for the p ring and 1.1 um for the n ring. For `mirror`, `--fingers` is the finger count of each device and must be a multiple of 4, because fingers that share a drain go in pairs and the pairs in the order ABBA. Transistors take widths from 0.15 um and lengths from 0.13 um. The inverter pair and the main devices of the delay cell start at 0.3 um, and the auxiliary devices of the delay cell may not be wider than the main ones. Bad input is refused with a one-line message and exit code 2, and the earlier views in the output folder are left as they were.
+Lengths are in micrometres and must lie on the 5 nm grid, and counts are whole numbers. Each option may be given once. The values below are accepted, and every other value is refused.
+
+| command | option | accepted | default |
+| --- | --- | --- | --- |
+| `rpair` | `--dev` | rppd | rppd |
+| `rpair` | `--w` | 0.5 um to 10 um | 0.5 |
+| `rpair` | `--l` | 0.5 um to 100 um | 6 |
+| `rpair` | `--fingers` | even, 2 to 64 | 4 |
+| `rpair` | `--dummies` | 0 to 8 | 1 |
+| `guard` | `--kind` | p or n, required | |
+| `guard` | `--w`, `--h` | 1 um to 1000 um (p), 1.1 um to 1000 um (n) | 5 |
+| `mos` | `--dev` | sg13_lv_nmos or sg13_lv_pmos, required | |
+| `mos` | `--w` | 0.15 um to 10 um | 1 |
+| `mos` | `--l` | 0.13 um to 10 um | 0.13 |
+| `mos` | `--ng` | 1 to 64 | 1 |
+| `inverter-pair` | `--wn`, `--wp` | 0.3 um to 5 um | 0.3, 0.6 |
+| `mirror` | `--w` | 0.3 um to 10 um | 1 |
+| `mirror` | `--l` | 0.13 um to 10 um | 0.5 |
+| `mirror` | `--fingers` | a multiple of 4, 4 to 64 | 4 |
+| `mirror` | `--dummies` | 0 to 8 | 1 |
+| `delay` | `--wn`, `--wp` | 0.3 um to 3 um | 0.3, 0.6 |
+| `delay` | `--wn-aux` | 0.15 um up to `--wn` | 0.15 |
+| `delay` | `--wp-aux` | 0.15 um up to `--wp` | 0.3 |
+
+For `rpair`, `--fingers` is the finger count of each resistor and must be even, because the centroids of the two resistors meet at the row centre only for an even count, and `--dummies` dummy fingers stand at each end of the row. For `guard` the `--w` and `--h` options give the opening inside the ring's Activ. For `mos`, `--w` is the width of one finger and `--ng` the number of fingers. For `mirror`, `--fingers` is the finger count of each device and must be a multiple of 4, because fingers that share a drain go in pairs and the pairs go in the order ABBA. The inverter pair and the delay cell draw every device at a length of 0.13 um.
+
+`-o` (or `--out`) names the output folder, which is `build/` followed by the cell name unless given, and which is created when missing. Each cell is written as `NAME.spice`, `NAME.gds` and `NAME.lef` in that folder. All views are first written to hidden temporary files in the folder (`.NAME.gds.tmp-` followed by the process id), and each is renamed over its old version only when all are written. Other files and folders in the output folder are left as they are, so one folder can hold many cells (`-o build`). The output path must name a folder of its own, which excludes the empty path, a path whose last component is `.` or `..` (such as `./` or `out/..`), a file and a path under a file.
 
 Every transistor follows the project's own drawer (src/prim/mos.rs): `--w` is the width of one finger, the fingers share source and drain columns of contacts, and the gate contacts sit outside the Activ on one poly head. A finger narrower than 0.3 um gets Activ widened to 0.3 um around each contact (a dog-bone), and a finger whose width is an odd number of 5 nm steps has its contacts one grid step below the centre.
+
+## Exit codes
+
+`glade` exits with 0 when it has written the views or printed help. Any other outcome prints one line on stderr that starts with `glade: `, and a message about the output folder names it as it was given.
+
+| code | cause | examples |
+| --- | --- | --- |
+| 2 | bad input | an unknown command or option, a missing or repeated option, a value that is no number or lies off the grid, a size outside the limits above, a bad output path |
+| 1 | fault of the environment | an output folder that cannot be created or written, a failed write or rename |
+
+Bad input is refused before anything is written. A fault while the temporary files are written removes them and leaves the earlier views as they were. Only a rename that fails after an earlier one has succeeded leaves a mix of old and new views, and its message names the file that was not replaced.
 
 ## Cells
 

@@ -107,7 +107,7 @@ The table holds the findings of the Design review of the first plan (DR1 to DR12
      - ``delay::Params`` took a gate length. At 0.2 um the schematic said ``l=0.2u`` while the layout drew 0.13 um poly, which only a full LVS run would catch.
      - medium
      - ``delay::Params`` takes no gate length, so the layout draws the only length the schematic gives (0.13 um).
-     - tests/drawn_sizes.rs, which holds every device's drawn gate length and width to the schematic's and every schematic port to exactly one layout pin of the same name, for every cell that glade makes.
+     - ``every_device_is_drawn_at_its_schematic_size`` and ``every_port_has_one_pin_in_each_view`` in tests/drawn_sizes.rs, run on the 19 cells of tests/every_cell (the eight example cells, the other sizes of the README and a second rpair).
      - fixed
    * - DR17
      - ``glade prim rpair ... -o build`` deleted build/guard_p, build/mirror and every other file in build, because the views were staged in a folder that replaced the target.
@@ -149,7 +149,7 @@ The table holds the findings of the Design review of the first plan (DR1 to DR12
      - scripts/rpair_hand_check.py printed PASS for ``ra_ohm=796.71875, rb_ohm=nan``, because the largest absolute deviation never picks a NaN, and for a line that named ra_ohm twice.
      - medium
      - The script refuses a NaN, an infinity and a repeated figure name with a message on stderr and a non-zero exit.
-     - tests/test_rpair_hand_check.py
+     - ``test_refused_by_read_figures``, ``test_refused_by_check`` and ``test_command_refuses`` in tests/test_rpair_hand_check.py, with NaN, both infinities and a repeated name among their cases.
      - fixed
    * - DR24
      - A StrongARM with a 1 um input pair carried 3.1 fF to 3.4 fF per input but did not decide 10 mV within the 500 ps half period at ss and 0.6 V common mode. One sized for the offset stretch row (8.4 mV sigma) carried about 21 fF, far beyond the 2 x 4 fF load model.

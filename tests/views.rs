@@ -378,10 +378,16 @@ fn obstruction_problems(
     bodies: &[Rect],
     channels: &[Rect],
 ) -> Vec<String> {
+    // port metal keeps other nets off a device as well as an obstruction does
     let on = |layer: &str| -> Vec<Rect> {
         obs.iter()
             .filter(|(l, _)| l == layer)
             .map(|(_, r)| *r)
+            .chain(
+                pins.iter()
+                    .filter(|(_, l, _)| l == layer)
+                    .map(|(_, _, r)| *r),
+            )
             .collect()
     };
     let mut problems = Vec::new();
@@ -497,6 +503,26 @@ fn obstruction_check_catches_open_devices_and_covered_pins() {
     assert_eq!(problems.len(), 1, "{problems:?}");
     assert!(problems[0].contains("covers pin a"));
 
+    let mut shared = obs.clone();
+    shared[ROUTING_LAYERS.len()].1 = rect(1000, 0, 1130, 500);
+    let mut under_pin = pins.clone();
+    under_pin.push((
+        "c".to_string(),
+        "Metal1".to_string(),
+        rect(900, 500, 1200, 700),
+    ));
+    assert!(obstruction_problems(&shared, &under_pin, &[body], &[channel]).is_empty());
+    let mut wrong_layer = pins.clone();
+    wrong_layer.push((
+        "c".to_string(),
+        "Metal2".to_string(),
+        rect(900, 500, 1200, 700),
+    ));
+    assert_eq!(
+        obstruction_problems(&shared, &wrong_layer, &[body], &[channel]).len(),
+        1
+    );
+
     let mut over = obs;
     over.push(("Metal2".to_string(), rect(0, 5000, 500, 6005)));
     assert_eq!(
@@ -505,20 +531,23 @@ fn obstruction_check_catches_open_devices_and_covered_pins() {
     );
 }
 
+// the auxiliary gate pad (Metal1, outp and outn) runs 5 nm over the
+// auxiliary PMOS channel at these sizes
 #[test]
-#[ignore = "the auxiliary gate pad of delay_cell (Metal1, outn and outp) runs 5 nm over the auxiliary PMOS channel when --wp-aux is --wp and (--wp + 0.04) mod 0.34 is 0.33 or 0.335 um"]
 fn delay_cell_pins_stay_open_at_every_pmos_width() {
-    let folder = scratch("views_delay_wp");
-    let args = [
-        "prim", "delay", "--wn", "0.3", "--wp", "0.63", "--wn-aux", "0.15", "--wp-aux", "0.63",
-        "-o", "out",
-    ];
-    assert!(glade(&args, &folder).status.success());
-    let built = Built {
-        name: "delay_cell",
-        command: format!("glade {}", args.join(" ")),
-        folder: folder.join("out"),
-    };
-    let problems = check_obstructions(&built);
-    assert!(problems.is_empty(), "{}", problems.join("\n"));
+    for (wp, wp_aux) in [("0.63", "0.63"), ("0.63", "0.625"), ("0.97", "0.97")] {
+        let folder = scratch(&format!("views_delay_wp_{wp}_{wp_aux}"));
+        let args = [
+            "prim", "delay", "--wn", "0.3", "--wp", wp, "--wn-aux", "0.15", "--wp-aux", wp_aux,
+            "-o", "out",
+        ];
+        assert!(glade(&args, &folder).status.success());
+        let built = Built {
+            name: "delay_cell",
+            command: format!("glade {}", args.join(" ")),
+            folder: folder.join("out"),
+        };
+        let problems = check_obstructions(&built);
+        assert!(problems.is_empty(), "{}", problems.join("\n"));
+    }
 }

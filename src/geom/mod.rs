@@ -72,6 +72,23 @@ impl Rect {
         self.x0 < other.x1 && other.x0 < self.x1 && self.y0 < other.y1 && other.y0 < self.y1
     }
 
+    /// What is left of this rectangle outside `other`, in at most four pieces.
+    pub fn minus(&self, other: &Rect) -> Vec<Rect> {
+        if !self.overlaps(other) {
+            return vec![*self];
+        }
+        let (low, high) = (self.y0.max(other.y0), self.y1.min(other.y1));
+        [
+            Rect::new(self.x0, self.y0, self.x1, low),
+            Rect::new(self.x0, high, self.x1, self.y1),
+            Rect::new(self.x0, low, other.x0.max(self.x0), high),
+            Rect::new(other.x1.min(self.x1), low, self.x1, high),
+        ]
+        .into_iter()
+        .filter(|piece| piece.width() > Nm::ZERO && piece.height() > Nm::ZERO)
+        .collect()
+    }
+
     /// Twice the centre, so that it stays exact for any rectangle on the grid.
     pub fn centre_doubled(&self) -> (i64, i64) {
         (
@@ -170,6 +187,34 @@ mod tests {
 
     fn nm(v: i64) -> Nm {
         Nm::nm(v)
+    }
+
+    fn area(pieces: &[Rect]) -> i64 {
+        pieces
+            .iter()
+            .map(|r| r.width().value() * r.height().value())
+            .sum()
+    }
+
+    #[test]
+    fn minus_leaves_the_rest_in_disjoint_pieces() {
+        let base = Rect::new(nm(0), nm(0), nm(100), nm(100));
+        for (cut, pieces, left) in [
+            (Rect::new(nm(40), nm(40), nm(60), nm(60)), 4, 10000 - 400),
+            (Rect::new(nm(-10), nm(50), nm(110), nm(150)), 1, 5000),
+            (Rect::new(nm(90), nm(-5), nm(200), nm(200)), 1, 9000),
+            (Rect::new(nm(-5), nm(-5), nm(200), nm(200)), 0, 0),
+            (Rect::new(nm(100), nm(0), nm(200), nm(100)), 1, 10000),
+            (Rect::new(nm(20), nm(95), nm(30), nm(120)), 3, 10000 - 50),
+        ] {
+            let rest = base.minus(&cut);
+            assert_eq!(rest.len(), pieces, "{cut:?}");
+            assert_eq!(area(&rest), left, "{cut:?}");
+            for (index, piece) in rest.iter().enumerate() {
+                assert!(base.contains(piece) && !piece.overlaps(&cut), "{piece:?}");
+                assert!(rest[index + 1..].iter().all(|other| !other.overlaps(piece)));
+            }
+        }
     }
 
     #[test]

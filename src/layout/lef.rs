@@ -49,7 +49,8 @@ fn overlap(a: &Rect, b: &Rect) -> Option<Rect> {
 
 /// Device areas that routing must keep clear of, by routing layer: every
 /// rppd body (PolyRes) on every layer of the kit, and every transistor
-/// channel (GatPoly over Activ) on Metal1.
+/// channel (GatPoly over Activ) on Metal1. Port metal on the same layer is
+/// cut out, so that no obstruction hides part of a pin.
 pub fn device_obstructions(cell: &Cell) -> Vec<(&'static str, Rect)> {
     let mut areas = Vec::new();
     for body in cell.shapes_on(Layer::PolyRes) {
@@ -64,10 +65,23 @@ pub fn device_obstructions(cell: &Cell) -> Vec<(&'static str, Rect)> {
             }
         }
     }
+    let ports: Vec<&str> = cell.pins.iter().map(|pin| pin.name.as_str()).collect();
+    let port_metal: Vec<(&str, Rect)> = cell
+        .shapes
+        .iter()
+        .filter(|shape| shape.net.as_deref().is_some_and(|net| ports.contains(&net)))
+        .filter_map(|shape| Some((shape.layer.lef_name()?, shape.rect)))
+        .collect();
     let mut unique = Vec::new();
-    for area in areas {
-        if !unique.contains(&area) {
-            unique.push(area);
+    for (layer, area) in areas {
+        let mut pieces = vec![area];
+        for (_, metal) in port_metal.iter().filter(|(name, _)| *name == layer) {
+            pieces = pieces.iter().flat_map(|piece| piece.minus(metal)).collect();
+        }
+        for piece in pieces {
+            if !unique.contains(&(layer, piece)) {
+                unique.push((layer, piece));
+            }
         }
     }
     unique
@@ -207,6 +221,21 @@ mod tests {
         }
         assert!(areas.contains(&("Metal1", rect(1300, 0, 1430, 600))));
         assert_eq!(areas.len(), ROUTING_LAYERS.len() + 1, "{areas:?}");
+    }
+
+    #[test]
+    fn port_metal_is_cut_out_of_a_channel() {
+        let mut cell = resistor_and_transistor();
+        cell.add_net(Layer::Metal1, rect(1000, 500, 2000, 700), "a");
+        cell.add_net(Layer::Metal2, rect(1000, 0, 2000, 700), "a");
+        cell.add_net(Layer::Metal1, rect(1000, 0, 2000, 100), "inner");
+        let channels: Vec<Rect> = device_obstructions(&cell)
+            .into_iter()
+            .filter(|(name, _)| *name == "Metal1")
+            .map(|(_, area)| area)
+            .filter(|area| area.x0 >= Nm::nm(1000))
+            .collect();
+        assert_eq!(channels, vec![rect(1300, 0, 1430, 500)]);
     }
 
     #[test]

@@ -22,7 +22,7 @@ The project needs these on the machine, and CI fails when one is missing:
 | `signoff` | the project's sign-off command; only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed stands in `signoff/pending` |
 | ngspice, Magic, Netgen, KLayout | simulation, extraction, LVS and DRC, called by `signoff` and by the tests |
 | the IHP SG13G2 kit under `$PDK_ROOT` | models, rules and decks |
-| Rust (cargo), Python 3 with pytest and NumPy | `glade` and the tests; `.ci/run` installs pytest and NumPy |
+| Rust (cargo), Python 3 with pytest and NumPy | `glade` and the tests; `.ci/run` installs pytest and NumPy, and cargo fetches the crates clap, gds21 and lef21 at the versions of Cargo.lock |
 
 ## Commands
 
@@ -80,6 +80,8 @@ Every transistor follows the project's own drawer (src/prim/mos.rs): `--w` is th
 Bad input is refused before anything is written. A fault while the temporary files are written removes them and leaves the earlier views as they were. Only a rename that fails after an earlier one has succeeded leaves a mix of old and new views, and its message names the file that was not replaced.
 
 ## Cells
+
+Every cell starts at the origin, and its ports are labelled on their metal. The LEF abstract puts the metal of each port under its PIN and all other Metal1 and Metal2 under OBS. It also obstructs the devices, so that a router keeps off them: every rppd body (the PolyRes area) on every routing layer of the kit (Metal1 to Metal5, TopMetal1 and TopMetal2), and every transistor channel on Metal1. Port metal of the same layer is cut out of these areas, so that every pin stays reachable.
 
 ### rpair
 
@@ -184,6 +186,22 @@ Sizes other than the examples were drawn by `glade` and run through `signoff run
 | `signoff run signoff/prims.toml`, whole, on 2 cores | 28 s (`.ci/run` on a clean clone under `taskset -c 0,1`, empty HOME, with all eight cells) |
 | `.ci/run`, whole | 43 s on 8 cores and 103 s on 2 cores with all eight cells, building the crate from an empty cargo cache |
 
+## Tests
+
+`make check` runs `cargo test` and `pytest` before the sign-off. Besides the unit tests of each module, these hold the views and the scripts:
+
+| test | what it holds |
+| --- | --- |
+| tests/cli.rs, with the table tests/cases/refused_commands.txt | every refused command line exits with its code and one line and leaves every earlier file in the folder byte for byte, an accepted call leaves the files of other cells, and the help of every command shows its example |
+| tests/drawn_sizes.rs | for the 19 cells of tests/every_cell (the eight examples, the other sizes below and a second rpair), every transistor finger is drawn at its schematic's gate length and width and every rppd body at its w and l, and every schematic port has exactly one pin in the GDS and one in the LEF |
+| tests/views.rs | the GDS and LEF read back, every label lies on the grid inside its pin, no instance carries m=, and the LEF obstructions or port metal cover every rppd body and channel while no obstruction covers a pin |
+| tests/cells.rs, tests/rpair_geometry.rs, tests/guard_ring.rs | symmetry, centroids, channel widths and closed guard rings |
+| tests/test_*.py | the hand calculations, the rpair hand check, the mode finder and the review table |
+
 ## Open items
 
 `signoff run signoff/prims.toml` ends in SIGNOFF OPEN, not PASS. Its lvs refuses guard_p and guard_n because these cells hold no device, only taps, which the analog lvs counts as wires. The row `prims:lvs:guard_*` in `signoff/pending` keeps them open as a fault of the tool, and the tests `guard_p_is_one_closed_ring_on_vss` and `guard_n_is_one_closed_ring_on_vdd` (tests/guard_ring.rs) stand in. They check that the Activ, the Metal1 and, for guard_n, the NWell of the ring each close around the opening, that the implant or well covers the tap, that every side holds contacts and that the port's label sits on the ring metal. Every other open item of the release is listed in `signoff/pending`, and the rules that the VCO must meet beyond its rows are in doc/vco.md.
+
+One test case fails and is kept as a listed miss that does not fail CI: `test_unequal_fronts_frequency` (tests/test_powerup_mode.py, strict xfail), the mode finder's frequency with unequally spaced wavefronts (doc/vco.md, Mode finder).
+
+The review table of the design review, with the state of every finding in this repository, is doc/design_review.rst.

@@ -1,6 +1,8 @@
 mod common;
+mod every_cell;
 
 use common::*;
+use every_cell::COMMANDS;
 use std::fs;
 use std::path::{Path, PathBuf};
 
@@ -137,7 +139,11 @@ fn earlier_run(folder: &Path) {
         &["prim", "guard", "--kind", "p", "-o", "out/guard_p"],
         folder,
     );
-    fs::write(folder.join("out/notes.txt"), "guard_p drawn by hand\n").unwrap();
+    fs::write(
+        folder.join("out/notes.txt"),
+        "loose notes beside the cells\n",
+    )
+    .unwrap();
     fs::write(folder.join("taken"), "a file").unwrap();
 }
 
@@ -530,65 +536,21 @@ fn build_is_repeatable() {
 }
 
 #[test]
-fn issue_commands_write_their_views() {
-    let folder = scratch("issue_commands");
-    for (args, name) in [
-        (
-            vec!["prim", "inverter-pair", "--wn", "0.3", "--wp", "0.6"],
-            "inverter_pair",
-        ),
-        (
-            vec![
-                "prim",
-                "mirror",
-                "--w",
-                "1",
-                "--l",
-                "0.5",
-                "--fingers",
-                "4",
-                "--dummies",
-                "1",
-            ],
-            "mirror",
-        ),
-        (vec!["prim", "guard", "--kind", "n"], "guard_n"),
-        (
-            vec![
-                "prim",
-                "mos",
-                "--dev",
-                "sg13_lv_pmos",
-                "--w",
-                "0.295",
-                "--ng",
-                "2",
-            ],
-            "lv_pmos",
-        ),
-        (
-            vec![
-                "prim", "delay", "--wn", "0.3", "--wp", "0.6", "--wn-aux", "0.15", "--wp-aux",
-                "0.3",
-            ],
-            "delay_cell",
-        ),
-    ] {
-        let run = glade(&args, &folder);
+fn default_folders_hold_the_views() {
+    let folder = scratch("default_folders");
+    for (name, args) in COMMANDS {
+        let run = glade(args, &folder);
         assert!(
             run.status.success(),
             "{args:?}: {}",
             String::from_utf8_lossy(&run.stderr)
         );
         for view in ["spice", "gds", "lef"] {
-            assert!(
-                folder
-                    .join("build")
-                    .join(name)
-                    .join(format!("{name}.{view}"))
-                    .is_file(),
-                "{name}.{view}"
-            );
+            let path = folder
+                .join("build")
+                .join(name)
+                .join(format!("{name}.{view}"));
+            assert!(path.is_file(), "{args:?}: {}", path.display());
         }
     }
 }

@@ -12,7 +12,7 @@ SEVERITIES = ("high", "medium", "low")
 STATES = ("fixed", "open", "held")
 
 
-# docutils is not installed in CI, so list-tables are read by hand
+# docutils is not a dependency of the project, so list-tables are parsed here
 def list_tables(text):
     lines = text.splitlines()
     tables = []

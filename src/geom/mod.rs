@@ -72,6 +72,18 @@ impl Rect {
         self.x0 < other.x1 && other.x0 < self.x1 && self.y0 < other.y1 && other.y0 < self.y1
     }
 
+    /// The area both rectangles cover, if it is more than an edge.
+    pub fn intersection(&self, other: &Rect) -> Option<Rect> {
+        self.overlaps(other).then(|| {
+            Rect::new(
+                self.x0.max(other.x0),
+                self.y0.max(other.y0),
+                self.x1.min(other.x1),
+                self.y1.min(other.y1),
+            )
+        })
+    }
+
     /// What is left of this rectangle outside `other`, in at most four pieces.
     pub fn minus(&self, other: &Rect) -> Vec<Rect> {
         if !self.overlaps(other) {
@@ -194,6 +206,17 @@ mod tests {
             .iter()
             .map(|r| r.width().value() * r.height().value())
             .sum()
+    }
+
+    #[test]
+    fn intersection_needs_more_than_an_edge() {
+        let base = Rect::new(nm(0), nm(0), nm(100), nm(100));
+        let across = Rect::new(nm(50), nm(-20), nm(150), nm(40));
+        let expected = Some(Rect::new(nm(50), nm(0), nm(100), nm(40)));
+        assert_eq!(base.intersection(&across), expected);
+        assert_eq!(across.intersection(&base), expected);
+        let beside = Rect::new(nm(100), nm(0), nm(200), nm(100));
+        assert_eq!(base.intersection(&beside), None);
     }
 
     #[test]

@@ -36,17 +36,6 @@ fn named_geometries(name: &str, rects: &[Rect]) -> LefLayerGeometries {
     }
 }
 
-fn overlap(a: &Rect, b: &Rect) -> Option<Rect> {
-    a.overlaps(b).then(|| {
-        Rect::new(
-            a.x0.max(b.x0),
-            a.y0.max(b.y0),
-            a.x1.min(b.x1),
-            a.y1.min(b.y1),
-        )
-    })
-}
-
 /// Device areas that routing must keep clear of, by routing layer: every
 /// rppd body (PolyRes) on every layer of the kit, and every transistor
 /// channel (GatPoly over Activ) on Metal1. Port metal on the same layer is
@@ -60,7 +49,7 @@ pub fn device_obstructions(cell: &Cell) -> Vec<(&'static str, Rect)> {
     }
     for gate in cell.shapes_on(Layer::GatPoly) {
         for activ in cell.shapes_on(Layer::Activ) {
-            if let Some(channel) = overlap(&gate.rect, &activ.rect) {
+            if let Some(channel) = gate.rect.intersection(&activ.rect) {
                 areas.push((ROUTING_LAYERS[0], channel));
             }
         }

@@ -274,20 +274,12 @@ pub fn rect(x0: i64, y0: i64, x1: i64, y1: i64) -> Rect {
     Rect::new(Nm::nm(x0), Nm::nm(y0), Nm::nm(x1), Nm::nm(y1))
 }
 
-pub fn overlap(a: &Rect, b: &Rect) -> Option<Rect> {
-    a.overlaps(b).then(|| {
-        Rect::new(
-            a.x0.max(b.x0),
-            a.y0.max(b.y0),
-            a.x1.min(b.x1),
-            a.y1.min(b.y1),
-        )
-    })
-}
-
 /// True when the union of `shapes` covers every point of `target`.
 pub fn covered(target: &Rect, shapes: &[Rect]) -> bool {
-    let pieces: Vec<Rect> = shapes.iter().filter_map(|s| overlap(s, target)).collect();
+    let pieces: Vec<Rect> = shapes
+        .iter()
+        .filter_map(|s| s.intersection(target))
+        .collect();
     let edges = |low: fn(&Rect) -> Nm, high: fn(&Rect) -> Nm| {
         let mut values: Vec<i64> = [low(target), high(target)]
             .into_iter()
@@ -372,7 +364,7 @@ pub fn channels(cell: &ReadCell) -> Result<Vec<Channel>, String> {
     let activ = on_layer(cell, Layer::Activ);
     let mut found = Vec::new();
     for poly in on_layer(cell, Layer::GatPoly) {
-        let pieces: Vec<Rect> = activ.iter().filter_map(|a| overlap(a, &poly)).collect();
+        let pieces: Vec<Rect> = activ.iter().filter_map(|a| a.intersection(&poly)).collect();
         if pieces.is_empty() {
             continue;
         }

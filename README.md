@@ -181,10 +181,10 @@ Sizes other than the examples were drawn by `glade` and run through `signoff run
 
 | run | time |
 | --- | --- |
-| `glade prim rpair` with the example arguments (`/usr/bin/time` on the release build) | under 10 ms |
-| `signoff run signoff/prims.toml`, whole, on 8 cores | 6 s before the delay cell (`.ci/run` on a clean clone), 10 s with it (`make check`) |
-| `signoff run signoff/prims.toml`, whole, on 2 cores | 28 s (`.ci/run` on a clean clone under `taskset -c 0,1`, empty HOME, with all eight cells) |
-| `.ci/run`, whole | 43 s on 8 cores and 103 s on 2 cores with all eight cells, building the crate from an empty cargo cache |
+| `glade prim rpair` with the example arguments (`/usr/bin/time` on the release build at 04d99a4) | under 10 ms |
+| `signoff run signoff/prims.toml`, whole, on 8 cores | 14 s (`.ci/run` on a clean clone at 04d99a4, empty HOME) |
+| `signoff run signoff/prims.toml`, whole, on 2 cores | 27 s (the same under `taskset -c 0,1`) |
+| `.ci/run`, whole | 76 s on 8 cores and 147 s on 2 cores at 04d99a4, building the crate and fetching its crates into an empty cargo cache |
 
 ## Tests
 

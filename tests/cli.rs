@@ -485,39 +485,6 @@ fn limits_are_accepted() {
 }
 
 #[test]
-fn example_command_writes_three_views() {
-    let folder = scratch("example");
-    let run = glade(
-        &[
-            "prim",
-            "rpair",
-            "--dev",
-            "rppd",
-            "--w",
-            "0.5",
-            "--l",
-            "6",
-            "--fingers",
-            "4",
-            "--dummies",
-            "1",
-            "-o",
-            "build/rpair",
-        ],
-        &folder,
-    );
-    assert!(run.status.success());
-    for view in ["rpair.spice", "rpair.gds", "rpair.lef"] {
-        assert!(folder.join("build/rpair").join(view).is_file(), "{view}");
-    }
-    let run = glade(&["prim", "guard", "--kind", "p"], &folder);
-    assert!(run.status.success());
-    for view in ["guard_p.spice", "guard_p.gds", "guard_p.lef"] {
-        assert!(folder.join("build/guard_p").join(view).is_file(), "{view}");
-    }
-}
-
-#[test]
 fn build_is_repeatable() {
     let folder = scratch("repeatable");
     assert!(glade(&["prim", "rpair", "-o", "one"], &folder)

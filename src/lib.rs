@@ -1,5 +1,6 @@
 pub mod block;
 pub mod cli;
+pub mod error;
 pub mod geom;
 pub mod layout;
 pub mod netlist;

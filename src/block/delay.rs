@@ -1,7 +1,8 @@
+use crate::error::{Cause, Field, ParamError};
 use crate::geom::Rect;
 use crate::layout::{Cell, Library, PinDirection, PinUse};
 use crate::netlist::Subckt;
-use crate::pdk::{rules, Layer};
+use crate::pdk::{rules, Device, Layer};
 use crate::prim::mos::Mos;
 use crate::prim::tap;
 use crate::units::Nm;
@@ -9,66 +10,224 @@ use crate::units::Nm;
 pub const CELL: &str = "delay_cell";
 pub const PORTS: [&str; 7] = ["inp", "inn", "outp", "outn", "vdd", "ctrl", "vss"];
 pub const LENGTH: Nm = Nm::nm(130);
-/// Main devices need no dog-bone; the auxiliary ones sit between pads.
+/// Main fingers need no dog-bone; auxiliary ones may be narrower.
 pub const MIN_MAIN_WIDTH: Nm = Nm::nm(300);
-pub const MAX_WIDTH: Nm = Nm::nm(3000);
+pub const MAX_MAIN_WIDTH: Nm = Nm::nm(4800);
+/// Widest finger, which sets the height of the transistor rows.
+pub const MAX_FINGER_WIDTH: Nm = Nm::nm(1200);
+/// Most fingers in one half, main and auxiliary together.
+pub const MAX_HALF_FINGERS: usize = 8;
+pub const MAX_NAME_LENGTH: usize = 32;
+
+/// One inverter: the NMOS and PMOS share each finger's gate.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub struct Inverter {
+    pub nmos: Mos,
+    pub pmos: Mos,
+}
+
+impl Inverter {
+    pub fn fingers(&self) -> usize {
+        self.nmos.fingers
+    }
+}
 
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub struct Params {
-    pub main_n: Mos,
-    pub main_p: Mos,
-    pub aux_n: Mos,
-    pub aux_p: Mos,
+    pub name: String,
+    pub main: Inverter,
+    pub aux: Inverter,
+}
+
+fn below(field: Field, value: Nm, minimum: Nm, what: &str) -> ParamError {
+    ParamError::new(
+        field,
+        Cause::BelowMinimum {
+            value,
+            minimum,
+            what: what.to_string(),
+        },
+    )
+}
+
+fn check_name(name: &str) -> Result<(), ParamError> {
+    let wrong = |why: String| {
+        ParamError::new(
+            Field::Name,
+            Cause::Wrong {
+                text: format!("'{name}'"),
+                why,
+            },
+        )
+    };
+    let mut chars = name.chars();
+    let first_ok = chars.next().is_some_and(|c| c.is_ascii_lowercase());
+    if !first_ok || !chars.all(|c| c.is_ascii_lowercase() || c.is_ascii_digit() || c == '_') {
+        return Err(wrong(
+            "is no cell name; it must start with a lower-case letter and hold only lower-case letters, digits and _".to_string(),
+        ));
+    }
+    if name.len() > MAX_NAME_LENGTH {
+        return Err(wrong(format!(
+            "is longer than the {MAX_NAME_LENGTH} characters of a GDS cell name"
+        )));
+    }
+    if Device::ALL.iter().any(|device| device.model() == name) {
+        return Err(wrong("is the name of a kit device".to_string()));
+    }
+    Ok(())
+}
+
+/// The finger width of `total` split `fingers` ways, if it falls on the grid.
+fn split(total: Nm, fingers: usize) -> Option<Nm> {
+    let steps = total.grid_steps();
+    (steps % fingers as i64 == 0).then(|| Nm::steps(steps / fingers as i64))
+}
+
+fn least_fingers(widths: [Nm; 2]) -> usize {
+    let widest = widths[0].max(widths[1]).value();
+    let finger = MAX_FINGER_WIDTH.value();
+    ((widest + finger - 1) / finger).max(1) as usize
 }
 
 impl Params {
-    pub fn new(wn: Nm, wp: Nm, wn_aux: Nm, wp_aux: Nm) -> Result<Params, String> {
-        let check =
-            |name: &str, mos: Result<Mos, String>| mos.map_err(|e| format!("--{name}: {e}"));
-        for (name, width) in [("wn", wn), ("wp", wp)] {
-            if width < MIN_MAIN_WIDTH || width > MAX_WIDTH {
-                return Err(format!(
-                    "--{name} {width} um is outside the {MIN_MAIN_WIDTH} um to {MAX_WIDTH} um that delay_cell draws"
+    pub fn new(name: &str, wn: Nm, wp: Nm, wn_aux: Nm, wp_aux: Nm) -> Result<Params, ParamError> {
+        check_name(name)?;
+        for (field, width) in [(Field::Wn, wn), (Field::Wp, wp)] {
+            if width < MIN_MAIN_WIDTH {
+                return Err(below(field, width, MIN_MAIN_WIDTH, "a main device of delay_cell"));
+            }
+            if width > MAX_MAIN_WIDTH {
+                return Err(ParamError::new(
+                    field,
+                    Cause::AboveMaximum {
+                        value: width,
+                        maximum: MAX_MAIN_WIDTH,
+                        what: "a main device of delay_cell".to_string(),
+                    },
                 ));
             }
         }
-        if wn_aux > wn {
-            return Err(format!("--wn-aux {wn_aux} um is wider than --wn {wn} um"));
+        for (field, width, device) in [
+            (Field::WnAux, wn_aux, Device::LvNmos),
+            (Field::WpAux, wp_aux, Device::LvPmos),
+        ] {
+            if width < device.min_width() {
+                let what = format!("{} width", device.model());
+                return Err(below(field, width, device.min_width(), &what));
+            }
         }
-        if wp_aux > wp {
-            return Err(format!("--wp-aux {wp_aux} um is wider than --wp {wp} um"));
+        for (field, width, other, limit) in [
+            (Field::WnAux, wn_aux, Field::Wn, wn),
+            (Field::WpAux, wp_aux, Field::Wp, wp),
+        ] {
+            if width > limit {
+                return Err(ParamError::new(
+                    field,
+                    Cause::WiderThan {
+                        value: width,
+                        other,
+                        limit,
+                    },
+                ));
+            }
         }
-        Ok(Params {
-            main_n: check("wn", Mos::nmos(wn, LENGTH))?,
-            main_p: check("wp", Mos::pmos(wp, LENGTH))?,
-            aux_n: check("wn-aux", Mos::nmos(wn_aux, LENGTH))?,
-            aux_p: check("wp-aux", Mos::pmos(wp_aux, LENGTH))?,
-        })
+
+        // the sources at both ends of a half are shared with the next half,
+        // so main and auxiliary fingers together must be even
+        let least_main = least_fingers([wn, wp]);
+        let least_aux = least_fingers([wn_aux, wp_aux]);
+        let mut choices = Vec::new();
+        for main in least_main..=MAX_HALF_FINGERS {
+            for aux in least_aux..=MAX_HALF_FINGERS {
+                if (main + aux) % 2 == 0 && main + aux <= MAX_HALF_FINGERS {
+                    choices.push((main + aux, main, aux));
+                }
+            }
+        }
+        choices.sort();
+        for (_, main, aux) in choices {
+            let widths = (split(wn, main), split(wp, main), split(wn_aux, aux), split(wp_aux, aux));
+            let (Some(fn_main), Some(fp_main), Some(fn_aux), Some(fp_aux)) = widths else {
+                continue;
+            };
+            let main_wide = fn_main >= MIN_MAIN_WIDTH && fp_main >= MIN_MAIN_WIDTH;
+            let aux_legal = fn_aux >= Device::LvNmos.min_width() && fp_aux >= Device::LvPmos.min_width();
+            // inner auxiliary columns have no main finger beside them to lend a pad
+            let aux_contactable = aux == 1 || (fn_aux >= MIN_MAIN_WIDTH && fp_aux >= MIN_MAIN_WIDTH);
+            if !(main_wide && aux_legal && aux_contactable) {
+                continue;
+            }
+            let device = |kind: Device, width: Nm, fingers: usize| {
+                Mos::new(kind, width, LENGTH, fingers as i64).expect("finger sizes are checked above")
+            };
+            return Ok(Params {
+                name: name.to_string(),
+                main: Inverter {
+                    nmos: device(Device::LvNmos, fn_main, main),
+                    pmos: device(Device::LvPmos, fp_main, main),
+                },
+                aux: Inverter {
+                    nmos: device(Device::LvNmos, fn_aux, aux),
+                    pmos: device(Device::LvPmos, fp_aux, aux),
+                },
+            });
+        }
+        // name the first width that no finger count puts on the grid, else all
+        let alone = [
+            (Field::Wn, wn, least_main, MIN_MAIN_WIDTH),
+            (Field::Wp, wp, least_main, MIN_MAIN_WIDTH),
+            (Field::WnAux, wn_aux, least_aux, Device::LvNmos.min_width()),
+            (Field::WpAux, wp_aux, least_aux, Device::LvPmos.min_width()),
+        ];
+        let unsplittable = alone.iter().find(|(_, width, least, narrowest)| {
+            (*least..=MAX_HALF_FINGERS)
+                .all(|count| split(*width, count).is_none_or(|finger| finger < *narrowest))
+        });
+        let (field, value, why) = match unsplittable {
+            Some((field, width, least, _)) => (
+                *field,
+                *width,
+                format!(
+                    "splits into no {least} to {MAX_HALF_FINGERS} fingers of equal width on the {} nm grid",
+                    crate::units::GRID_NM
+                ),
+            ),
+            None => (
+                Field::Wn,
+                wn,
+                format!(
+                    "with --wp {wp}, --wn-aux {wn_aux} and --wp-aux {wp_aux} um gives no even count of at most {MAX_HALF_FINGERS} fingers a half with every finger on the {} nm grid",
+                    crate::units::GRID_NM
+                ),
+            ),
+        };
+        Err(ParamError::new(field, Cause::NoFingerSplit { value, why }))
     }
 }
 
 /// Main inverters inp to outp and inn to outn, and the auxiliary pair back
 /// to back between the outputs. NMOS sources sit on ctrl, their bodies on vss.
 pub fn schematic(params: &Params) -> Subckt {
-    let mut subckt = Subckt::new(CELL, &PORTS);
+    let mut subckt = Subckt::new(&params.name, &PORTS);
     let halves = [("1", "inp", "outp", "outn"), ("2", "inn", "outn", "outp")];
     for (index, input, output, other) in halves {
-        params.main_n.add_to(
+        params.main.nmos.add_to(
             &mut subckt,
             &format!("MN{index}"),
             [output, input, "ctrl", "vss"],
         );
-        params.main_p.add_to(
+        params.main.pmos.add_to(
             &mut subckt,
             &format!("MP{index}"),
             [output, input, "vdd", "vdd"],
         );
-        params.aux_n.add_to(
+        params.aux.nmos.add_to(
             &mut subckt,
             &format!("MNA{index}"),
             [output, other, "ctrl", "vss"],
         );
-        params.aux_p.add_to(
+        params.aux.pmos.add_to(
             &mut subckt,
             &format!("MPA{index}"),
             [output, other, "vdd", "vdd"],
@@ -103,15 +262,15 @@ struct Plan {
 }
 
 fn plan(params: &Params) -> Plan {
-    let n = params.main_n.drawing();
-    let p = params.main_p.drawing();
+    let n = params.main.nmos.drawing();
+    let p = params.main.pmos.drawing();
     // the gate heads keep Gat.d and Cnt.e to the NMOS channel as well as
     // Metal1 space to the source straps
     let strap_top = n.contact_bottom + n.contact_span + rules::METAL1_ENDCAP_CONT;
-    let base = strap_top.max(params.main_n.width - Nm::nm(110));
+    let base = strap_top.max(params.main.nmos.width - Nm::nm(110));
     let pmos_contact_bottom = base + Nm::nm(1110);
     let pmos_bottom = pmos_contact_bottom - p.contact_bottom;
-    let pmos_top = pmos_bottom + params.main_p.width;
+    let pmos_top = pmos_bottom + params.main.pmos.width;
     let ctrl_top = n.contact_bottom - rules::METAL1_ENDCAP_CONT - SPACE;
     let vss_top = ctrl_top - RAIL - SPACE;
     let vdd_bottom = pmos_top + Nm::nm(330);
@@ -153,10 +312,10 @@ fn half(
         |cell: &mut Cell, layer: Layer, r: Rect, net: &str| cell.add_net(layer, place(r), net);
     let nm = Nm::nm;
     let cont = rules::CONT_SIZE;
-    let (wn, wp) = (params.main_n.width, params.main_p.width);
-    let (wn_aux, wp_aux) = (params.aux_n.width, params.aux_p.width);
-    let n = params.main_n.drawing();
-    let p = params.main_p.drawing();
+    let (wn, wp) = (params.main.nmos.width, params.main.pmos.width);
+    let (wn_aux, wp_aux) = (params.aux.nmos.width, params.aux.pmos.width);
+    let n = params.main.nmos.drawing();
+    let p = params.main.pmos.drawing();
 
     // nmos row: main strip, auxiliary channel, half the shared pad
     add(cell, Layer::Activ, Rect::new(Nm::ZERO, Nm::ZERO, STRIP, wn));
@@ -292,7 +451,7 @@ fn half(
 }
 
 pub fn layout(params: &Params) -> Library {
-    let mut cell = Cell::new(CELL);
+    let mut cell = Cell::new(params.name.as_str());
     let plan = plan(params);
     let nm = Nm::nm;
     let base = plan.base;
@@ -387,7 +546,7 @@ mod tests {
 
     fn example() -> Params {
         let nm = Nm::nm;
-        Params::new(nm(300), nm(600), nm(150), nm(300)).unwrap()
+        Params::new(CELL, nm(300), nm(600), nm(150), nm(300)).unwrap()
     }
 
     #[test]
@@ -449,9 +608,52 @@ mod tests {
     }
 
     #[test]
-    fn refused_sizes_name_the_option() {
+    fn refusals_carry_the_field_and_the_cause() {
         let nm = Nm::nm;
-        let message = Params::new(nm(300), nm(600), nm(145), nm(300)).unwrap_err();
-        assert!(message.starts_with("--wn-aux:"), "{message}");
+        let refuse = |wn, wp, wn_aux, wp_aux| {
+            Params::new(CELL, nm(wn), nm(wp), nm(wn_aux), nm(wp_aux)).unwrap_err()
+        };
+        let error = refuse(300, 600, 145, 300);
+        assert_eq!(error.field, Field::WnAux);
+        assert!(matches!(error.cause, Cause::BelowMinimum { minimum, .. } if minimum == nm(150)));
+        let error = refuse(295, 600, 150, 300);
+        assert_eq!(error.field, Field::Wn);
+        assert!(matches!(error.cause, Cause::BelowMinimum { .. }));
+        let error = refuse(300, 4805, 150, 300);
+        assert_eq!(error.field, Field::Wp);
+        assert!(matches!(error.cause, Cause::AboveMaximum { .. }));
+        let error = refuse(300, 600, 150, 605);
+        assert_eq!(error.field, Field::WpAux);
+        assert!(matches!(error.cause, Cause::WiderThan { other: Field::Wp, .. }));
+        let error = Params::new("rppd", nm(300), nm(600), nm(150), nm(300)).unwrap_err();
+        assert_eq!(error.field, Field::Name);
+        assert!(matches!(error.cause, Cause::Wrong { .. }));
+    }
+
+    #[test]
+    fn widths_split_into_an_even_count_of_fingers_a_half() {
+        let nm = Nm::nm;
+        let fingers = |wn, wp, wn_aux, wp_aux| {
+            let params = Params::new(CELL, nm(wn), nm(wp), nm(wn_aux), nm(wp_aux)).unwrap();
+            let (main, aux) = (params.main, params.aux);
+            assert_eq!(main.nmos.width * main.fingers() as i64, nm(wn));
+            assert_eq!(main.pmos.width * main.fingers() as i64, nm(wp));
+            assert_eq!(aux.nmos.width * aux.fingers() as i64, nm(wn_aux));
+            assert_eq!(aux.pmos.width * aux.fingers() as i64, nm(wp_aux));
+            (main.fingers(), aux.fingers())
+        };
+        assert_eq!(fingers(300, 600, 150, 300), (1, 1));
+        assert_eq!(fingers(1200, 2400, 600, 1200), (2, 2));
+        assert_eq!(fingers(1200, 1200, 1200, 1200), (1, 1));
+        assert_eq!(fingers(1200, 3000, 600, 600), (3, 1));
+        assert_eq!(fingers(1200, 1500, 600, 600), (2, 2));
+    }
+
+    #[test]
+    fn a_width_with_no_split_on_the_grid_is_refused() {
+        let nm = Nm::nm;
+        let error = Params::new(CELL, nm(1205), nm(1200), nm(300), nm(300)).unwrap_err();
+        assert_eq!(error.field, Field::Wn);
+        assert!(matches!(error.cause, Cause::NoFingerSplit { .. }), "{error}");
     }
 }

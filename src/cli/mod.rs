@@ -375,6 +375,7 @@ fn prim_delay(options: &Options) -> Result<String, Error> {
     let wn_aux = options.length("wn-aux")?;
     let wp_aux = options.length("wp-aux")?;
     let out = options.out("build/delay_cell");
-    let params = delay::Params::new(wn, wp, wn_aux, wp_aux).map_err(|e| options.refused(e))?;
+    let params = delay::Params::new(delay::CELL, wn, wp, wn_aux, wp_aux)
+        .map_err(|e| options.refused(e))?;
     write_one(&out, &delay::layout(&params), &delay::schematic(&params))
 }

@@ -3,8 +3,7 @@ use crate::geom::Rect;
 use crate::layout::{Cell, Library, PinDirection, PinUse};
 use crate::netlist::Subckt;
 use crate::pdk::{rules, Device, Layer};
-use crate::prim::mos::Mos;
-use crate::prim::tap;
+use crate::prim::mos::{Mos, CONT_PITCH};
 use crate::units::Nm;
 
 pub const CELL: &str = "delay_cell";
@@ -185,11 +184,11 @@ impl Params {
                 .all(|count| split(*width, count).is_none_or(|finger| finger < *narrowest))
         });
         let (field, value, why) = match unsplittable {
-            Some((field, width, least, _)) => (
+            Some((field, width, least, narrowest)) => (
                 *field,
                 *width,
                 format!(
-                    "splits into no {least} to {MAX_HALF_FINGERS} fingers of equal width on the {} nm grid",
+                    "splits into no {least} to {MAX_HALF_FINGERS} equal fingers of at least {narrowest} um on the {} nm grid",
                     crate::units::GRID_NM
                 ),
             ),
@@ -197,7 +196,7 @@ impl Params {
                 Field::Wn,
                 wn,
                 format!(
-                    "with --wp {wp}, --wn-aux {wn_aux} and --wp-aux {wp_aux} um gives no even count of at most {MAX_HALF_FINGERS} fingers a half with every finger on the {} nm grid",
+                    "with wp {wp}, wn_aux {wn_aux} and wp_aux {wp_aux} um gives no even count of at most {MAX_HALF_FINGERS} fingers a half with every finger on the {} nm grid",
                     crate::units::GRID_NM
                 ),
             ),
@@ -236,304 +235,398 @@ pub fn schematic(params: &Params) -> Subckt {
     subckt
 }
 
-const HALF_WIDTH: Nm = Nm::nm(1250);
-const CELL_EDGE: Nm = Nm::nm(310);
-const STRIP: Nm = Nm::nm(810);
-const SHARED_PAD: Nm = Nm::nm(1100);
-const SOURCE_X: Nm = Nm::nm(70);
-const DRAIN_X: Nm = Nm::nm(580);
-const SHARED_X: Nm = Nm::nm(1170);
-const MAIN_GATE_X: Nm = Nm::nm(340);
-const AUX_GATE_X: Nm = Nm::nm(880);
-const SPACE: Nm = Nm::nm(180);
+const GATE_TO_CONTACT: Nm = Nm::nm(140);
+/// One finger: gate, contact and the space to both; every column sits on
+/// this pitch, so a half is a whole number of pitches wide.
+pub const PITCH: Nm =
+    Nm::nm(LENGTH.value() + rules::CONT_SIZE.value() + 2 * GATE_TO_CONTACT.value());
+/// Activ around a column's contacts, also where its fingers are narrower.
+const COLUMN_HEIGHT: Nm = Nm::nm(300);
+const COLUMN_HALF_WIDTH: Nm = Nm::nm(150);
 const RAIL: Nm = Nm::nm(300);
+const TRACK: Nm = Nm::nm(200);
+const TRACK_PITCH: Nm = Nm::nm(410);
+/// How far a track runs past a via at its end.
+const TRACK_END: Nm = Nm::nm(145);
+const LANDING_HALF_WIDTH: Nm = Nm::nm(250);
+const LANDING_PAD_HALF: Nm = Nm::nm(150);
+/// The input stubs reach back past the boundary for M2.d; a neighbour's
+/// output track covers them there.
+const INPUT_REACH: Nm = Nm::nm(580);
+const STRAP_HALF_WIDTH: Nm = Nm::nm(100);
+const POLY_PAD_HALF: Nm = Nm::nm(150);
+const BAR_HALF_HEIGHT: Nm = Nm::nm(105);
+/// Metal1 under a via: 10 nm beside it and a 50 nm endcap.
+const VIA_SIDE: Nm = Nm::nm(10);
+const VIA_ENDCAP: Nm = Nm::nm(50);
+const NWELL_OVERHANG: Nm = Nm::nm(460);
+const PSD_OVERHANG: Nm = Nm::nm(330);
+/// The lowest NMOS Activ: its drain's via landing keeps M1.b to ctrl.
+const NMOS_BOTTOM: Nm = Nm::nm(805);
+const PMOS_TO_RAIL: Nm = Nm::nm(480);
 
-/// Heights of the cell, from the bottom of the NMOS channel.
-struct Plan {
-    /// Top of the NMOS source straps; the pads and tracks sit above it.
-    base: Nm,
-    nmos_contact_bottom: Nm,
-    pmos_bottom: Nm,
-    pmos_top: Nm,
-    pmos_contact_bottom: Nm,
-    ctrl: (Nm, Nm),
-    vss: (Nm, Nm),
-    vdd: (Nm, Nm),
+/// Where the cell's rows and tracks lie, from the vss rail's centre line.
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct Plan {
+    pub half: Nm,
+    pub width: Nm,
+    pub height: Nm,
+    /// Centres of the tracks: outn's cross, outp's cross, p, n.
+    pub tracks: [Nm; 4],
+    pub nmos: (Nm, Nm),
+    pub pmos: (Nm, Nm),
+    pub ctrl: (Nm, Nm),
 }
 
-fn plan(params: &Params) -> Plan {
-    let n = params.main.nmos.drawing();
-    let p = params.main.pmos.drawing();
-    // the gate heads keep Gat.d and Cnt.e to the NMOS channel as well as
-    // Metal1 space to the source straps
-    let strap_top = n.contact_bottom + n.contact_span + rules::METAL1_ENDCAP_CONT;
-    let base = strap_top.max(params.main.nmos.width - Nm::nm(110));
-    let pmos_contact_bottom = base + Nm::nm(1110);
-    let pmos_bottom = pmos_contact_bottom - p.contact_bottom;
-    let pmos_top = pmos_bottom + params.main.pmos.width;
-    let ctrl_top = n.contact_bottom - rules::METAL1_ENDCAP_CONT - SPACE;
-    let vss_top = ctrl_top - RAIL - SPACE;
-    let vdd_bottom = pmos_top + Nm::nm(330);
-    Plan {
-        base,
-        nmos_contact_bottom: n.contact_bottom,
-        pmos_bottom,
-        pmos_top,
-        pmos_contact_bottom,
-        ctrl: (ctrl_top - RAIL, ctrl_top),
-        vss: (vss_top - RAIL, vss_top),
-        vdd: (vdd_bottom, vdd_bottom + RAIL),
+fn finger_widths(params: &Params, pmos: bool) -> Vec<Nm> {
+    let pick = |inverter: &Inverter| {
+        if pmos {
+            inverter.pmos
+        } else {
+            inverter.nmos
+        }
+    };
+    let (main, aux) = (pick(&params.main), pick(&params.aux));
+    std::iter::repeat_n(main.width, main.fingers)
+        .chain(std::iter::repeat_n(aux.width, aux.fingers))
+        .collect()
+}
+
+/// Activ height of each column of a half, the first one shared with the
+/// half before it, which ends with the same finger.
+fn column_heights(widths: &[Nm]) -> Vec<Nm> {
+    (0..widths.len())
+        .map(|k| {
+            let before = widths[(k + widths.len() - 1) % widths.len()];
+            COLUMN_HEIGHT.max(before).max(widths[k])
+        })
+        .collect()
+}
+
+/// Contacts of a column of `height`, centred; a stack with an odd number of
+/// spare grid steps sits one step low.
+fn contact_rows(height: Nm) -> Vec<Nm> {
+    let count = ((height.value() + 40) / CONT_PITCH.value()).max(1);
+    let span = CONT_PITCH * count - rules::CONT_SPACE;
+    let spare = height - span;
+    let one_step_low = Nm::steps(spare.grid_steps() % 2);
+    let bottom = (spare - one_step_low).half().expect("even by construction");
+    (0..count).map(|j| bottom + CONT_PITCH * j).collect()
+}
+
+fn via_stack_centre(params: &Params, pmos: bool, row: (Nm, Nm)) -> Nm {
+    let heights = column_heights(&finger_widths(params, pmos));
+    let height = heights[1];
+    let rows = contact_rows(height);
+    let half_cont = rules::CONT_SIZE.half().expect("even");
+    if pmos {
+        row.1 - height + *rows.last().expect("one contact at least") + half_cont
+    } else {
+        row.0 + rows[0] + half_cont
     }
 }
 
-fn centred(outer: Nm, inner: Nm) -> Nm {
-    Nm::steps((outer - inner).grid_steps() / 2)
+pub fn plan(params: &Params) -> Plan {
+    let fingers = params.main.fingers() + params.aux.fingers();
+    let half = PITCH * fingers as i64;
+    let rail_half = RAIL.half().expect("even");
+    let ctrl = (rail_half + rules::METAL1_SPACE, rail_half + rules::METAL1_SPACE + RAIL);
+    let n_height = *column_heights(&finger_widths(params, false)).iter().max().expect("fingers");
+    let p_height = *column_heights(&finger_widths(params, true)).iter().max().expect("fingers");
+    let nmos = (NMOS_BOTTOM, NMOS_BOTTOM + n_height);
+
+    // the lowest track keeps M1.b from the aux stub to the drain metal and
+    // M2.b from the track to the via landing
+    let n_stack = via_stack_centre(params, false, nmos);
+    let via_half = rules::VIA1_SIZE.half().expect("even");
+    let landing_reach = via_half + VIA_ENDCAP;
+    let drain_top = nmos.1 - rules::ACTIV_ENCLOSE_CONT + rules::METAL1_ENDCAP_CONT;
+    let n_metal_top = drain_top.max(n_stack + LANDING_PAD_HALF + Nm::steps(1));
+    let lowest = (n_metal_top + rules::METAL1_SPACE + landing_reach)
+        .max(n_stack + landing_reach + rules::METAL2_SPACE + TRACK.half().expect("even"));
+    let tracks = [
+        lowest,
+        lowest + TRACK_PITCH,
+        lowest + TRACK_PITCH * 2,
+        lowest + TRACK_PITCH * 3,
+    ];
+
+    // the pmos row is placed from the top track up, by the same two rules
+    let p_top_for = |top: Nm| {
+        let pmos = (top - p_height, top);
+        let stack = via_stack_centre(params, true, pmos);
+        let drain_bottom = pmos.0 + rules::ACTIV_ENCLOSE_CONT - rules::METAL1_ENDCAP_CONT;
+        let metal_bottom = drain_bottom.min(stack - LANDING_PAD_HALF + Nm::steps(1));
+        metal_bottom - rules::METAL1_SPACE - landing_reach >= tracks[3]
+            && stack - landing_reach - rules::METAL2_SPACE - TRACK.half().expect("even") >= tracks[3]
+    };
+    let mut p_top = tracks[3] + p_height;
+    while !p_top_for(p_top) {
+        p_top += Nm::steps(1);
+    }
+    let pmos = (p_top - p_height, p_top);
+    let mut height = p_top + PMOS_TO_RAIL;
+    // the pitch of flipped rows stays a whole number of 10 nm steps
+    height += Nm::steps(height.grid_steps() % 2);
+    Plan {
+        half,
+        width: half * 2,
+        height,
+        tracks,
+        nmos,
+        pmos,
+        ctrl,
+    }
 }
 
-/// The left half, which the right half mirrors: the main inverter of
-/// `input` and the auxiliary inverter of `other`, both driving `output`.
-fn half(
+/// One half at `x0`: its fingers, columns, gates and the metal that both
+/// halves share by translation. Drains go up to Metal3 straps.
+fn draw_half(
     cell: &mut Cell,
     params: &Params,
     plan: &Plan,
+    x0: Nm,
     nets: [&str; 3],
-    mirror: bool,
-) -> (Rect, Rect) {
+    closing: bool,
+) {
     let [input, output, other] = nets;
-    let place = |r: Rect| {
-        if mirror {
-            Rect::new(HALF_WIDTH * 2 - r.x1, r.y0, HALF_WIDTH * 2 - r.x0, r.y1)
-        } else {
-            r
-        }
-    };
-    let add = |cell: &mut Cell, layer: Layer, r: Rect| cell.add(layer, place(r));
-    let add_net =
-        |cell: &mut Cell, layer: Layer, r: Rect, net: &str| cell.add_net(layer, place(r), net);
     let nm = Nm::nm;
-    let cont = rules::CONT_SIZE;
-    let (wn, wp) = (params.main.nmos.width, params.main.pmos.width);
-    let (wn_aux, wp_aux) = (params.aux.nmos.width, params.aux.pmos.width);
-    let n = params.main.nmos.drawing();
-    let p = params.main.pmos.drawing();
+    let cont_half = rules::CONT_SIZE.half().expect("even");
+    let via_half = rules::VIA1_SIZE.half().expect("even");
+    let main = params.main.fingers();
+    let fingers = main + params.aux.fingers();
+    let column_x = |k: usize| x0 + PITCH * k as i64;
+    let gate_x = |k: usize| column_x(k) + PITCH.half().expect("even");
 
-    // nmos row: main strip, auxiliary channel, half the shared pad
-    add(cell, Layer::Activ, Rect::new(Nm::ZERO, Nm::ZERO, STRIP, wn));
-    let aux_n_bottom = centred(wn, wn_aux);
-    add(
-        cell,
-        Layer::Activ,
-        Rect::new(STRIP, aux_n_bottom, SHARED_PAD, aux_n_bottom + wn_aux),
-    );
-    add(
-        cell,
-        Layer::Activ,
-        Rect::new(SHARED_PAD, Nm::ZERO, HALF_WIDTH, wn),
-    );
-
-    // pmos row, the same
-    let pmos = plan.pmos_bottom;
-    add(
-        cell,
-        Layer::Activ,
-        Rect::new(Nm::ZERO, pmos, STRIP, plan.pmos_top),
-    );
-    let aux_p_bottom = pmos + centred(wp, wp_aux);
-    let aux_p_top = aux_p_bottom + wp_aux;
-    add(
-        cell,
-        Layer::Activ,
-        Rect::new(STRIP, aux_p_bottom, SHARED_PAD, aux_p_top),
-    );
-    add(
-        cell,
-        Layer::Activ,
-        Rect::new(SHARED_PAD, pmos, HALF_WIDTH, plan.pmos_top),
-    );
-
-    // contacts of the source and drain columns; the shared column is drawn once
-    let shared = if mirror { vec![] } else { vec![SHARED_X] };
-    for x in [SOURCE_X, DRAIN_X].into_iter().chain(shared) {
-        let nmos = Mos::column(&n, x, plan.nmos_contact_bottom);
-        let pmos = Mos::column(&p, x, plan.pmos_contact_bottom);
-        for contact in nmos.into_iter().chain(pmos) {
-            cell.add(Layer::Cont, place(contact));
+    for (pmos, row) in [(false, plan.nmos), (true, plan.pmos)] {
+        let widths = finger_widths(params, pmos);
+        let heights = column_heights(&widths);
+        let align = |height: Nm| {
+            if pmos {
+                (row.1 - height, row.1)
+            } else {
+                (row.0, row.0 + height)
+            }
+        };
+        for (k, width) in widths.iter().enumerate() {
+            let (y0, y1) = align(*width);
+            cell.add(Layer::Activ, Rect::new(column_x(k), y0, column_x(k + 1), y1));
+        }
+        let closing_column = closing.then_some((fingers, heights[0]));
+        for (k, height) in heights.iter().copied().enumerate().chain(closing_column) {
+            let x = column_x(k);
+            let height = &height;
+            let (y0, y1) = align(*height);
+            cell.add(
+                Layer::Activ,
+                Rect::new(x - COLUMN_HALF_WIDTH, y0, x + COLUMN_HALF_WIDTH, y1),
+            );
+            let contacts: Vec<Rect> = contact_rows(*height)
+                .into_iter()
+                .map(|y| Rect::new(x - cont_half, y0 + y, x + cont_half, y0 + y + rules::CONT_SIZE))
+                .collect();
+            for contact in &contacts {
+                cell.add(Layer::Cont, *contact);
+            }
+            let low = contacts[0].y0 - rules::METAL1_ENDCAP_CONT;
+            let high = contacts[contacts.len() - 1].y1 + rules::METAL1_ENDCAP_CONT;
+            if k % 2 == 0 {
+                // sources into ctrl or vdd
+                let strap = if pmos {
+                    Rect::new(x - cont_half, low, x + cont_half, plan.height)
+                } else {
+                    Rect::new(x - cont_half, plan.ctrl.0, x + cont_half, high)
+                };
+                cell.add_net(Layer::Metal1, strap, if pmos { "vdd" } else { "ctrl" });
+                continue;
+            }
+            let centre = via_stack_centre(params, pmos, row);
+            let via = Rect::new(x - via_half, centre - via_half, x + via_half, centre + via_half);
+            // a square of Metal1 area M1.d around the via
+            let under_via = Rect::new(
+                x - LANDING_PAD_HALF,
+                centre - LANDING_PAD_HALF + Nm::steps(1),
+                x + LANDING_PAD_HALF,
+                centre + LANDING_PAD_HALF + Nm::steps(1),
+            );
+            let strap = Rect::new(
+                x - cont_half,
+                low.min(under_via.y0),
+                x + cont_half,
+                high.max(under_via.y1),
+            );
+            cell.add_net(Layer::Metal1, strap, output);
+            cell.add_net(Layer::Metal1, under_via, output);
+            cell.add(Layer::Via1, via);
+            let landing = Rect::new(
+                x - LANDING_HALF_WIDTH,
+                via.y0 - VIA_ENDCAP,
+                x + LANDING_HALF_WIDTH,
+                via.y1 + VIA_ENDCAP,
+            );
+            cell.add_net(Layer::Metal2, landing, output);
+            cell.add(Layer::Via2, via);
         }
     }
 
-    // gates with their heads
-    let base = plan.base;
-    add(
-        cell,
-        Layer::GatPoly,
-        Rect::new(
-            MAIN_GATE_X,
-            -SPACE,
-            MAIN_GATE_X + LENGTH,
-            plan.pmos_top + SPACE,
-        ),
-    );
-    add(
-        cell,
-        Layer::GatPoly,
-        Rect::new(
-            AUX_GATE_X,
-            aux_n_bottom - SPACE,
-            AUX_GATE_X + LENGTH,
-            aux_p_top + SPACE,
-        ),
-    );
-    let main_pad = Rect::new(nm(60), base + nm(180), nm(360), base + nm(480));
-    add(
-        cell,
-        Layer::GatPoly,
-        Rect::new(nm(60), base + nm(180), MAIN_GATE_X + LENGTH, base + nm(480)),
-    );
-    add(
-        cell,
-        Layer::Cont,
-        Rect::new(nm(130), base + nm(250), nm(290), base + nm(410)),
-    );
-    add_net(cell, Layer::Metal1, main_pad, input);
-    add(
-        cell,
-        Layer::GatPoly,
-        Rect::new(nm(860), base + nm(380), nm(1160), base + nm(680)),
-    );
-    add(
-        cell,
-        Layer::Cont,
-        Rect::new(nm(930), base + nm(450), nm(1090), base + nm(610)),
-    );
-    let aux_pad = Rect::new(nm(930), base + nm(180), nm(1160), base + nm(880));
-    add_net(cell, Layer::Metal1, aux_pad, other);
-
-    // straps into the rails
-    let pmos_strap_bottom = plan.pmos_contact_bottom - rules::METAL1_ENDCAP_CONT;
-    let pmos_strap_top = plan.pmos_contact_bottom + p.contact_span + rules::METAL1_ENDCAP_CONT;
-    let source_straps = if mirror {
-        vec![(SOURCE_X, SOURCE_X + cont)]
-    } else {
-        vec![(SOURCE_X, SOURCE_X + cont), (SHARED_X, SHARED_X + cont)]
-    };
-    for (x0, x1) in source_straps {
+    // drain straps on Metal3 from the nmos landing to the pmos one
+    let n_stack = via_stack_centre(params, false, plan.nmos);
+    let p_stack = via_stack_centre(params, true, plan.pmos);
+    for k in (1..fingers).step_by(2) {
+        let x = column_x(k);
         cell.add_net(
-            Layer::Metal1,
-            place(Rect::new(x0, plan.ctrl.0, x1, base)),
-            "ctrl",
-        );
-        cell.add_net(
-            Layer::Metal1,
-            place(Rect::new(x0, pmos_strap_bottom, x1, plan.vdd.1)),
-            "vdd",
+            Layer::Metal3,
+            Rect::new(
+                x - STRAP_HALF_WIDTH,
+                n_stack - via_half - VIA_ENDCAP,
+                x + STRAP_HALF_WIDTH,
+                p_stack + via_half + VIA_ENDCAP,
+            ),
+            output,
         );
     }
-    let drain = Rect::new(
-        DRAIN_X,
-        plan.nmos_contact_bottom - rules::METAL1_ENDCAP_CONT,
-        DRAIN_X + cont,
-        pmos_strap_top,
-    );
-    add_net(cell, Layer::Metal1, drain, output);
 
-    // implant over the pmos row, out to the cell edge so that cells abut
-    add(
-        cell,
-        Layer::PSd,
-        Rect::new(
-            -CELL_EDGE,
-            pmos - nm(300),
-            HALF_WIDTH,
-            plan.pmos_top + nm(300),
-        ),
-    );
-    (place(main_pad), place(drain))
+    // gates, their pads and the poly joining a group
+    let bottom = plan.nmos.0 - nm(180);
+    let top = plan.pmos.1 + nm(180);
+    let groups = [(0..main, plan.tracks[2], input), (main..fingers, plan.tracks[1], other)];
+    for (range, level, net) in groups {
+        let first = gate_x(range.start);
+        let last = gate_x(range.end - 1);
+        let gate_half = LENGTH.half().expect("even");
+        for k in range.clone() {
+            let x = gate_x(k);
+            cell.add(Layer::GatPoly, Rect::new(x - gate_half, bottom, x + gate_half, top));
+            cell.add(
+                Layer::Cont,
+                Rect::new(x - cont_half, level - cont_half, x + cont_half, level + cont_half),
+            );
+        }
+        cell.add(
+            Layer::GatPoly,
+            Rect::new(
+                first - POLY_PAD_HALF,
+                level - POLY_PAD_HALF,
+                last + POLY_PAD_HALF,
+                level + POLY_PAD_HALF,
+            ),
+        );
+        // the bar reaches the stub at the half's first column (main) or its
+        // first drain (aux), where the tracks are met
+        let stub_x = if range.start == 0 { column_x(0) } else { column_x(1) };
+        let bar = Rect::new(
+            stub_x - via_half - VIA_ENDCAP,
+            level - BAR_HALF_HEIGHT,
+            last + cont_half + rules::METAL1_ENDCAP_CONT,
+            level + BAR_HALF_HEIGHT,
+        );
+        cell.add_net(Layer::Metal1, bar, net);
+        // the via on the bar has its endcaps along the bar, the one at the
+        // stub's far end along the stub
+        let (low, high) = if range.start == 0 {
+            (bar.y0, plan.tracks[3] + via_half + VIA_ENDCAP)
+        } else {
+            (plan.tracks[0] - via_half - VIA_ENDCAP, bar.y1)
+        };
+        let stub = Rect::new(stub_x - via_half - VIA_SIDE, low, stub_x + via_half + VIA_SIDE, high);
+        cell.add_net(Layer::Metal1, stub, net);
+    }
+}
+
+fn via(x: Nm, y: Nm) -> Rect {
+    let half = rules::VIA1_SIZE.half().expect("even");
+    Rect::new(x - half, y - half, x + half, y + half)
+}
+
+fn track(x0: Nm, x1: Nm, y: Nm) -> Rect {
+    let half = TRACK.half().expect("even");
+    Rect::new(x0 - TRACK_END, y - half, x1 + TRACK_END, y + half)
 }
 
 pub fn layout(params: &Params) -> Library {
     let mut cell = Cell::new(params.name.as_str());
     let plan = plan(params);
-    let nm = Nm::nm;
-    let base = plan.base;
-    let right = HALF_WIDTH * 2;
+    let (half, width) = (plan.half, plan.width);
+    let [cross_n, cross_p, track_p, track_n] = plan.tracks;
 
-    let (inp, outp) = half(&mut cell, params, &plan, ["inp", "outp", "outn"], false);
-    let (inn, outn) = half(&mut cell, params, &plan, ["inn", "outn", "outp"], true);
+    draw_half(&mut cell, params, &plan, Nm::ZERO, ["inp", "outp", "outn"], false);
+    draw_half(&mut cell, params, &plan, half, ["inn", "outn", "outp"], true);
 
-    // cross-coupling: the only shapes that are not mirrored, one track a net
-    let via = |x: i64, y: Nm| Rect::new(nm(x), y, nm(x + 190), y + nm(190));
-    cell.add(Layer::Via1, via(550, base + nm(230)));
-    cell.add_net(
-        Layer::Metal1,
-        Rect::new(nm(540), base + nm(180), nm(750), base + nm(470)),
-        "outp",
-    );
-    cell.add(Layer::Via1, via(1360, base + nm(230)));
-    cell.add_net(
-        Layer::Metal2,
-        Rect::new(nm(500), base + nm(225), nm(1600), base + nm(425)),
-        "outp",
-    );
-    cell.add(Layer::Via1, via(1760, base + nm(640)));
-    cell.add_net(
-        Layer::Metal1,
-        Rect::new(nm(1750), base + nm(590), nm(1960), base + nm(880)),
-        "outn",
-    );
-    cell.add(Layer::Via1, via(950, base + nm(640)));
-    cell.add_net(
-        Layer::Metal2,
-        Rect::new(nm(900), base + nm(635), nm(2000), base + nm(835)),
-        "outn",
-    );
-
-    // rails, taps and well
-    let span = |(y0, y1): (Nm, Nm)| Rect::new(-CELL_EDGE, y0, right + CELL_EDGE, y1);
-    let tap_span = |(y0, y1): (Nm, Nm)| Rect::new(-nm(70), y0, right + nm(70), y1);
-    tap::strip(&mut cell, tap_span(plan.vss), true, "vss");
-    tap::strip(&mut cell, tap_span(plan.vdd), false, "vdd");
-    for (net, rails) in [("vss", plan.vss), ("vdd", plan.vdd), ("ctrl", plan.ctrl)] {
-        cell.add_net(Layer::Metal1, span(rails), net);
+    // the tracks: inputs and outputs on the same height at opposite edges,
+    // and one cross track a net, both from the first drain of half A to the
+    // first drain of half B, so that outp and outn carry equal metal
+    let first_a = PITCH;
+    let first_b = half + PITCH;
+    let drains = |x0: Nm| (1..half.value() / PITCH.value()).step_by(2).map(move |k| x0 + PITCH * k);
+    cell.add_net(Layer::Metal2, track(first_a, width, track_p), "outp");
+    cell.add_net(Layer::Metal2, track(first_b, width, track_n), "outn");
+    let reach = INPUT_REACH - TRACK_END;
+    cell.add_net(Layer::Metal2, track(-reach, half, track_n), "inn");
+    cell.add_net(Layer::Metal2, track(-reach, Nm::ZERO, track_p), "inp");
+    cell.add_net(Layer::Metal2, track(first_a, first_b, cross_p), "outp");
+    cell.add_net(Layer::Metal2, track(first_a, first_b, cross_n), "outn");
+    cell.add(Layer::Via1, via(Nm::ZERO, track_p));
+    cell.add(Layer::Via1, via(half, track_n));
+    cell.add(Layer::Via1, via(first_a, cross_n));
+    cell.add(Layer::Via1, via(first_b, cross_p));
+    for x in drains(Nm::ZERO) {
+        cell.add(Layer::Via2, via(x, track_p));
     }
+    for x in drains(half) {
+        cell.add(Layer::Via2, via(x, track_n));
+    }
+    cell.add(Layer::Via2, via(first_a, cross_p));
+    cell.add(Layer::Via2, via(first_b, cross_n));
+
+    // rails on the boundaries, taps under vss and vdd with their contacts on
+    // the columns, so that abutting cells put theirs on the same spots
+    let rail_half = RAIL.half().expect("even");
+    let span = |y0: Nm, y1: Nm| Rect::new(-COLUMN_HALF_WIDTH, y0, width + COLUMN_HALF_WIDTH, y1);
+    let vss = span(-rail_half, rail_half);
+    let vdd = span(plan.height - rail_half, plan.height + rail_half);
+    let ctrl = span(plan.ctrl.0, plan.ctrl.1);
+    let cont_half = rules::CONT_SIZE.half().expect("even");
+    for (rail, centre) in [(vss, Nm::ZERO), (vdd, plan.height)] {
+        cell.add(Layer::Activ, rail);
+        for k in 0..=2 * half.value() / PITCH.value() {
+            let x = PITCH * k;
+            cell.add(
+                Layer::Cont,
+                Rect::new(x - cont_half, centre - cont_half, x + cont_half, centre + cont_half),
+            );
+        }
+    }
+    cell.add(Layer::PSd, vss.grow(rules::PSD_ENCLOSE_ACTIV_PWELL));
+    cell.add(
+        Layer::PSd,
+        Rect::new(
+            -PSD_OVERHANG,
+            plan.pmos.0 - Nm::nm(300),
+            width + PSD_OVERHANG,
+            plan.pmos.1 + Nm::nm(300),
+        ),
+    );
     cell.add(
         Layer::NWell,
         Rect::new(
-            -CELL_EDGE,
-            plan.pmos_bottom - nm(310),
-            right + CELL_EDGE,
-            plan.vdd.1 + nm(240),
+            -NWELL_OVERHANG,
+            plan.pmos.0 - Nm::nm(310),
+            width + NWELL_OVERHANG,
+            plan.height + rail_half + Nm::nm(240),
         ),
     );
 
     for (name, rect, direction) in [
-        ("inp", inp, PinDirection::Input),
-        ("inn", inn, PinDirection::Input),
-        ("outp", outp, PinDirection::Output),
-        ("outn", outn, PinDirection::Output),
+        ("inp", track(Nm::ZERO, Nm::ZERO, track_p), PinDirection::Input),
+        ("inn", track(Nm::ZERO, Nm::ZERO, track_n), PinDirection::Input),
+        ("outp", track(width, width, track_p), PinDirection::Output),
+        ("outn", track(width, width, track_n), PinDirection::Output),
     ] {
-        cell.add_pin(name, Layer::Metal1, rect, direction, PinUse::Signal);
+        cell.add_pin(name, Layer::Metal2, rect, direction, PinUse::Signal);
     }
-    cell.add_pin(
-        "vdd",
-        Layer::Metal1,
-        span(plan.vdd),
-        PinDirection::Inout,
-        PinUse::Power,
-    );
-    cell.add_pin(
-        "ctrl",
-        Layer::Metal1,
-        span(plan.ctrl),
-        PinDirection::Inout,
-        PinUse::Power,
-    );
-    cell.add_pin(
-        "vss",
-        Layer::Metal1,
-        span(plan.vss),
-        PinDirection::Inout,
-        PinUse::Ground,
-    );
+    cell.add_pin("vdd", Layer::Metal1, vdd, PinDirection::Inout, PinUse::Power);
+    cell.add_pin("ctrl", Layer::Metal1, ctrl, PinDirection::Inout, PinUse::Power);
+    cell.add_pin("vss", Layer::Metal1, vss, PinDirection::Inout, PinUse::Ground);
 
     cell.into_library()
 }

@@ -20,6 +20,10 @@ pub enum Layer {
     Metal2,
     Metal2Pin,
     Metal2Text,
+    Via2,
+    Metal3,
+    Metal3Pin,
+    Metal3Text,
     NWell,
     ExtBlock,
     PolyRes,
@@ -40,6 +44,10 @@ impl Layer {
             Layer::Metal2 => (10, 0),
             Layer::Metal2Pin => (10, 2),
             Layer::Metal2Text => (10, 25),
+            Layer::Via2 => (29, 0),
+            Layer::Metal3 => (30, 0),
+            Layer::Metal3Pin => (30, 2),
+            Layer::Metal3Text => (30, 25),
             Layer::PSd => (14, 0),
             Layer::Via1 => (19, 0),
             Layer::SalBlock => (28, 0),
@@ -58,7 +66,7 @@ impl Layer {
             .find(|l| l.gds() == (layer, datatype))
     }
 
-    pub const ALL: [Layer; 18] = [
+    pub const ALL: [Layer; 22] = [
         Layer::Activ,
         Layer::GatPoly,
         Layer::Cont,
@@ -72,6 +80,10 @@ impl Layer {
         Layer::Metal2,
         Layer::Metal2Pin,
         Layer::Metal2Text,
+        Layer::Via2,
+        Layer::Metal3,
+        Layer::Metal3Pin,
+        Layer::Metal3Text,
         Layer::NWell,
         Layer::ExtBlock,
         Layer::PolyRes,
@@ -84,6 +96,7 @@ impl Layer {
         match self {
             Layer::Metal1 => Some("Metal1"),
             Layer::Metal2 => Some("Metal2"),
+            Layer::Metal3 => Some("Metal3"),
             _ => None,
         }
     }
@@ -92,6 +105,7 @@ impl Layer {
         match self {
             Layer::Metal1 => Some((Layer::Metal1Pin, Layer::Metal1Text)),
             Layer::Metal2 => Some((Layer::Metal2Pin, Layer::Metal2Text)),
+            Layer::Metal3 => Some((Layer::Metal3Pin, Layer::Metal3Text)),
             _ => None,
         }
     }

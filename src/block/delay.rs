@@ -271,7 +271,10 @@ pub struct Plan {
     pub half: Nm,
     pub width: Nm,
     pub height: Nm,
-    /// Centres of the tracks: outn's cross, outp's cross, p, n.
+    /// Centres of the tracks, from the bottom: outn's cross, p, outp's
+    /// cross and n. Each track lies beside nets that switch the same way,
+    /// or beside an empty slot, because outp and outn would double their
+    /// coupling.
     pub tracks: [Nm; 4],
     pub nmos: (Nm, Nm),
     pub pmos: (Nm, Nm),
@@ -346,9 +349,9 @@ pub fn plan(params: &Params) -> Plan {
         .max(n_stack + landing_reach + rules::METAL2_SPACE + TRACK.half().expect("even"));
     let tracks = [
         lowest,
-        lowest + TRACK_PITCH,
         lowest + TRACK_PITCH * 2,
         lowest + TRACK_PITCH * 3,
+        lowest + TRACK_PITCH * 4,
     ];
 
     // the pmos row is placed from the top track up, by the same two rules
@@ -489,7 +492,7 @@ fn draw_half(
     // gates, their pads and the poly joining a group
     let bottom = plan.nmos.0 - nm(180);
     let top = plan.pmos.1 + nm(180);
-    let groups = [(0..main, plan.tracks[2], input), (main..fingers, plan.tracks[1], other)];
+    let groups = [(0..main, plan.tracks[3], input), (main..fingers, plan.tracks[0], other)];
     for (range, level, net) in groups {
         let first = gate_x(range.start);
         let last = gate_x(range.end - 1);
@@ -521,12 +524,20 @@ fn draw_half(
             level + BAR_HALF_HEIGHT,
         );
         cell.add_net(Layer::Metal1, bar, net);
-        // the via on the bar has its endcaps along the bar, the one at the
-        // stub's far end along the stub
+        // a via on a bar has its endcaps along the bar, one at a stub's
+        // end along the stub
         let (low, high) = if range.start == 0 {
-            (bar.y0, plan.tracks[3] + via_half + VIA_ENDCAP)
+            (plan.tracks[1] - via_half - VIA_ENDCAP, bar.y1)
         } else {
-            (plan.tracks[0] - via_half - VIA_ENDCAP, bar.y1)
+            // a head on the stub, so that the via's endcaps run across and
+            // the stub ends M1.b below the main bar
+            let head = plan.tracks[2];
+            cell.add_net(
+                Layer::Metal1,
+                Rect::new(bar.x0, head - BAR_HALF_HEIGHT, stub_x + via_half + VIA_ENDCAP, head + BAR_HALF_HEIGHT),
+                net,
+            );
+            (bar.y0, head + BAR_HALF_HEIGHT)
         };
         let stub = Rect::new(stub_x - via_half - VIA_SIDE, low, stub_x + via_half + VIA_SIDE, high);
         cell.add_net(Layer::Metal1, stub, net);
@@ -547,7 +558,7 @@ pub fn layout(params: &Params) -> Library {
     let mut cell = Cell::new(params.name.as_str());
     let plan = plan(params);
     let (half, width) = (plan.half, plan.width);
-    let [cross_n, cross_p, track_p, track_n] = plan.tracks;
+    let [cross_n, track_p, cross_p, track_n] = plan.tracks;
 
     draw_half(&mut cell, params, &plan, Nm::ZERO, ["inp", "outp", "outn"], false);
     draw_half(&mut cell, params, &plan, half, ["inn", "outn", "outp"], true);

@@ -165,7 +165,8 @@ pub fn command() -> Command {
         .arg(length("wp", "0.6", "main PMOS width"))
         .arg(length("wn-aux", "0.15", "auxiliary NMOS width"))
         .arg(length("wp-aux", "0.3", "auxiliary PMOS width"))
-        .arg(out("build/delay_cell"));
+        .arg(Arg::new("name").long("name").value_name("cell").default_value("delay_cell").help("cell name"))
+        .arg(out("build/NAME"));
     let prim = Command::new("prim")
         .about("Draw one primitive cell and write its SPICE, GDS and LEF views")
         .subcommand_required(true)
@@ -374,8 +375,9 @@ fn prim_delay(options: &Options) -> Result<String, Error> {
     let wp = options.length("wp")?;
     let wn_aux = options.length("wn-aux")?;
     let wp_aux = options.length("wp-aux")?;
-    let out = options.out("build/delay_cell");
-    let params = delay::Params::new(delay::CELL, wn, wp, wn_aux, wp_aux)
+    let name = options.text("name").unwrap_or_default();
+    let out = options.out(&format!("build/{name}"));
+    let params = delay::Params::new(&name, wn, wp, wn_aux, wp_aux)
         .map_err(|e| options.refused(e))?;
     write_one(&out, &delay::layout(&params), &delay::schematic(&params))
 }

@@ -29,7 +29,7 @@ xw4 q3 m3 q4 m4 vdd ctrl 0 delay_cell_x4
 * a toggle puts each output of the second cell a quarter of the ring voltage
 * past mid-rail by the end of each half period, so a cell too slow for the
 * window counts as stuck; each size keeps the last ring voltage it toggled at
-let steps = floor(supply / 0.025 + 0.5)
+let steps = floor(supply / 0.025 + 1e-6)
 let lowest = 0
 let lowest_x4 = 0
 let stuck = 0

@@ -140,7 +140,18 @@ pub enum Orientation {
 }
 
 impl Orientation {
-    fn apply(self, p: Point) -> Point {
+    pub const ALL: [Orientation; 8] = [
+        Orientation::R0,
+        Orientation::R90,
+        Orientation::R180,
+        Orientation::R270,
+        Orientation::MX,
+        Orientation::MY,
+        Orientation::MXR90,
+        Orientation::MYR90,
+    ];
+
+    pub fn apply(self, p: Point) -> Point {
         let (x, y) = (p.x, p.y);
         match self {
             Orientation::R0 => Point::new(x, y),
@@ -167,6 +178,34 @@ impl Orientation {
             Orientation::MYR90 => (true, 270.0),
         }
     }
+
+    /// The orientation that `gds` writes as this reflection and angle, for
+    /// any angle that is a whole multiple of 90 degrees.
+    pub fn from_gds(reflected: bool, angle: f64) -> Option<Orientation> {
+        let turned = angle.rem_euclid(360.0);
+        if turned % 90.0 != 0.0 {
+            return None;
+        }
+        Orientation::ALL
+            .into_iter()
+            .find(|orientation| orientation.gds() == (reflected, turned))
+    }
+
+    /// This orientation applied after `inner`.
+    pub fn after(self, inner: Orientation) -> Orientation {
+        let step = Nm::steps(1);
+        let images = |map: &dyn Fn(Point) -> Point| {
+            [
+                map(Point::new(step, Nm::ZERO)),
+                map(Point::new(Nm::ZERO, step)),
+            ]
+        };
+        let wanted = images(&|p| self.apply(inner.apply(p)));
+        Orientation::ALL
+            .into_iter()
+            .find(|candidate| images(&|p| candidate.apply(p)) == wanted)
+            .expect("the eight orientations are closed under composition")
+    }
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, Default)]
@@ -190,6 +229,15 @@ impl Transform {
     pub fn apply(&self, p: Point) -> Point {
         let turned = self.orientation.apply(p);
         Point::new(turned.x + self.offset.x, turned.y + self.offset.y)
+    }
+
+    /// The transform of a cell placed by `inner` inside a cell that is
+    /// itself placed by this one.
+    pub fn after(&self, inner: &Transform) -> Transform {
+        Transform::new(
+            self.orientation.after(inner.orientation),
+            self.apply(inner.offset),
+        )
     }
 }
 
@@ -283,6 +331,97 @@ mod tests {
                 (expected.0.round(), expected.1.round()),
                 "{orientation:?}"
             );
+        }
+    }
+
+    // (x, y) maps to (a x + b y, c x + d y), written out from the LEF names
+    const MATRICES: [(Orientation, [i64; 4]); 8] = [
+        (Orientation::R0, [1, 0, 0, 1]),
+        (Orientation::R90, [0, -1, 1, 0]),
+        (Orientation::R180, [-1, 0, 0, -1]),
+        (Orientation::R270, [0, 1, -1, 0]),
+        (Orientation::MX, [1, 0, 0, -1]),
+        (Orientation::MY, [-1, 0, 0, 1]),
+        (Orientation::MXR90, [0, 1, 1, 0]),
+        (Orientation::MYR90, [0, -1, -1, 0]),
+    ];
+
+    fn product(outer: [i64; 4], inner: [i64; 4]) -> [i64; 4] {
+        let [a, b, c, d] = outer;
+        let [e, f, g, h] = inner;
+        [a * e + b * g, a * f + b * h, c * e + d * g, c * f + d * h]
+    }
+
+    #[test]
+    fn orientations_match_the_hand_table() {
+        let point = Point::new(nm(10), nm(25));
+        for (orientation, [a, b, c, d]) in MATRICES {
+            let expected = Point::new(nm(a * 10 + b * 25), nm(c * 10 + d * 25));
+            assert_eq!(orientation.apply(point), expected, "{orientation:?}");
+        }
+    }
+
+    #[test]
+    fn composition_is_the_matrix_product() {
+        let mut seen = 0;
+        for (outer, outer_matrix) in MATRICES {
+            for (inner, inner_matrix) in MATRICES {
+                let expected = product(outer_matrix, inner_matrix);
+                let (composed, _) = MATRICES
+                    .iter()
+                    .find(|(_, matrix)| *matrix == expected)
+                    .unwrap();
+                assert_eq!(outer.after(inner), *composed, "{outer:?} after {inner:?}");
+                seen += 1;
+            }
+        }
+        assert_eq!(seen, 64);
+    }
+
+    #[test]
+    fn composed_transforms_move_points_as_both_in_turn() {
+        let inner = Transform::new(Orientation::MXR90, Point::new(nm(100), nm(-40)));
+        let outer = Transform::new(Orientation::R270, Point::new(nm(5000), nm(200)));
+        // inner: (30, 70) -> (70 + 100, 30 - 40) = (170, -10)
+        // outer: (170, -10) -> (-10 + 5000, -170 + 200) = (4990, 30)
+        // R270 [0 1; -1 0] times MXR90 [0 1; 1 0] is [1 0; 0 -1], which is MX
+        let point = Point::new(nm(30), nm(70));
+        assert_eq!(inner.apply(point), Point::new(nm(170), nm(-10)));
+        assert_eq!(
+            outer.after(&inner).apply(point),
+            Point::new(nm(4990), nm(30))
+        );
+        assert_eq!(
+            outer.after(&inner),
+            Transform::new(Orientation::MX, Point::new(nm(4960), nm(100)))
+        );
+        for (a, _) in MATRICES {
+            for (b, _) in MATRICES {
+                let first = Transform::new(a, Point::new(nm(15), nm(-35)));
+                let second = Transform::new(b, Point::new(nm(-220), nm(90)));
+                for point in [Point::new(nm(0), nm(0)), Point::new(nm(55), nm(-5))] {
+                    assert_eq!(
+                        second.after(&first).apply(point),
+                        second.apply(first.apply(point)),
+                        "{b:?} after {a:?}"
+                    );
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn gds_angles_read_back_as_written() {
+        for orientation in Orientation::ALL {
+            let (reflected, angle) = orientation.gds();
+            assert_eq!(Orientation::from_gds(reflected, angle), Some(orientation));
+        }
+        assert_eq!(Orientation::from_gds(false, -90.0), Some(Orientation::R270));
+        assert_eq!(Orientation::from_gds(true, 450.0), Some(Orientation::MXR90));
+        assert_eq!(Orientation::from_gds(false, 360.0), Some(Orientation::R0));
+        for angle in [45.0, 89.999, 90.001, 1.0] {
+            assert_eq!(Orientation::from_gds(false, angle), None, "{angle}");
+            assert_eq!(Orientation::from_gds(true, angle), None, "{angle}");
         }
     }
 }

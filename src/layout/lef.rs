@@ -38,25 +38,27 @@ fn named_geometries(name: &str, rects: &[Rect]) -> LefLayerGeometries {
 
 /// Device areas that routing must keep clear of, by routing layer: every
 /// rppd body (PolyRes) on every layer of the kit, and every transistor
-/// channel (GatPoly over Activ) on Metal1. Port metal on the same layer is
-/// cut out, so that no obstruction hides part of a pin.
+/// channel (GatPoly over Activ) on Metal1, found on the flattened cell.
+/// Port metal on the same layer is cut out, so that no obstruction hides
+/// part of a pin.
 pub fn device_obstructions(cell: &Cell) -> Vec<(&'static str, Rect)> {
+    let shapes = cell.flat_shapes();
+    let on = |layer: Layer| shapes.iter().filter(move |shape| shape.layer == layer);
     let mut areas = Vec::new();
-    for body in cell.shapes_on(Layer::PolyRes) {
+    for body in on(Layer::PolyRes) {
         for name in ROUTING_LAYERS {
             areas.push((name, body.rect));
         }
     }
-    for gate in cell.shapes_on(Layer::GatPoly) {
-        for activ in cell.shapes_on(Layer::Activ) {
+    for gate in on(Layer::GatPoly) {
+        for activ in on(Layer::Activ) {
             if let Some(channel) = gate.rect.intersection(&activ.rect) {
                 areas.push((ROUTING_LAYERS[0], channel));
             }
         }
     }
     let ports: Vec<&str> = cell.pins.iter().map(|pin| pin.name.as_str()).collect();
-    let port_metal: Vec<(&str, Rect)> = cell
-        .shapes
+    let port_metal: Vec<(&str, Rect)> = shapes
         .iter()
         .filter(|shape| shape.net.as_deref().is_some_and(|net| ports.contains(&net)))
         .filter_map(|shape| Some((shape.layer.lef_name()?, shape.rect)))
@@ -76,15 +78,17 @@ pub fn device_obstructions(cell: &Cell) -> Vec<(&'static str, Rect)> {
     unique
 }
 
-/// The abstract: every metal shape of a port's net goes under its pin, all
-/// other metal and the device areas under OBS.
+/// The abstract of the flattened cell: every metal shape of a port's net
+/// goes under its pin, all other metal and the device areas under OBS. The
+/// size is the boundary where the cell has one, else the bounding box.
 pub fn to_lef(cell: &Cell) -> Result<LefLibrary, String> {
-    let bbox = cell
-        .bbox()
+    let outline = cell
+        .outline()
         .ok_or_else(|| format!("cell {} is empty", cell.name))?;
-    if bbox.x0 != Nm::ZERO || bbox.y0 != Nm::ZERO {
+    if outline.x0 != Nm::ZERO || outline.y0 != Nm::ZERO {
         return Err(format!("cell {} does not start at the origin", cell.name));
     }
+    let shapes = cell.flat_shapes();
     let mut pins = Vec::new();
     let mut pin_names: Vec<&str> = Vec::new();
     for pin in &cell.pins {
@@ -93,7 +97,7 @@ pub fn to_lef(cell: &Cell) -> Result<LefLibrary, String> {
         }
         pin_names.push(&pin.name);
         let mut by_layer: BTreeMap<Layer, Vec<Rect>> = BTreeMap::new();
-        for shape in &cell.shapes {
+        for shape in &shapes {
             if shape.net.as_deref() == Some(pin.name.as_str()) && shape.layer.lef_name().is_some() {
                 by_layer.entry(shape.layer).or_default().push(shape.rect);
             }
@@ -121,7 +125,7 @@ pub fn to_lef(cell: &Cell) -> Result<LefLibrary, String> {
     }
     let mut obstructions: Vec<Vec<Rect>> = vec![Vec::new(); ROUTING_LAYERS.len()];
     let slot = |name: &str| ROUTING_LAYERS.iter().position(|n| *n == name);
-    for shape in &cell.shapes {
+    for shape in &shapes {
         let is_pin_net = shape
             .net
             .as_deref()
@@ -143,7 +147,7 @@ pub fn to_lef(cell: &Cell) -> Result<LefLibrary, String> {
         orient: None,
     });
     lef_macro.origin = Some(LefPoint::new(decimal(Nm::ZERO), decimal(Nm::ZERO)));
-    lef_macro.size = Some((decimal(bbox.width()), decimal(bbox.height())));
+    lef_macro.size = Some((decimal(outline.width()), decimal(outline.height())));
     lef_macro.pins = pins;
     lef_macro.obs = ROUTING_LAYERS
         .iter()
@@ -239,7 +243,11 @@ mod tests {
 
     #[test]
     fn obstructions_go_under_obs_in_layer_order() {
-        let cell = resistor_and_transistor().into_library().cells.remove(0);
+        let cell = resistor_and_transistor()
+            .into_library()
+            .unwrap()
+            .cells
+            .remove(0);
         let library = to_lef(&cell).unwrap();
         let names: Vec<&str> = library.macros[0]
             .obs
@@ -249,5 +257,39 @@ mod tests {
         assert_eq!(names, ROUTING_LAYERS);
         assert_eq!(library.macros[0].obs[0].geometries.len(), 2);
         assert_eq!(library.macros[0].pins.len(), 1);
+    }
+
+    #[test]
+    fn a_placed_channel_is_obstructed_outside_the_exported_pin() {
+        use crate::geom::{Orientation, Point, Transform};
+        let mut child = Cell::new("child");
+        child.add(Layer::Activ, rect(0, 0, 1000, 600));
+        child.add(Layer::GatPoly, rect(300, -180, 430, 780));
+        child.add_pin(
+            "a",
+            Layer::Metal1,
+            rect(300, 500, 600, 700),
+            PinDirection::Inout,
+            PinUse::Signal,
+        );
+        let child = std::sync::Arc::new(child);
+        let place = Transform::new(Orientation::R90, Point::new(Nm::nm(2000), Nm::ZERO));
+
+        // channel (300, 0)-(430, 600) turns to (-600, 300)-(0, 430), then
+        // moves 2000 right; the pin cuts off its top 100 nm, which is now
+        // its left 100 nm
+        let mut parent = Cell::new("parent");
+        parent.place("C1", child.clone(), place).unwrap();
+        assert_eq!(
+            device_obstructions(&parent),
+            vec![("Metal1", rect(1400, 300, 2000, 430))]
+        );
+        parent
+            .export("C1", "a", "a", PinDirection::Inout, PinUse::Signal)
+            .unwrap();
+        assert_eq!(
+            device_obstructions(&parent),
+            vec![("Metal1", rect(1500, 300, 2000, 430))]
+        );
     }
 }

@@ -155,7 +155,7 @@ pub fn layout(params: &Params) -> Library {
         PinDirection::Inout,
         params.kind.usage(),
     );
-    cell.into_library()
+    cell.into_library().expect("a flat cell places no other cell")
 }
 
 /// The ring is a wire in the schematic: a subcircuit with its one port.

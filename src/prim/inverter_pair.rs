@@ -256,7 +256,7 @@ pub fn layout(params: &Params) -> Library {
         PinUse::Ground,
     );
 
-    cell.into_library()
+    cell.into_library().expect("a flat cell places no other cell")
 }
 
 #[cfg(test)]

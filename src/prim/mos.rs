@@ -362,7 +362,7 @@ impl Mos {
         );
         let body_use = if pmos { PinUse::Power } else { PinUse::Ground };
         cell.add_pin("b", Layer::Metal1, body, PinDirection::Inout, body_use);
-        cell.into_library()
+        cell.into_library().expect("a flat cell places no other cell")
     }
 
     pub fn schematic(&self) -> Subckt {

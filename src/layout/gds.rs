@@ -1,5 +1,5 @@
 use super::{Cell, Library};
-use crate::geom::Rect;
+use crate::geom::{Orientation, Point, Rect, Transform};
 use crate::pdk::Layer;
 use crate::units::Nm;
 use gds21::{
@@ -24,53 +24,68 @@ fn epoch() -> GdsDateTimes {
     }
 }
 
-fn coordinate(value: Nm) -> i32 {
-    i32::try_from(value.value()).expect("coordinate beyond the GDS range")
+fn coordinate(value: Nm) -> Result<i32, String> {
+    i32::try_from(value.value()).map_err(|_| format!("{value} um lies beyond the GDS range"))
 }
 
-fn boundary(layer: Layer, rect: &Rect) -> GdsElement {
+fn gds_point(x: Nm, y: Nm) -> Result<GdsPoint, String> {
+    Ok(GdsPoint::new(coordinate(x)?, coordinate(y)?))
+}
+
+fn boundary(layer: Layer, rect: &Rect) -> Result<GdsElement, String> {
     let (number, datatype) = layer.gds();
-    let mut xy: Vec<GdsPoint> = rect
+    let mut xy = rect
         .corners()
         .iter()
-        .map(|p| GdsPoint::new(coordinate(p.x), coordinate(p.y)))
-        .collect();
+        .map(|p| gds_point(p.x, p.y))
+        .collect::<Result<Vec<GdsPoint>, String>>()?;
     xy.push(xy[0].clone());
-    GdsElement::GdsBoundary(GdsBoundary {
+    Ok(GdsElement::GdsBoundary(GdsBoundary {
         layer: number,
         datatype,
         xy,
         ..Default::default()
-    })
+    }))
+}
+
+// an odd span has no grid point at its centre, so it is centred as if one
+// step shorter at its high end, which puts the label half a step low or left
+const ODD_SPAN_TRIM: Nm = Nm::steps(1);
+
+fn label_coordinate(low: Nm, high: Nm) -> Result<Nm, String> {
+    let high = if (high - low).grid_steps() % 2 != 0 {
+        high - ODD_SPAN_TRIM
+    } else {
+        high
+    };
+    Nm::centre(low, high).map_err(|e| e.to_string())
 }
 
 /// Label point inside the pin, on the grid.
-fn label_point(rect: &Rect) -> GdsPoint {
-    let half_width = Nm::steps(rect.width().grid_steps() / 2);
-    let half_height = Nm::steps(rect.height().grid_steps() / 2);
-    GdsPoint::new(
-        coordinate(rect.x0 + half_width),
-        coordinate(rect.y0 + half_height),
+fn label_point(rect: &Rect) -> Result<GdsPoint, String> {
+    gds_point(
+        label_coordinate(rect.x0, rect.x1)?,
+        label_coordinate(rect.y0, rect.y1)?,
     )
 }
 
-fn structure(cell: &Cell) -> GdsStruct {
+fn structure(cell: &Cell) -> Result<GdsStruct, String> {
     let mut elems = Vec::new();
     for shape in &cell.shapes {
-        elems.push(boundary(shape.layer, &shape.rect));
+        elems.push(boundary(shape.layer, &shape.rect)?);
     }
     for pin in &cell.pins {
         let (pin_layer, text_layer) = pin
             .layer
             .pin_layers()
             .expect("pins are drawn on a routing metal");
-        elems.push(boundary(pin_layer, &pin.rect));
+        elems.push(boundary(pin_layer, &pin.rect)?);
         let (number, texttype) = text_layer.gds();
         elems.push(GdsElement::GdsTextElem(GdsTextElem {
             string: pin.name.clone(),
             layer: number,
             texttype,
-            xy: label_point(&pin.rect),
+            xy: label_point(&pin.rect)?,
             ..Default::default()
         }));
     }
@@ -87,36 +102,46 @@ fn structure(cell: &Cell) -> GdsStruct {
         } else {
             None
         };
+        let offset = instance.transform.offset;
         elems.push(GdsElement::GdsStructRef(GdsStructRef {
-            name: instance.cell.clone(),
-            xy: GdsPoint::new(
-                coordinate(instance.transform.offset.x),
-                coordinate(instance.transform.offset.y),
-            ),
+            name: instance.cell.name.clone(),
+            xy: gds_point(offset.x, offset.y)?,
             strans,
             ..Default::default()
         }));
     }
-    GdsStruct {
+    Ok(GdsStruct {
         name: cell.name.clone(),
         dates: epoch(),
         elems,
-    }
+    })
 }
 
-pub fn to_gds(library: &Library) -> GdsLibrary {
+pub fn to_gds(library: &Library) -> Result<GdsLibrary, String> {
     let mut gds = GdsLibrary::new(library.name.clone());
     gds.dates = epoch();
     // database unit 1 nm, user unit 1 um
     gds.units = GdsUnits::new(1e-3, 1e-9);
-    gds.structs = library.cells.iter().map(structure).collect();
-    gds
+    gds.structs = library
+        .cells
+        .iter()
+        .map(structure)
+        .collect::<Result<Vec<GdsStruct>, String>>()
+        .map_err(|e| format!("{}: {e}", library.name))?;
+    Ok(gds)
 }
 
 pub fn write(library: &Library, path: &Path) -> Result<(), String> {
-    to_gds(library)
+    to_gds(library)?
         .save(path)
         .map_err(|e| format!("cannot write {}: {e}", path.display()))
+}
+
+/// A structure reference as read back: the structure's name and where it is placed.
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct Reference {
+    pub name: String,
+    pub transform: Transform,
 }
 
 /// Shapes and labels of one structure, as read back from a GDS file.
@@ -125,7 +150,7 @@ pub struct ReadCell {
     pub name: String,
     pub shapes: Vec<(Layer, Rect)>,
     pub labels: Vec<(Layer, String, i64, i64)>,
-    pub references: Vec<String>,
+    pub references: Vec<Reference>,
 }
 
 fn rect_from_points(points: &[GdsPoint]) -> Result<Rect, String> {
@@ -184,11 +209,162 @@ pub fn read(path: &Path) -> Result<Vec<ReadCell>, String> {
                     cell.labels
                         .push((layer, t.string.clone(), t.xy.x as i64, t.xy.y as i64));
                 }
-                GdsElement::GdsStructRef(r) => cell.references.push(r.name.clone()),
+                GdsElement::GdsStructRef(r) => {
+                    let transform = reference_transform(r)
+                        .map_err(|e| format!("reference to {} in {}: {e}", r.name, cell.name))?;
+                    cell.references.push(Reference {
+                        name: r.name.clone(),
+                        transform,
+                    });
+                }
+                GdsElement::GdsArrayRef(a) => {
+                    return Err(format!(
+                        "array of {} in {} is not read here",
+                        a.name, cell.name
+                    ))
+                }
                 other => return Err(format!("unexpected element in {}: {other:?}", cell.name)),
             }
         }
         cells.push(cell);
     }
+    for cell in &cells {
+        for reference in &cell.references {
+            if !cells.iter().any(|c| c.name == reference.name) {
+                return Err(format!(
+                    "{} places {}, which the file does not hold",
+                    cell.name, reference.name
+                ));
+            }
+        }
+    }
     Ok(cells)
+}
+
+fn reference_transform(reference: &GdsStructRef) -> Result<Transform, String> {
+    let grid = |v: i32| Nm::new(v as i64).map_err(|e| e.to_string());
+    let offset = Point::new(grid(reference.xy.x)?, grid(reference.xy.y)?);
+    let Some(strans) = &reference.strans else {
+        return Ok(Transform::new(Orientation::R0, offset));
+    };
+    if strans.abs_mag || strans.abs_angle {
+        return Err("absolute magnification or angle is not read here".to_string());
+    }
+    if let Some(mag) = strans.mag.filter(|m| *m != 1.0) {
+        return Err(format!("magnification {mag} is not 1"));
+    }
+    let angle = strans.angle.unwrap_or(0.0);
+    let orientation = Orientation::from_gds(strans.reflected, angle)
+        .ok_or_else(|| format!("angle {angle} is not a multiple of 90 degrees"))?;
+    Ok(Transform::new(orientation, offset))
+}
+
+/// Places a point that may lie off the grid, such as a label.
+fn place_point(transform: &Transform, (x, y): (i64, i64)) -> (i64, i64) {
+    let step = Nm::steps(1);
+    let column = |p: Point| {
+        let image = transform.orientation.apply(p);
+        (image.x.grid_steps(), image.y.grid_steps())
+    };
+    let (a, c) = column(Point::new(step, Nm::ZERO));
+    let (b, d) = column(Point::new(Nm::ZERO, step));
+    (
+        a * x + b * y + transform.offset.x.value(),
+        c * x + d * y + transform.offset.y.value(),
+    )
+}
+
+/// Every shape and label of `top` and of the structures it places, through
+/// any depth, in the coordinates of `top`.
+pub fn flatten(cells: &[ReadCell], top: &str) -> Result<ReadCell, String> {
+    let mut flat = ReadCell {
+        name: top.to_string(),
+        ..Default::default()
+    };
+    let mut path = Vec::new();
+    flatten_into(cells, top, &Transform::default(), &mut path, &mut flat)?;
+    Ok(flat)
+}
+
+fn flatten_into(
+    cells: &[ReadCell],
+    name: &str,
+    transform: &Transform,
+    path: &mut Vec<String>,
+    flat: &mut ReadCell,
+) -> Result<(), String> {
+    if path.iter().any(|above| above == name) {
+        return Err(format!("{} places itself", path.join(" > ")));
+    }
+    let cell = cells
+        .iter()
+        .find(|c| c.name == name)
+        .ok_or_else(|| match path.last() {
+            Some(parent) => format!("{parent} places {name}, which the file does not hold"),
+            None => format!("no structure {name}"),
+        })?;
+    for (layer, rect) in &cell.shapes {
+        flat.shapes.push((*layer, rect.transform(transform)));
+    }
+    for (layer, text, x, y) in &cell.labels {
+        let (x, y) = place_point(transform, (*x, *y));
+        flat.labels.push((*layer, text.clone(), x, y));
+    }
+    path.push(name.to_string());
+    for reference in &cell.references {
+        let placed = transform.after(&reference.transform);
+        flatten_into(cells, &reference.name, &placed, path, flat)?;
+    }
+    path.pop();
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn nm(value: i64) -> Nm {
+        Nm::nm(value)
+    }
+
+    #[test]
+    fn labels_centre_even_spans_and_sit_half_a_step_low_on_odd_ones() {
+        for (low, high, expected) in [
+            (0, 300, 150),
+            (0, 815, 405),
+            (-305, 0, -155),
+            (100, 110, 105),
+            (100, 105, 100),
+            (-2000, 2000, 0),
+        ] {
+            assert_eq!(
+                label_coordinate(nm(low), nm(high)),
+                Ok(nm(expected)),
+                "{low} to {high}"
+            );
+        }
+        let point = label_point(&Rect::new(nm(0), nm(-305), nm(815), nm(0))).unwrap();
+        assert_eq!((point.x, point.y), (405, -155));
+    }
+
+    #[test]
+    fn a_coordinate_beyond_the_gds_range_is_refused() {
+        let mut cell = Cell::new("far");
+        cell.add(
+            Layer::Metal1,
+            Rect::new(nm(0), nm(0), nm(3_000_000_000), nm(100)),
+        );
+        let library = cell.into_library().unwrap();
+        let error = to_gds(&library).unwrap_err();
+        assert!(error.contains("beyond the GDS range"), "{error}");
+    }
+
+    #[test]
+    fn points_off_the_grid_are_placed_exactly() {
+        // MXR90 takes (x, y) to (y, x), R270 takes it to (y, -x)
+        let swap = Transform::new(Orientation::MXR90, Point::new(nm(1000), nm(-50)));
+        assert_eq!(place_point(&swap, (3, 7)), (1007, -47));
+        let turn = Transform::new(Orientation::R270, Point::new(nm(0), nm(200)));
+        assert_eq!(place_point(&turn, (3, 7)), (7, 197));
+    }
 }

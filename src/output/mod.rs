@@ -60,9 +60,11 @@ fn render(views: &[Views]) -> Result<Vec<(String, Vec<u8>)>, Error> {
             .top()
             .ok_or_else(|| Error::Failed("the layout holds no cell".to_string()))?;
         let name = &top.name;
-        let spice = netlist::to_spice_file(&format!("{name}, written by glade"), &view.subckts);
+        let spice = netlist::to_spice_file(&format!("{name}, written by glade"), &view.subckts)
+            .map_err(|e| Error::Failed(format!("cannot encode {name}.spice: {e}")))?;
         let mut gds = Vec::new();
         layout::gds::to_gds(view.layout)
+            .map_err(|e| Error::Failed(format!("cannot encode {name}.gds: {e}")))?
             .write(&mut gds)
             .map_err(|e| Error::Failed(format!("cannot encode {name}.gds: {e}")))?;
         let lef = layout::lef::to_text(top)

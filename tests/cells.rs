@@ -19,7 +19,7 @@ fn build(args: &[&str], name: &str) -> glade::layout::gds::ReadCell {
         "{}",
         String::from_utf8_lossy(&run.stderr)
     );
-    read_top(&folder.join(format!("out/{name}.gds")), name)
+    read_flat(&folder.join(format!("out/{name}.gds")), name)
 }
 
 fn mirrored(rect: &Rect, axis_doubled: i64) -> Rect {

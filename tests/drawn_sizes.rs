@@ -13,7 +13,7 @@ fn every_device_is_drawn_at_its_schematic_size() {
         let schematic = parse_spice(&built.spice())
             .unwrap_or_else(|e| panic!("{}: netlist: {e}", built.command));
         assert_eq!(schematic.name, built.name, "{}", built.command);
-        let drawn = layout_devices(&built.gds())
+        let drawn = layout_devices(&built.flat())
             .unwrap_or_else(|e| panic!("{}: layout: {e}", built.command));
         if built.name.starts_with("guard") {
             assert!(schematic.devices.is_empty() && drawn.is_empty());
@@ -298,7 +298,10 @@ fn unreadable_layout_fails() {
         .push((Layer::PolyRes, rect(2000, -430, 2500, 6000)));
     assert!(layout_devices(&cell).unwrap_err().contains("two heads"));
     let mut cell = hand_built(&NMOS_FINGERS);
-    cell.references.push("leaf".to_string());
+    cell.references.push(glade::layout::gds::Reference {
+        name: "leaf".to_string(),
+        transform: glade::geom::Transform::default(),
+    });
     assert!(layout_devices(&cell).is_err());
 }
 

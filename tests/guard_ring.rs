@@ -50,7 +50,7 @@ fn closed_ring(folder: &std::path::Path, kind: &str, w: &str, h: &str, port: &st
         String::from_utf8_lossy(&run.stderr)
     );
     let name = format!("guard_{kind}");
-    let cell = read_top(&folder.join(format!("guard/{name}.gds")), &name);
+    let cell = read_flat(&folder.join(format!("guard/{name}.gds")), &name);
     let activ = rects(&cell, Layer::Activ);
     let metal = rects(&cell, Layer::Metal1);
     let outer = activ.iter().skip(1).fold(activ[0], |a, r| a.union(r));

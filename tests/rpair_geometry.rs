@@ -22,7 +22,7 @@ fn fingers(folder: &std::path::Path, args: &[&str]) -> (Vec<Finger>, Vec<Rect>) 
         "{}",
         String::from_utf8_lossy(&run.stderr)
     );
-    let cell = read_top(&folder.join("rpair/rpair.gds"), "rpair");
+    let cell = read_flat(&folder.join("rpair/rpair.gds"), "rpair");
     let rails: Vec<(Rect, String)> = rects(&cell, Layer::Metal2)
         .into_iter()
         .map(|rail| {
@@ -191,7 +191,7 @@ fn other_rows() {
 fn resistors_sit_inside_a_closed_ring() {
     let folder = scratch("rpair_ring");
     let (row, _) = fingers(&folder, &[]);
-    let cell = read_top(&folder.join("rpair/rpair.gds"), "rpair");
+    let cell = read_flat(&folder.join("rpair/rpair.gds"), "rpair");
     let activ = rects(&cell, Layer::Activ);
     for finger in &row {
         let (x, y) = finger.body.centre_doubled();

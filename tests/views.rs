@@ -55,6 +55,7 @@ fn round_trip(library: glade::layout::Library, name: &str) -> usize {
     let path = folder.join(format!("{name}.gds"));
     gds::write(&library, &path).unwrap();
     let back_gds = read_top(&path, name);
+    let whole = read_flat(&path, name);
     let mut expected: Vec<(Layer, glade::geom::Rect)> =
         cell.shapes.iter().map(|s| (s.layer, s.rect)).collect();
     for pin in &cell.pins {
@@ -133,12 +134,12 @@ fn round_trip(library: glade::layout::Library, name: &str) -> usize {
         .filter_map(|s| Some((s.layer.lef_name()?.to_string(), s.rect)))
         .collect();
     let mut devices: BTreeSet<(String, Rect)> = BTreeSet::new();
-    for body in on_layer(&back_gds, Layer::PolyRes) {
+    for body in on_layer(&whole, Layer::PolyRes) {
         for name in ROUTING_LAYERS {
             devices.insert((name.to_string(), body));
         }
     }
-    for channel in channels(&back_gds).unwrap() {
+    for channel in channels(&whole).unwrap() {
         devices.insert(("Metal1".to_string(), channel.rect));
     }
     assert!(metal.is_disjoint(&devices));
@@ -416,7 +417,7 @@ fn obstruction_problems(
 }
 
 fn check_obstructions(built: &Built) -> Vec<String> {
-    let cell = built.gds();
+    let cell = built.flat();
     let lef_macro = built.lef();
     let obs = lef_rects(&lef_macro.obs).unwrap();
     let pins = lef_pin_rects(&lef_macro).unwrap();
@@ -440,7 +441,7 @@ fn rppd_bodies_are_obstructed_on_every_routing_layer() {
             built.command,
             problems.join("\n")
         );
-        bodies += on_layer(&built.gds(), Layer::PolyRes).len();
+        bodies += on_layer(&built.flat(), Layer::PolyRes).len();
     }
     assert_eq!(bodies, 10 + 8);
 }
@@ -455,7 +456,7 @@ fn channels_are_obstructed_and_pins_stay_open() {
                 .into_iter()
                 .map(|p| format!("{}: {p}", built.command)),
         );
-        channel_count += channels(&built.gds()).unwrap().len();
+        channel_count += channels(&built.flat()).unwrap().len();
     }
     assert!(failures.is_empty(), "{}", failures.join("\n"));
     assert_eq!(channel_count, 96);

@@ -42,12 +42,19 @@ pub fn snapshot(folder: &Path) -> BTreeMap<PathBuf, Option<Vec<u8>>> {
     entries
 }
 
+/// The top structure alone, with its own shapes, labels and references.
 pub fn read_top(path: &Path, name: &str) -> ReadCell {
     let cells = gds::read(path).expect("gds reads back");
     cells
         .into_iter()
         .find(|c| c.name == name)
         .unwrap_or_else(|| panic!("no cell {name} in {}", path.display()))
+}
+
+/// The whole cell: the top structure flattened through every reference.
+pub fn read_flat(path: &Path, name: &str) -> ReadCell {
+    let cells = gds::read(path).expect("gds reads back");
+    gds::flatten(&cells, name).unwrap_or_else(|e| panic!("{}: {e}", path.display()))
 }
 
 pub fn rects(cell: &ReadCell, layer: Layer) -> Vec<Rect> {

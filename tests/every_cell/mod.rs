@@ -1,6 +1,6 @@
 #![allow(dead_code)]
 
-use crate::common::{glade, read_top, scratch};
+use crate::common::{glade, read_flat, read_top, scratch};
 use glade::geom::Rect;
 use glade::layout::gds::ReadCell;
 use glade::pdk::Layer;
@@ -226,8 +226,14 @@ impl Built {
             .unwrap_or_else(|e| panic!("{}: no netlist: {e}", self.command))
     }
 
+    /// The top structure alone, which holds the labels of the ports.
     pub fn gds(&self) -> ReadCell {
         read_top(&self.view("gds"), self.name)
+    }
+
+    /// The whole cell, flattened.
+    pub fn flat(&self) -> ReadCell {
+        read_flat(&self.view("gds"), self.name)
     }
 
     pub fn lef(&self) -> lef21::LefMacro {
@@ -448,11 +454,11 @@ pub fn resistor_bodies(cell: &ReadCell) -> Result<Vec<Device>, String> {
     Ok(found)
 }
 
-/// Every transistor finger and resistor body of a flat layout.
+/// Every transistor finger and resistor body of a flattened layout.
 pub fn layout_devices(cell: &ReadCell) -> Result<Vec<Device>, String> {
     if !cell.references.is_empty() {
         return Err(format!(
-            "{} places other cells, which this check does not flatten",
+            "{} still places other cells and must be flattened first",
             cell.name
         ));
     }

@@ -102,7 +102,7 @@ The table holds the findings of the Design review of the first plan (DR1 to DR12
      - high
      - Instances hold their cell and transform, the bounding box, LEF and both netlists follow the hierarchy, and a port of an instance is reached through it.
      - Tests of a rotated and mirrored instance (bounding box, LEF size and pins, GDS read back), and the ring built from placed delay cells.
-     - open as ``glade:cell:ring`` and ``glade:cell:vco_pd``. The library has no hierarchy yet, and both blocks wait on it.
+     - open as ``glade:cell:ring`` and ``glade:cell:vco_pd``. The library now places cells as instances, and tests/hierarchy.rs holds the rotated and mirrored case and the review's square with an instance at x = 5 um. The ring and the VCO, which are built from placed cells, are not drawn.
    * - DR16
      - ``delay::Params`` took a gate length. At 0.2 um the schematic said ``l=0.2u`` while the layout drew 0.13 um poly, which only a full LVS run would catch.
      - medium

@@ -81,7 +81,9 @@ Bad input is refused before anything is written. A fault while the temporary fil
 
 ## Cells
 
-Every cell starts at the origin, and its ports are labelled on their metal. The LEF abstract puts the metal of each port under its PIN and all other Metal1 and Metal2 under OBS. It also obstructs the devices, so that a router keeps off them: every rppd body (the PolyRes area) on every routing layer of the kit (Metal1 to Metal5, TopMetal1 and TopMetal2), and every transistor channel on Metal1. Port metal of the same layer is cut out of these areas, so that every pin stays reachable.
+Every cell starts at the origin, and its ports are labelled on their metal. A label lies at the centre of its pin, or half a grid step below or left of it where the pin is an odd number of grid steps wide or high. The LEF abstract puts the metal of each port under its PIN and all other Metal1 and Metal2 under OBS. It also obstructs the devices, so that a router keeps off them: every rppd body (the PolyRes area) on every routing layer of the kit (Metal1 to Metal5, TopMetal1 and TopMetal2), and every transistor channel on Metal1. Port metal of the same layer is cut out of these areas, so that every pin stays reachable.
+
+Blocks are built by placing cells as instances, never by drawing their devices again. An instance holds its cell, a name, one of the eight orientations with an offset, and the nets of the block that its ports are connected to. A port of an instance is reached through the instance, which gives the pin shapes of the child in the block's coordinates. An exported port becomes a port of the block, with a pin shape and label in the block on every placed pin shape of the child. The GDS holds every cell of the hierarchy once, leaves first, and the SPICE file every subcircuit once in the same order. Two different cells or subcircuits under one name are refused. The LEF abstract is written for the top cell alone from the flattened hierarchy: metal of a child port that is connected to a port of the block goes under that PIN, and all other metal of every level goes under OBS. A cell may have a boundary, the abutment box by which cells in a row or ring are placed, and rails may reach past it. Where a cell has a boundary, the boundary is its LEF SIZE and the lower left corner of the boundary is placed at the origin, so shapes may lie at negative coordinates. Without one, the SIZE is the bounding box of the whole hierarchy. No cell of this release places another yet.
 
 ### rpair
 
@@ -196,6 +198,7 @@ Sizes other than the examples were drawn by `glade` and run through `signoff run
 | tests/drawn_sizes.rs | for the 19 cells of tests/every_cell (the eight examples, the other sizes below and a second rpair), every transistor finger is drawn at its schematic's gate length and width and every rppd body at its w and l, and every schematic port has exactly one pin in the GDS and one in the LEF |
 | tests/views.rs | the GDS and LEF read back, every label lies on the grid inside its pin, no instance carries m=, and the LEF obstructions or port metal cover every rppd body and channel while no obstruction covers a pin |
 | tests/cells.rs, tests/rpair_geometry.rs, tests/guard_ring.rs | symmetry, centroids, channel widths and closed guard rings |
+| tests/hierarchy.rs | a cell placed MXR90 inside a cell placed R270 and a second placement, against hand-worked rectangles: the instance's pin shapes, the bounding box, the LEF SIZE, PIN and OBS, the GDS references and the flattened shapes and labels, boundaries, and the refused ports, names and GDS references |
 | tests/test_*.py | the hand calculations, the rpair hand check, the mode finder and the review table |
 
 ## Open items

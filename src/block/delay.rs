@@ -639,7 +639,7 @@ pub fn layout(params: &Params) -> Library {
     cell.add_pin("ctrl", Layer::Metal1, ctrl, PinDirection::Inout, PinUse::Power);
     cell.add_pin("vss", Layer::Metal1, vss, PinDirection::Inout, PinUse::Ground);
 
-    cell.into_library()
+    cell.into_library().expect("a flat cell places no other cell")
 }
 
 #[cfg(test)]

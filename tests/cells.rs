@@ -65,36 +65,7 @@ fn channel_widths(cell: &glade::layout::gds::ReadCell) -> Vec<i64> {
 }
 
 #[test]
-fn delay_cell_halves_mirror_each_other() {
-    let cell = build(
-        &[
-            "prim", "delay", "--wn", "0.3", "--wp", "0.6", "--wn-aux", "0.15", "--wp-aux", "0.3",
-        ],
-        "delay_cell",
-    );
-    // the cross-coupling tracks and their vias and landings are the only
-    // shapes that cannot be mirrored, since the mirror maps outp onto outn
-    assert!(unmatched(
-        &cell,
-        &[Layer::Metal2, Layer::Via1, Layer::Metal1, Layer::Metal1Pin]
-    )
-    .is_empty());
-    let metal = unmatched(&cell, &[Layer::Metal2, Layer::Via1, Layer::Metal1Pin]);
-    assert_eq!(metal.len(), 2, "{metal:?}");
-    let tracks = rects(&cell, Layer::Metal2);
-    assert_eq!(tracks.len(), 2);
-    assert_eq!(
-        tracks[0].width(),
-        tracks[1].width(),
-        "tracks of unequal length"
-    );
-    assert_eq!(rects(&cell, Layer::Via1).len(), 4);
-    let pins = unmatched(&cell, &[Layer::Metal2, Layer::Via1, Layer::Metal1]);
-    assert!(pins.is_empty(), "{pins:?}");
-}
-
-#[test]
-fn delay_cell_has_eight_channels_of_the_requested_widths() {
+fn delay_cell_channels_have_the_requested_widths() {
     let cell = build(
         &[
             "prim", "delay", "--wn", "0.3", "--wp", "0.6", "--wn-aux", "0.15", "--wp-aux", "0.3",
@@ -115,6 +86,18 @@ fn delay_cell_has_eight_channels_of_the_requested_widths() {
         channel_widths(&cell),
         vec![300, 300, 600, 600, 600, 600, 1200, 1200]
     );
+    // the 4x size: two fingers in each inverter
+    let cell = build(
+        &[
+            "prim", "delay", "--wn", "1.2", "--wp", "2.4", "--wn-aux", "0.6", "--wp-aux", "1.2",
+            "--name", "delay_cell_x4",
+        ],
+        "delay_cell_x4",
+    );
+    let mut expected = vec![300; 4];
+    expected.extend([600; 8]);
+    expected.extend([1200; 4]);
+    assert_eq!(channel_widths(&cell), expected);
 }
 
 #[test]

@@ -475,7 +475,10 @@ fn limits_are_accepted() {
             "8",
         ],
         &[
-            "prim", "delay", "--wn", "3", "--wp", "0.3", "--wn-aux", "3", "--wp-aux", "0.15",
+            "prim", "delay", "--wn", "4.8", "--wp", "1.2", "--wn-aux", "4.8", "--wp-aux", "1.2",
+        ],
+        &[
+            "prim", "delay", "--wn", "0.3", "--wp", "0.3", "--wn-aux", "0.15", "--wp-aux", "0.15",
         ],
     ] {
         let mut command = args.to_vec();

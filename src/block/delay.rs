@@ -1,6 +1,7 @@
 use crate::error::{Cause, Field, ParamError};
-use crate::geom::Rect;
-use crate::layout::{Cell, Library, PinDirection, PinUse};
+use crate::geom::{Orientation, Point, Rect, Transform};
+use std::sync::Arc;
+use crate::layout::{Cell, LayoutError, Library, PinDirection, PinUse};
 use crate::netlist::Subckt;
 use crate::pdk::{rules, Device, Layer};
 use crate::prim::mos::{Mos, CONT_PITCH};
@@ -639,7 +640,29 @@ pub fn layout(params: &Params) -> Library {
     cell.add_pin("ctrl", Layer::Metal1, ctrl, PinDirection::Inout, PinUse::Power);
     cell.add_pin("vss", Layer::Metal1, vss, PinDirection::Inout, PinUse::Ground);
 
+    cell.boundary = Some(Rect::new(Nm::ZERO, Nm::ZERO, width, plan.height));
     cell.into_library().expect("a flat cell places no other cell")
+}
+
+/// Two cells side by side, and a second row flipped onto the first row's
+/// vdd rail: the arrangement of the ring, drawn for the tiling checks.
+pub fn tile(params: &Params) -> Result<Library, LayoutError> {
+    let library = layout(params);
+    let cell = library.top().expect("the delay cell").clone();
+    let boundary = cell.boundary.expect("the delay cell has a boundary");
+    let (width, height) = (boundary.width(), boundary.height());
+    let cell = Arc::new(cell);
+    let mut tile = Cell::new(format!("{}_tile", params.name));
+    for (name, orientation, x, y) in [
+        ("a", Orientation::R0, Nm::ZERO, Nm::ZERO),
+        ("b", Orientation::R0, width, Nm::ZERO),
+        ("c", Orientation::MX, Nm::ZERO, height * 2),
+        ("d", Orientation::MX, width, height * 2),
+    ] {
+        tile.place(name, cell.clone(), Transform::new(orientation, Point::new(x, y)))?;
+    }
+    tile.boundary = Some(Rect::new(Nm::ZERO, Nm::ZERO, width * 2, height * 2));
+    tile.into_library()
 }
 
 #[cfg(test)]

@@ -96,7 +96,20 @@ pub const COMMANDS: &[(&str, &[&str])] = &[
     (
         "delay_cell",
         &[
-            "prim", "delay", "--wn", "1.005", "--wp", "2", "--wn-aux", "0.295", "--wp-aux", "0.15",
+            "prim", "delay", "--wn", "1.005", "--wp", "2.01", "--wn-aux", "0.295", "--wp-aux", "0.15",
+        ],
+    ),
+    (
+        "delay_cell_x4",
+        &[
+            "prim", "delay", "--wn", "1.2", "--wp", "2.4", "--wn-aux", "0.6", "--wp-aux", "1.2",
+            "--name", "delay_cell_x4",
+        ],
+    ),
+    (
+        "delay_cell",
+        &[
+            "prim", "delay", "--wn", "4.8", "--wp", "4.8", "--wn-aux", "4.8", "--wp-aux", "4.8",
         ],
     ),
     (

@@ -72,7 +72,7 @@ The table holds the findings of the Design review of the first plan (DR1 to DR12
      - medium
      - The shorter row is padded with a dummy slot, and the cell pitch is a multiple of 10 nm.
      - Tiler tests for odd and even N and the stage wire check.
-     - open as ``glade:cell:ring`` and ``glade:check:wire_lengths``. ``Nm`` has no division, and ``Nm::half`` and ``Nm::centre`` refuse an odd step count (``centring_needs_an_even_step_count`` in src/units/mod.rs). The tiler is not written.
+     - open as ``glade:cell:ring`` and ``glade:check:wire_lengths``. ``Nm`` has no division, and ``Nm::half`` and ``Nm::centre`` refuse an odd step count (``centring_needs_an_even_step_count`` in src/units/mod.rs). Every halving in the generators goes through them, and a deliberate one-step offset is named where it is drawn. The delay cell's width and height are whole 10 nm steps at every size that tests/delay_cell.rs draws (``pitch_and_height_are_whole_10nm_steps``). The tiler is not written.
    * - DR11
      - At ff and -40 C with the headroom of DR1 the top frequency can exceed the 1 GHz sample clock, and a phase advance of a whole cycle cannot be read without counters.
      - high
@@ -90,7 +90,7 @@ The table holds the findings of the Design review of the first plan (DR1 to DR12
      - high
      - Inputs on one edge and outputs on the opposite edge at the same tracks, halves translated rather than mirrored, and rails centred on the boundaries.
      - The stage wire check on the drawn ring and on the extracted stage nets (within 2 %), and the phase-spacing figure of the ring bench.
-     - open as ``glade:cell:ring`` and ``glade:check:wire_lengths``, with the redraw of the delay cell.
+     - open as ``glade:cell:ring`` and ``glade:check:wire_lengths``. The delay cell is redrawn: its halves are translations of each other, inp and outp lie on one Metal2 track and inn and outn on another, at opposite edges, and outp and outn with the next cell's inputs carry the same metal on every layer (tests/delay_cell.rs). A 2 by 2 tile of two cells side by side and a flipped row passes DRC (README, Results) and its rails and wells overlap exactly (``abutting_rails_and_wells_overlap_exactly``). The ring, its wire check and the extracted stage nets are not built.
    * - DR14
      - The end cells of a row see an NWell edge 0.31 um from the PMOS Activ and open field beyond the outer gate, where inner cells see a neighbour 0.62 um away, so the end stages get another delay.
      - medium

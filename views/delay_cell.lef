@@ -4,17 +4,17 @@ MACRO delay_cell
     CLASS BLOCK  ;
     FOREIGN delay_cell 0.000 0.000 ;
     ORIGIN 0.000 0.000 ;
-    SIZE 3.320 BY 5.030 ;
+    SIZE 2.280 BY 4.460 ;
     PIN inp 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.435 3.150 0.995 3.360 ; 
-                RECT 0.475 2.290 0.685 3.360 ; 
+                RECT -0.145 2.970 0.415 3.180 ; 
+                RECT -0.105 2.110 0.105 3.180 ; 
             LAYER Metal2 ;
-                RECT 0.000 2.335 0.725 2.535 ; 
-                RECT 0.435 2.335 0.725 2.535 ; 
+                RECT -0.580 2.155 0.145 2.355 ; 
+                RECT -0.145 2.155 0.145 2.355 ; 
         END 
     END inp 
     PIN inn 
@@ -22,11 +22,11 @@ MACRO delay_cell
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 1.575 3.150 2.135 3.360 ; 
-                RECT 1.615 2.290 1.825 3.360 ; 
+                RECT 0.995 2.970 1.555 3.180 ; 
+                RECT 1.035 2.110 1.245 3.180 ; 
             LAYER Metal2 ;
-                RECT 0.000 3.155 1.865 3.355 ; 
-                RECT 0.435 3.155 0.725 3.355 ; 
+                RECT -0.580 2.975 1.285 3.175 ; 
+                RECT -0.145 2.975 0.145 3.175 ; 
         END 
     END inn 
     PIN outp 
@@ -34,21 +34,21 @@ MACRO delay_cell
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 1.070 0.990 1.230 1.290 ; 
-                RECT 1.000 0.990 1.300 1.290 ; 
-                RECT 1.070 3.715 1.230 4.015 ; 
-                RECT 1.000 3.715 1.300 4.015 ; 
-                RECT 2.145 1.510 2.705 1.720 ; 
-                RECT 2.145 2.740 2.435 2.950 ; 
-                RECT 2.185 1.510 2.395 2.950 ; 
+                RECT 0.490 0.810 0.650 1.110 ; 
+                RECT 0.420 0.810 0.720 1.110 ; 
+                RECT 0.490 3.535 0.650 3.835 ; 
+                RECT 0.420 3.535 0.720 3.835 ; 
+                RECT 1.565 1.330 2.125 1.540 ; 
+                RECT 1.565 2.560 1.855 2.770 ; 
+                RECT 1.605 1.330 1.815 2.770 ; 
             LAYER Metal2 ;
-                RECT 0.900 0.990 1.400 1.280 ; 
-                RECT 0.900 3.715 1.400 4.005 ; 
-                RECT 1.005 2.335 3.005 2.535 ; 
-                RECT 1.005 2.745 2.435 2.945 ; 
-                RECT 2.715 2.335 3.005 2.535 ; 
+                RECT 0.320 0.810 0.820 1.100 ; 
+                RECT 0.320 3.535 0.820 3.825 ; 
+                RECT 0.425 2.155 2.425 2.355 ; 
+                RECT 0.425 2.565 1.855 2.765 ; 
+                RECT 2.135 2.155 2.425 2.355 ; 
             LAYER Metal3 ;
-                RECT 1.050 0.990 1.250 4.005 ; 
+                RECT 0.470 0.810 0.670 3.825 ; 
         END 
     END outp 
     PIN outn 
@@ -56,21 +56,21 @@ MACRO delay_cell
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 1.005 1.510 1.565 1.720 ; 
-                RECT 1.005 2.740 1.295 2.950 ; 
-                RECT 1.045 1.510 1.255 2.950 ; 
-                RECT 2.210 0.990 2.370 1.290 ; 
-                RECT 2.140 0.990 2.440 1.290 ; 
-                RECT 2.210 3.715 2.370 4.015 ; 
-                RECT 2.140 3.715 2.440 4.015 ; 
+                RECT 0.425 1.330 0.985 1.540 ; 
+                RECT 0.425 2.560 0.715 2.770 ; 
+                RECT 0.465 1.330 0.675 2.770 ; 
+                RECT 1.630 0.810 1.790 1.110 ; 
+                RECT 1.560 0.810 1.860 1.110 ; 
+                RECT 1.630 3.535 1.790 3.835 ; 
+                RECT 1.560 3.535 1.860 3.835 ; 
             LAYER Metal2 ;
-                RECT 2.040 0.990 2.540 1.280 ; 
-                RECT 2.040 3.715 2.540 4.005 ; 
-                RECT 2.145 3.155 3.005 3.355 ; 
-                RECT 1.005 1.515 2.435 1.715 ; 
-                RECT 2.715 3.155 3.005 3.355 ; 
+                RECT 1.460 0.810 1.960 1.100 ; 
+                RECT 1.460 3.535 1.960 3.825 ; 
+                RECT 1.565 2.975 2.425 3.175 ; 
+                RECT 0.425 1.335 1.855 1.535 ; 
+                RECT 2.135 2.975 2.425 3.175 ; 
             LAYER Metal3 ;
-                RECT 2.190 0.990 2.390 4.005 ; 
+                RECT 1.610 0.810 1.810 3.825 ; 
         END 
     END outn 
     PIN vdd 
@@ -78,10 +78,10 @@ MACRO delay_cell
         USE POWER ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.500 3.730 0.660 4.640 ; 
-                RECT 1.640 3.730 1.800 4.640 ; 
-                RECT 2.780 3.730 2.940 4.640 ; 
-                RECT 0.430 4.490 3.010 4.790 ; 
+                RECT -0.080 3.550 0.080 4.460 ; 
+                RECT 1.060 3.550 1.220 4.460 ; 
+                RECT 2.200 3.550 2.360 4.460 ; 
+                RECT -0.150 4.310 2.430 4.610 ; 
         END 
     END vdd 
     PIN ctrl 
@@ -89,10 +89,10 @@ MACRO delay_cell
         USE POWER ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.500 0.510 0.660 1.265 ; 
-                RECT 1.640 0.510 1.800 1.265 ; 
-                RECT 2.780 0.510 2.940 1.265 ; 
-                RECT 0.430 0.510 3.010 0.810 ; 
+                RECT -0.080 0.330 0.080 1.085 ; 
+                RECT 1.060 0.330 1.220 1.085 ; 
+                RECT 2.200 0.330 2.360 1.085 ; 
+                RECT -0.150 0.330 2.430 0.630 ; 
         END 
     END ctrl 
     PIN vss 
@@ -100,19 +100,19 @@ MACRO delay_cell
         USE GROUND ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.430 0.030 3.010 0.330 ; 
+                RECT -0.150 -0.150 2.430 0.150 ; 
         END 
     END vss 
     OBS 
         LAYER Metal1 ;
-            RECT 0.800 0.985 0.930 1.285 ; 
-            RECT 0.800 3.560 0.930 4.160 ; 
-            RECT 1.370 0.985 1.500 1.135 ; 
-            RECT 1.370 3.860 1.500 4.160 ; 
-            RECT 1.940 0.985 2.070 1.285 ; 
-            RECT 1.940 3.560 2.070 4.160 ; 
-            RECT 2.510 0.985 2.640 1.135 ; 
-            RECT 2.510 3.860 2.640 4.160 ; 
+            RECT 0.220 0.805 0.350 1.105 ; 
+            RECT 0.220 3.380 0.350 3.980 ; 
+            RECT 0.790 0.805 0.920 0.955 ; 
+            RECT 0.790 3.680 0.920 3.980 ; 
+            RECT 1.360 0.805 1.490 1.105 ; 
+            RECT 1.360 3.380 1.490 3.980 ; 
+            RECT 1.930 0.805 2.060 0.955 ; 
+            RECT 1.930 3.680 2.060 3.980 ; 
     END 
 END delay_cell 
 END LIBRARY 

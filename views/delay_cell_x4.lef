@@ -4,17 +4,17 @@ MACRO delay_cell_x4
     CLASS BLOCK  ;
     FOREIGN delay_cell_x4 0.000 0.000 ;
     ORIGIN 0.000 0.000 ;
-    SIZE 5.600 BY 5.910 ;
+    SIZE 4.560 BY 5.340 ;
     PIN inp 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.435 3.425 1.565 3.635 ; 
-                RECT 0.475 2.565 0.685 3.635 ; 
+                RECT -0.145 3.245 0.985 3.455 ; 
+                RECT -0.105 2.385 0.105 3.455 ; 
             LAYER Metal2 ;
-                RECT 0.000 2.610 0.725 2.810 ; 
-                RECT 0.435 2.610 0.725 2.810 ; 
+                RECT -0.580 2.430 0.145 2.630 ; 
+                RECT -0.145 2.430 0.145 2.630 ; 
         END 
     END inp 
     PIN inn 
@@ -22,11 +22,11 @@ MACRO delay_cell_x4
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 2.715 3.425 3.845 3.635 ; 
-                RECT 2.755 2.565 2.965 3.635 ; 
+                RECT 2.135 3.245 3.265 3.455 ; 
+                RECT 2.175 2.385 2.385 3.455 ; 
             LAYER Metal2 ;
-                RECT 0.000 3.430 3.005 3.630 ; 
-                RECT 0.435 3.430 0.725 3.630 ; 
+                RECT -0.580 3.250 2.425 3.450 ; 
+                RECT -0.145 3.250 0.145 3.450 ; 
         END 
     END inn 
     PIN outp 
@@ -34,28 +34,28 @@ MACRO delay_cell_x4
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 1.070 1.140 1.230 1.440 ; 
-                RECT 1.000 1.140 1.300 1.440 ; 
-                RECT 2.210 1.005 2.370 1.440 ; 
-                RECT 2.140 1.140 2.440 1.440 ; 
-                RECT 1.070 3.965 1.230 4.930 ; 
-                RECT 1.000 4.630 1.300 4.930 ; 
-                RECT 2.210 4.605 2.370 4.930 ; 
-                RECT 2.140 4.630 2.440 4.930 ; 
-                RECT 3.285 1.785 4.985 1.995 ; 
-                RECT 3.285 3.015 3.575 3.225 ; 
-                RECT 3.325 1.785 3.535 3.225 ; 
+                RECT 0.490 0.960 0.650 1.260 ; 
+                RECT 0.420 0.960 0.720 1.260 ; 
+                RECT 1.630 0.825 1.790 1.260 ; 
+                RECT 1.560 0.960 1.860 1.260 ; 
+                RECT 0.490 3.785 0.650 4.750 ; 
+                RECT 0.420 4.450 0.720 4.750 ; 
+                RECT 1.630 4.425 1.790 4.750 ; 
+                RECT 1.560 4.450 1.860 4.750 ; 
+                RECT 2.705 1.605 4.405 1.815 ; 
+                RECT 2.705 2.835 2.995 3.045 ; 
+                RECT 2.745 1.605 2.955 3.045 ; 
             LAYER Metal2 ;
-                RECT 0.900 1.140 1.400 1.430 ; 
-                RECT 2.040 1.140 2.540 1.430 ; 
-                RECT 0.900 4.630 1.400 4.920 ; 
-                RECT 2.040 4.630 2.540 4.920 ; 
-                RECT 1.005 2.610 5.285 2.810 ; 
-                RECT 1.005 3.020 3.575 3.220 ; 
-                RECT 4.995 2.610 5.285 2.810 ; 
+                RECT 0.320 0.960 0.820 1.250 ; 
+                RECT 1.460 0.960 1.960 1.250 ; 
+                RECT 0.320 4.450 0.820 4.740 ; 
+                RECT 1.460 4.450 1.960 4.740 ; 
+                RECT 0.425 2.430 4.705 2.630 ; 
+                RECT 0.425 2.840 2.995 3.040 ; 
+                RECT 4.415 2.430 4.705 2.630 ; 
             LAYER Metal3 ;
-                RECT 1.050 1.140 1.250 4.920 ; 
-                RECT 2.190 1.140 2.390 4.920 ; 
+                RECT 0.470 0.960 0.670 4.740 ; 
+                RECT 1.610 0.960 1.810 4.740 ; 
         END 
     END outp 
     PIN outn 
@@ -63,28 +63,28 @@ MACRO delay_cell_x4
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 1.005 1.785 2.705 1.995 ; 
-                RECT 1.005 3.015 1.295 3.225 ; 
-                RECT 1.045 1.785 1.255 3.225 ; 
-                RECT 3.350 1.140 3.510 1.440 ; 
-                RECT 3.280 1.140 3.580 1.440 ; 
-                RECT 4.490 1.005 4.650 1.440 ; 
-                RECT 4.420 1.140 4.720 1.440 ; 
-                RECT 3.350 3.965 3.510 4.930 ; 
-                RECT 3.280 4.630 3.580 4.930 ; 
-                RECT 4.490 4.605 4.650 4.930 ; 
-                RECT 4.420 4.630 4.720 4.930 ; 
+                RECT 0.425 1.605 2.125 1.815 ; 
+                RECT 0.425 2.835 0.715 3.045 ; 
+                RECT 0.465 1.605 0.675 3.045 ; 
+                RECT 2.770 0.960 2.930 1.260 ; 
+                RECT 2.700 0.960 3.000 1.260 ; 
+                RECT 3.910 0.825 4.070 1.260 ; 
+                RECT 3.840 0.960 4.140 1.260 ; 
+                RECT 2.770 3.785 2.930 4.750 ; 
+                RECT 2.700 4.450 3.000 4.750 ; 
+                RECT 3.910 4.425 4.070 4.750 ; 
+                RECT 3.840 4.450 4.140 4.750 ; 
             LAYER Metal2 ;
-                RECT 3.180 1.140 3.680 1.430 ; 
-                RECT 4.320 1.140 4.820 1.430 ; 
-                RECT 3.180 4.630 3.680 4.920 ; 
-                RECT 4.320 4.630 4.820 4.920 ; 
-                RECT 3.285 3.430 5.285 3.630 ; 
-                RECT 1.005 1.790 3.575 1.990 ; 
-                RECT 4.995 3.430 5.285 3.630 ; 
+                RECT 2.600 0.960 3.100 1.250 ; 
+                RECT 3.740 0.960 4.240 1.250 ; 
+                RECT 2.600 4.450 3.100 4.740 ; 
+                RECT 3.740 4.450 4.240 4.740 ; 
+                RECT 2.705 3.250 4.705 3.450 ; 
+                RECT 0.425 1.610 2.995 1.810 ; 
+                RECT 4.415 3.250 4.705 3.450 ; 
             LAYER Metal3 ;
-                RECT 3.330 1.140 3.530 4.920 ; 
-                RECT 4.470 1.140 4.670 4.920 ; 
+                RECT 2.750 0.960 2.950 4.740 ; 
+                RECT 3.890 0.960 4.090 4.740 ; 
         END 
     END outn 
     PIN vdd 
@@ -92,12 +92,12 @@ MACRO delay_cell_x4
         USE POWER ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.500 3.965 0.660 5.520 ; 
-                RECT 1.640 3.965 1.800 5.520 ; 
-                RECT 2.780 3.965 2.940 5.520 ; 
-                RECT 3.920 3.965 4.080 5.520 ; 
-                RECT 5.060 3.965 5.220 5.520 ; 
-                RECT 0.430 5.370 5.290 5.670 ; 
+                RECT -0.080 3.785 0.080 5.340 ; 
+                RECT 1.060 3.785 1.220 5.340 ; 
+                RECT 2.200 3.785 2.360 5.340 ; 
+                RECT 3.340 3.785 3.500 5.340 ; 
+                RECT 4.480 3.785 4.640 5.340 ; 
+                RECT -0.150 5.190 4.710 5.490 ; 
         END 
     END vdd 
     PIN ctrl 
@@ -105,12 +105,12 @@ MACRO delay_cell_x4
         USE POWER ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.500 0.510 0.660 1.415 ; 
-                RECT 1.640 0.510 1.800 1.415 ; 
-                RECT 2.780 0.510 2.940 1.415 ; 
-                RECT 3.920 0.510 4.080 1.415 ; 
-                RECT 5.060 0.510 5.220 1.415 ; 
-                RECT 0.430 0.510 5.290 0.810 ; 
+                RECT -0.080 0.330 0.080 1.235 ; 
+                RECT 1.060 0.330 1.220 1.235 ; 
+                RECT 2.200 0.330 2.360 1.235 ; 
+                RECT 3.340 0.330 3.500 1.235 ; 
+                RECT 4.480 0.330 4.640 1.235 ; 
+                RECT -0.150 0.330 4.710 0.630 ; 
         END 
     END ctrl 
     PIN vss 
@@ -118,27 +118,27 @@ MACRO delay_cell_x4
         USE GROUND ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.430 0.030 5.290 0.330 ; 
+                RECT -0.150 -0.150 4.710 0.150 ; 
         END 
     END vss 
     OBS 
         LAYER Metal1 ;
-            RECT 0.800 0.985 0.930 1.585 ; 
-            RECT 0.800 3.835 0.930 5.035 ; 
-            RECT 1.370 0.985 1.500 1.585 ; 
-            RECT 1.370 3.835 1.500 5.035 ; 
-            RECT 1.940 0.985 2.070 1.285 ; 
-            RECT 1.940 4.435 2.070 5.035 ; 
-            RECT 2.510 0.985 2.640 1.285 ; 
-            RECT 2.510 4.435 2.640 5.035 ; 
-            RECT 3.080 0.985 3.210 1.585 ; 
-            RECT 3.080 3.835 3.210 5.035 ; 
-            RECT 3.650 0.985 3.780 1.585 ; 
-            RECT 3.650 3.835 3.780 5.035 ; 
-            RECT 4.220 0.985 4.350 1.285 ; 
-            RECT 4.220 4.435 4.350 5.035 ; 
-            RECT 4.790 0.985 4.920 1.285 ; 
-            RECT 4.790 4.435 4.920 5.035 ; 
+            RECT 0.220 0.805 0.350 1.405 ; 
+            RECT 0.220 3.655 0.350 4.855 ; 
+            RECT 0.790 0.805 0.920 1.405 ; 
+            RECT 0.790 3.655 0.920 4.855 ; 
+            RECT 1.360 0.805 1.490 1.105 ; 
+            RECT 1.360 4.255 1.490 4.855 ; 
+            RECT 1.930 0.805 2.060 1.105 ; 
+            RECT 1.930 4.255 2.060 4.855 ; 
+            RECT 2.500 0.805 2.630 1.405 ; 
+            RECT 2.500 3.655 2.630 4.855 ; 
+            RECT 3.070 0.805 3.200 1.405 ; 
+            RECT 3.070 3.655 3.200 4.855 ; 
+            RECT 3.640 0.805 3.770 1.105 ; 
+            RECT 3.640 4.255 3.770 4.855 ; 
+            RECT 4.210 0.805 4.340 1.105 ; 
+            RECT 4.210 4.255 4.340 4.855 ; 
     END 
 END delay_cell_x4 
 END LIBRARY 

@@ -81,7 +81,7 @@ Bad input is refused before anything is written. A fault while the temporary fil
 
 ## Cells
 
-Every cell starts at the origin, and its ports are labelled on their metal. A label lies at the centre of its pin, or half a grid step below or left of it where the pin is an odd number of grid steps wide or high. The LEF abstract puts the metal of each port under its PIN and all other Metal1 and Metal2 under OBS. It also obstructs the devices, so that a router keeps off them: every rppd body (the PolyRes area) on every routing layer of the kit (Metal1 to Metal5, TopMetal1 and TopMetal2), and every transistor channel on Metal1. Port metal of the same layer is cut out of these areas, so that every pin stays reachable.
+Every cell starts at the origin, or where it has a boundary, the boundary does, and its ports are labelled on their metal. A label lies at the centre of its pin, or half a grid step below or left of it where the pin is an odd number of grid steps wide or high. The LEF abstract puts the metal of each port under its PIN and all other metal under OBS. It also obstructs the devices, so that a router keeps off them: every rppd body (the PolyRes area) on every routing layer of the kit (Metal1 to Metal5, TopMetal1 and TopMetal2), and every transistor channel on Metal1. Port metal of the same layer is cut out of these areas, so that every pin stays reachable.
 
 Blocks are built by placing cells as instances, never by drawing their devices again. An instance holds its cell, a name, one of the eight orientations with an offset, and the nets of the block that its ports are connected to. A port of an instance is reached through the instance, which gives the pin shapes of the child in the block's coordinates. An exported port becomes a port of the block, with a pin shape and label in the block on every placed pin shape of the child. The GDS holds every cell of the hierarchy once, leaves first, and the SPICE file every subcircuit once in the same order. Two different cells or subcircuits under one name are refused. The LEF abstract is written for the top cell alone from the flattened hierarchy: metal of a child port that is connected to a port of the block goes under that PIN, and all other metal of every level goes under OBS. A cell may have a boundary, the abutment box by which cells in a row or ring are placed, and rails may reach past it. Where a cell has a boundary, the boundary is its LEF SIZE and the lower left corner of the boundary is placed at the origin, so shapes may lie at negative coordinates. Without one, the SIZE is the bounding box of the whole hierarchy. No cell of this release places another yet.
 
@@ -142,15 +142,19 @@ An NMOS current mirror of a diode-connected reference and an output device of eq
 
 ### delay_cell
 
-The differential delay cell of the reference paper. The main inverters drive outp from inp and outn from inn, and two auxiliary inverters back to back between outp and outn align the edges. The PMOS sources are on vdd and the NMOS sources on ctrl, so the cell runs on vdd minus v(ctrl), while the NMOS bodies stay on vss. The two halves are mirror images except for the two Metal2 tracks that cross-couple the auxiliary inverters, one for each output and of equal length. The rails and the PMOS implant run to the cell's edges so that cells abut. The example cell is 3.12 um by 3.61 um.
+The differential delay cell of the reference paper (A highly linear VCO for use in VCO-ADCs, Fig. 2). The main inverters drive outp from inp and outn from inn, and two auxiliary inverters back to back between outp and outn align the edges. The PMOS sources are on vdd and the NMOS sources on ctrl, so the cell runs on vdd minus v(ctrl), while the NMOS bodies stay on vss.
+
+The cell is drawn to tile into the ring. Its two halves hold the same devices in the same orientation, the second half being the first moved by half the cell width. A half is a row of NMOS fingers over ctrl and a row of PMOS fingers under vdd, main fingers first and auxiliary ones after them, all on one 0.57 um pitch. Every source column is shared with the next half, or with the next cell at the cell's sides, so main and auxiliary fingers together are an even number in each half. The drains of each column are joined on Metal3. The inputs and outputs are Metal2 tracks that run across the cell: inp and outp lie on one track and inn and outn on another, the inputs at the left edge and the outputs at the right edge. Abutted cells therefore join each output to the next input with no wire of their own. Two cross tracks of equal length carry each output to the auxiliary gates in the other half, so that outp and outn, each with the next cell's input, have the same metal on every layer. The tracks are ordered so that no track runs beside one that switches the opposite way. vss and vdd are centred on the lower and upper edges of the cell's boundary, each over its tap, and ctrl runs above vss. Cells abut side by side, and a row flipped about its vdd or vss rail shares that rail with the row before it. Rails, wells, implants and tap contacts that cross an edge lie exactly on those of the neighbour.
+
+The main widths go from 0.3 um to 4.8 um and the auxiliary ones from the kit's 0.15 um up to the main widths. Each inverter takes the fewest fingers of at most 1.2 um that split both its widths on the 5 nm grid, with main fingers at least 0.3 um wide and at most 8 fingers in a half. A size that has no such split is refused with the width it names. `--name` sets the cell's name, so that two sizes can stand in one library. The example cell (one main and one auxiliary finger) is 2.28 um by 4.46 um and delay_cell_x4 (`--wn 1.2 --wp 2.4 --wn-aux 0.6 --wp-aux 1.2`, two fingers each) is 4.56 um by 5.34 um, both measured on the boundary.
 
 | port | direction | layer | meaning |
 | --- | --- | --- | --- |
-| inp, inn | in | Metal1 | differential input |
-| outp, outn | out | Metal1 | differential output |
-| vdd | supply | Metal1 | 1.2 V |
+| inp, inn | in | Metal2 | differential input, at the left edge |
+| outp, outn | out | Metal2 | differential output, at the right edge on the inputs' tracks |
+| vdd | supply | Metal1 | 1.2 V, on the upper edge |
 | ctrl | supply | Metal1 | bottom rail of the ring |
-| vss | ground | Metal1 | substrate and NMOS bodies |
+| vss | ground | Metal1 | substrate and NMOS bodies, on the lower edge |
 
 ## Results
 

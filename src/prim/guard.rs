@@ -126,7 +126,9 @@ pub fn draw_ring(cell: &mut Cell, opening: Rect, kind: Kind, net: &str) -> Rect 
         }
         cell.add_net(Layer::Metal1, side, net);
     }
-    let inset = Nm::steps((RING_WIDTH - rules::CONT_SIZE).grid_steps() / 2);
+    let inset = (RING_WIDTH - rules::CONT_SIZE)
+        .half()
+        .expect("the ring and a contact differ by an even number of grid steps");
     let size = rules::CONT_SIZE;
     for offset in tap::contact_offsets(outer.width()) {
         let x = outer.x0 + offset;

@@ -207,7 +207,10 @@ pub fn layout(params: &Params) -> Library {
     let plan = plan(params);
     let nm = Nm::nm;
     // the axis sits in the middle of Act.b between the two drain ends
-    let axis = STRIP + Nm::steps(rules::ACTIV_SPACE.grid_steps() / 2);
+    let axis = STRIP
+        + rules::ACTIV_SPACE
+            .half()
+            .expect("Act.b is an even number of grid steps");
     let right = axis * 2;
 
     let (in1, out1) = inverter(&mut cell, params, &plan, "in1", "out1", None);

@@ -1,5 +1,5 @@
 use super::mos::{Mos, BAR_HALF_WIDTH, GATE_HEAD, LANDING_HALF_HEIGHT, LANDING_HALF_WIDTH};
-use super::tap;
+use super::{odd_step, tap};
 use crate::geom::Rect;
 use crate::layout::{Cell, Library, PinDirection, PinUse};
 use crate::netlist::Subckt;
@@ -110,7 +110,12 @@ pub fn layout(params: &Params) -> Library {
     let strip_length = d.pitch * count + nm(300);
     let column_x = |k: i64| rules::ACTIV_ENCLOSE_CONT + d.pitch * k;
     let gate_x = |i: i64| column_x(i) + cont + d.gate_to_contact;
-    let contact_x = |i: i64| gate_x(i) + Nm::steps((l - cont).grid_steps().div_euclid(2));
+    // an odd step count leaves one grid step more poly right of the contact
+    let left_step = odd_step(l - cont);
+    let contact_inset = (l - cont - left_step)
+        .half()
+        .expect("even without the left step");
+    let contact_x = |i: i64| gate_x(i) + contact_inset;
 
     cell.add(Layer::Activ, Rect::new(Nm::ZERO, Nm::ZERO, strip_length, w));
     for k in 0..=count {

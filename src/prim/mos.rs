@@ -1,4 +1,4 @@
-use super::tap;
+use super::{odd_step, tap};
 use crate::geom::Rect;
 use crate::layout::{Cell, Library, PinDirection, PinUse};
 use crate::netlist::{length_param, Subckt};
@@ -75,10 +75,6 @@ pub const SOURCE_BAR: Nm = Nm::nm(300);
 pub const PSD_GATE_MARGIN: Nm = Nm::nm(300);
 pub const PSD_SIDE_MARGIN: Nm = Nm::nm(180);
 
-fn floor_grid(nm: i64) -> Nm {
-    Nm::steps(nm.div_euclid(crate::units::GRID_NM))
-}
-
 /// Where the drawer put a device, for the cells that wire it up.
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub struct Placed {
@@ -122,8 +118,13 @@ impl Mos {
         let contacts_per_column = ((w.value() + 40) / CONT_PITCH.value()).max(1);
         let contact_span = CONT_PITCH * contacts_per_column - rules::CONT_SPACE;
         // an odd step count puts the stack one grid step below the centre
-        let contact_bottom = floor_grid((w - contact_span).value().div_euclid(2));
-        let middle = floor_grid(contact_bottom.value() + contact_span.value().div_euclid(2));
+        let spare = w - contact_span;
+        let low_step = odd_step(spare);
+        let contact_bottom = (spare - low_step)
+            .half()
+            .expect("even without the low step");
+        let middle = Nm::centre(contact_bottom, contact_bottom + contact_span)
+            .expect("a contact stack spans an even number of grid steps");
         let strap_low =
             (contact_bottom - rules::METAL1_ENDCAP_CONT).min(middle - LANDING_HALF_HEIGHT);
         let strap_high = (contact_bottom + contact_span + rules::METAL1_ENDCAP_CONT)
@@ -201,7 +202,12 @@ impl Mos {
 
         // fingers and the gate head
         let gate_x = |i: i64| enclose + d.pitch * i + cont + d.gate_to_contact;
-        let contact_x = |i: i64| gate_x(i) + floor_grid((l - cont).value().div_euclid(2));
+        // an odd step count leaves one grid step more poly right of the contact
+        let left_step = odd_step(l - cont);
+        let contact_inset = (l - cont - left_step)
+            .half()
+            .expect("even without the left step");
+        let contact_x = |i: i64| gate_x(i) + contact_inset;
         let last = self.fingers as i64 - 1;
         for i in 0..=last {
             cell.add(
@@ -249,7 +255,9 @@ impl Mos {
             );
             cell.add_net(Layer::Metal1, bar, source);
             source_bar = Some(bar);
-            let half_via = Nm::steps(rules::VIA1_SIZE.grid_steps() / 2);
+            let half_via = rules::VIA1_SIZE
+                .half()
+                .expect("Via1 is an even number of grid steps");
             for k in (1..=self.fingers as i64).step_by(2) {
                 let centre = enclose + d.pitch * k + Nm::nm(80);
                 cell.add(
@@ -492,6 +500,31 @@ mod tests {
         let low = contacts.iter().map(|r| r.y0).min().unwrap() - placed.strip.y0;
         let high = placed.strip.y1 - contacts.iter().map(|r| r.y1).max().unwrap();
         assert_eq!(high - low, nm(5));
+    }
+
+    /// A 0.135 gate is an odd number of grid steps wider than its contact, so
+    /// the contact has one grid step more poly on its right than on its left.
+    #[test]
+    fn odd_step_gate_puts_the_contact_one_step_left() {
+        for (length, extra) in [(135, 5), (130, 0), (500, 0), (505, 5)] {
+            let (_, cell, placed) = drawn(600, length, 2);
+            let gates: Vec<Rect> = cell
+                .shapes_on(Layer::GatPoly)
+                .map(|s| s.rect)
+                .filter(|r| r.y0 < Nm::ZERO)
+                .collect();
+            let contacts: Vec<Rect> = cell
+                .shapes_on(Layer::Cont)
+                .map(|s| s.rect)
+                .filter(|r| r.y0 > placed.strip.y1)
+                .collect();
+            assert_eq!((gates.len(), contacts.len()), (2, 2));
+            for (gate, contact) in gates.iter().zip(&contacts) {
+                let left = contact.x0 - gate.x0;
+                let right = gate.x1 - contact.x1;
+                assert_eq!(right - left, nm(extra), "l = {length}");
+            }
+        }
     }
 
     #[test]

@@ -1,5 +1,5 @@
-use super::guard;
 use super::rppd::{self, PAD_INSET};
+use super::{guard, odd_step};
 use crate::geom::Rect;
 use crate::layout::{Cell, Library, PinDirection, PinUse};
 use crate::netlist::{length_param, Subckt};
@@ -148,9 +148,15 @@ fn rail_rect(end: rppd::End, rail: (Nm, Nm), left: Nm, right: Nm, length: Nm) ->
 
 fn via_at(cell: &mut Cell, x: Nm, width: Nm, end: rppd::End, rail: (Nm, Nm), length: Nm) {
     let size = rules::VIA1_SIZE;
-    let left = x + Nm::steps((width - size).grid_steps() / 2);
-    let middle = rail.0 + Nm::steps((rail.1 - rail.0).grid_steps() / 2);
-    let low = middle - Nm::steps(size.grid_steps() / 2);
+    // an odd step count leaves one grid step more right of the via
+    let spare = width - size;
+    let right_step = odd_step(spare);
+    let left = x
+        + (spare - right_step)
+            .half()
+            .expect("even without the right step");
+    let middle = Nm::centre(rail.0, rail.1).expect("rails are an even number of grid steps wide");
+    let low = middle - size.half().expect("Via1 is an even number of grid steps");
     let rect = match end {
         rppd::End::Bottom => Rect::new(left, -(low + size), left + size, -low),
         rppd::End::Top => Rect::new(left, length + low, left + size, length + low + size),

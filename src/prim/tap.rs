@@ -1,3 +1,4 @@
+use super::odd_step;
 use crate::geom::Rect;
 use crate::layout::Cell;
 use crate::pdk::{rules, Layer};
@@ -12,7 +13,12 @@ pub fn contact_offsets(length: Nm) -> Vec<Nm> {
     let usable = length - TAP_CONT_END * 2 - rules::CONT_SIZE;
     let count = usable.value() / TAP_CONT_PITCH.value() + 1;
     let spread = TAP_CONT_PITCH * (count - 1) + rules::CONT_SIZE;
-    let start = Nm::steps((length - spread).grid_steps() / 2);
+    // an odd step count leaves one grid step more at the far end
+    let spare = length - spread;
+    let far_step = odd_step(spare);
+    let start = (spare - far_step)
+        .half()
+        .expect("even without the far step");
     (0..count).map(|k| start + TAP_CONT_PITCH * k).collect()
 }
 
@@ -21,7 +27,12 @@ pub fn contact_offsets(length: Nm) -> Vec<Nm> {
 pub fn strip(cell: &mut Cell, area: Rect, p_type: bool, net: &str) {
     cell.add(Layer::Activ, area);
     cell.add_net(Layer::Metal1, area, net);
-    let inset = Nm::steps((area.height() - rules::CONT_SIZE).grid_steps() / 2);
+    // an odd step count leaves one grid step more above the contacts
+    let spare = area.height() - rules::CONT_SIZE;
+    let top_step = odd_step(spare);
+    let inset = (spare - top_step)
+        .half()
+        .expect("even without the top step");
     for offset in contact_offsets(area.width()) {
         let x = area.x0 + offset;
         let y = area.y0 + inset;
@@ -50,6 +61,29 @@ mod tests {
             assert!(first >= TAP_CONT_END, "{length}: first {first}");
             assert!(length - last >= TAP_CONT_END, "{length}: last {last}");
             assert!((first - (length - last)).abs() <= Nm::nm(5));
+        }
+    }
+
+    #[test]
+    fn an_odd_spare_step_goes_to_the_far_end() {
+        for steps in [200, 201, 333, 334, 1000, 1001] {
+            let length = Nm::steps(steps);
+            let offsets = contact_offsets(length);
+            let near = offsets[0];
+            let far = length - (*offsets.last().unwrap() + rules::CONT_SIZE);
+            assert_eq!(far - near, odd_step(far + near), "{length}");
+        }
+    }
+
+    #[test]
+    fn an_odd_spare_step_goes_above_the_contacts() {
+        for height in [300, 305] {
+            let mut cell = Cell::new("t");
+            let area = Rect::new(Nm::ZERO, Nm::ZERO, Nm::nm(1000), Nm::nm(height));
+            strip(&mut cell, area, true, "vss");
+            let contact = cell.shapes_on(Layer::Cont).next().unwrap().rect;
+            let (below, above) = (contact.y0 - area.y0, area.y1 - contact.y1);
+            assert_eq!(above - below, odd_step(above + below), "{height}");
         }
     }
 }

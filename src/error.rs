@@ -81,18 +81,20 @@ pub enum Cause {
         maximum: i64,
         what: String,
     },
-    /// A count that must be a multiple of `step`, with the reason.
-    NotMultiple {
-        value: i64,
-        step: i64,
-        why: String,
-    },
+    /// A count that must be a multiple of `step`; `why` is a clause that
+    /// follows "because".
+    NotMultiple { value: i64, step: i64, why: String },
     /// A length wider than another field's, which bounds it.
     WiderThan { value: Nm, other: Field, limit: Nm },
     /// A width that cannot be split into fingers on the grid.
     NoFingerSplit { value: Nm, why: String },
-    /// A name or kind the library does not know; `known` lists what it does.
-    Unknown { text: String, known: Vec<String> },
+    /// A name or kind the library does not know; `what` names the set, such
+    /// as "SG13G2 devices", and `known` lists its members.
+    Unknown {
+        text: String,
+        what: String,
+        known: Vec<String>,
+    },
     /// A value that names the wrong kind of thing, such as a transistor
     /// where a resistor is drawn.
     Wrong { text: String, why: String },
@@ -111,48 +113,57 @@ impl ParamError {
     }
 }
 
-impl fmt::Display for Cause {
-    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+impl Cause {
+    /// The cause in words, with every other field it mentions named by
+    /// `name`, so that the command line can give its option instead.
+    pub fn render(&self, name: impl Fn(Field) -> String) -> String {
         match self {
-            Cause::Unit(error) => write!(f, "{error}"),
+            Cause::Unit(error) => error.to_string(),
             Cause::BelowMinimum {
                 value,
                 minimum,
                 what,
-            } => write!(f, "{value} um is below the {minimum} um minimum of {what}"),
+            } => format!("{value} um is below the {minimum} um minimum of {what}"),
             Cause::AboveMaximum {
                 value,
                 maximum,
                 what,
-            } => write!(f, "{value} um is above the {maximum} um maximum of {what}"),
+            } => format!("{value} um is above the {maximum} um maximum of {what}"),
             Cause::CountBelow {
                 value,
                 minimum,
                 what,
-            } => write!(f, "{value} is below the {minimum} minimum of {what}"),
+            } => format!("{value} is below {minimum}, the fewest {what}"),
             Cause::CountAbove {
                 value,
                 maximum,
                 what,
-            } => write!(f, "{value} is above the {maximum} maximum of {what}"),
+            } => format!("{value} is above {maximum}, the most {what}"),
             Cause::NotMultiple { value, step, why } => {
-                write!(f, "{value} is no multiple of {step}; {why}")
+                format!("{value} is no multiple of {step}, because {why}")
             }
             Cause::WiderThan {
                 value,
                 other,
                 limit,
-            } => write!(
-                f,
-                "{value} um is wider than the {limit} um of {}",
-                other.name()
-            ),
-            Cause::NoFingerSplit { value, why } => write!(f, "{value} um {why}"),
-            Cause::Unknown { text, known } => {
-                write!(f, "'{text}' is unknown; known are {}", known.join(", "))
+            } => format!("{value} um is wider than {} {limit} um", name(*other)),
+            Cause::NoFingerSplit { value, why } => format!("{value} um {why}"),
+            Cause::Unknown { text, what, known } => {
+                let list = match known.split_last() {
+                    Some((last, [])) => last.clone(),
+                    Some((last, rest)) => format!("{} and {last}", rest.join(", ")),
+                    None => String::new(),
+                };
+                format!("'{text}' is not one of the {what} {list}")
             }
-            Cause::Wrong { text, why } => write!(f, "{text} {why}"),
+            Cause::Wrong { text, why } => format!("{text} {why}"),
         }
+    }
+}
+
+impl fmt::Display for Cause {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        f.write_str(&self.render(|field| field.name().to_string()))
     }
 }
 
@@ -163,3 +174,138 @@ impl fmt::Display for ParamError {
 }
 
 impl std::error::Error for ParamError {}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::prim::mos::Mos;
+
+    fn nm(value: i64) -> Nm {
+        Nm::nm(value)
+    }
+
+    /// Steps a finger down from 0.2 um in 2.5 nm steps, as a sizing loop
+    /// might, and sorts each refusal by its value alone.
+    #[test]
+    fn a_sizing_loop_tells_off_grid_from_below_minimum() {
+        let mut off_grid = Vec::new();
+        let mut below = None;
+        for tenths in (1400..=2000).rev().step_by(25) {
+            let text = format!("{}", tenths as f64 / 10_000.0);
+            let width = match Nm::parse_um(&text) {
+                Ok(width) => width,
+                Err(UnitError::OffGrid { .. }) => {
+                    off_grid.push(text);
+                    continue;
+                }
+                Err(other) => panic!("{text}: {other:?}"),
+            };
+            match Mos::nmos(width, nm(130)) {
+                Ok(_) => {}
+                Err(ParamError {
+                    field: Field::Width,
+                    cause: Cause::BelowMinimum { value, minimum, .. },
+                }) => {
+                    below = Some((value, minimum));
+                    break;
+                }
+                Err(other) => panic!("{text}: {other:?}"),
+            }
+        }
+        assert_eq!(below, Some((nm(145), nm(150))));
+        assert_eq!(off_grid.first().map(String::as_str), Some("0.1975"));
+        assert_eq!(off_grid.len(), 11);
+        assert!(matches!(Nm::new(147), Err(UnitError::OffGrid { .. })));
+    }
+
+    #[test]
+    fn causes_in_words() {
+        let cases = [
+            (
+                Cause::Unit(Nm::parse_um("0.501").unwrap_err()),
+                "0.501 um is off the 5 nm grid",
+            ),
+            (
+                Cause::BelowMinimum {
+                    value: nm(145),
+                    minimum: nm(150),
+                    what: "sg13_lv_nmos width".to_string(),
+                },
+                "0.145 um is below the 0.15 um minimum of sg13_lv_nmos width",
+            ),
+            (
+                Cause::AboveMaximum {
+                    value: nm(4805),
+                    maximum: nm(4800),
+                    what: "a main device of delay_cell".to_string(),
+                },
+                "4.805 um is above the 4.8 um maximum of a main device of delay_cell",
+            ),
+            (
+                Cause::CountBelow {
+                    value: 0,
+                    minimum: 1,
+                    what: "fingers of sg13_lv_nmos".to_string(),
+                },
+                "0 is below 1, the fewest fingers of sg13_lv_nmos",
+            ),
+            (
+                Cause::CountAbove {
+                    value: 9,
+                    maximum: 8,
+                    what: "dummies at each end of the row".to_string(),
+                },
+                "9 is above 8, the most dummies at each end of the row",
+            ),
+            (
+                Cause::NotMultiple {
+                    value: 6,
+                    step: 4,
+                    why: "the pairs go in the order ABBA".to_string(),
+                },
+                "6 is no multiple of 4, because the pairs go in the order ABBA",
+            ),
+            (
+                Cause::WiderThan {
+                    value: nm(350),
+                    other: Field::Wn,
+                    limit: nm(300),
+                },
+                "0.35 um is wider than wn 0.3 um",
+            ),
+            (
+                Cause::Unknown {
+                    text: "nokit".to_string(),
+                    what: "guard ring kinds".to_string(),
+                    known: vec!["p".to_string(), "n".to_string()],
+                },
+                "'nokit' is not one of the guard ring kinds p and n",
+            ),
+            (
+                Cause::Wrong {
+                    text: "rppd".to_string(),
+                    why: "is not a transistor".to_string(),
+                },
+                "rppd is not a transistor",
+            ),
+        ];
+        for (cause, words) in cases {
+            assert_eq!(cause.to_string(), words);
+        }
+    }
+
+    #[test]
+    fn other_fields_take_the_callers_names() {
+        let error = ParamError::new(
+            Field::WnAux,
+            Cause::WiderThan {
+                value: nm(350),
+                other: Field::Wn,
+                limit: nm(300),
+            },
+        );
+        assert_eq!(error.to_string(), "wn_aux: 0.35 um is wider than wn 0.3 um");
+        let words = error.cause.render(|field| format!("--{}", field.name()));
+        assert_eq!(words, "0.35 um is wider than --wn 0.3 um");
+    }
+}

@@ -1,3 +1,4 @@
+use crate::error::{Cause, Field, ParamError};
 use crate::units::Nm;
 use std::fmt;
 use std::str::FromStr;
@@ -115,35 +116,6 @@ pub enum Device {
     Rppd,
 }
 
-#[derive(Debug, Clone, PartialEq, Eq)]
-pub struct UnknownDevice(pub String);
-
-impl fmt::Display for UnknownDevice {
-    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
-        let known: Vec<&str> = Device::ALL.iter().map(|d| d.model()).collect();
-        write!(
-            f,
-            "unknown device '{}'; SG13G2 devices are {}",
-            self.0,
-            known.join(", ")
-        )
-    }
-}
-
-impl std::error::Error for UnknownDevice {}
-
-/// A size outside what the kit allows for a device.
-#[derive(Debug, Clone, PartialEq, Eq)]
-pub struct IllegalSize(pub String);
-
-impl fmt::Display for IllegalSize {
-    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
-        f.write_str(&self.0)
-    }
-}
-
-impl std::error::Error for IllegalSize {}
-
 impl Device {
     pub const ALL: [Device; 3] = [Device::LvNmos, Device::LvPmos, Device::Rppd];
 
@@ -196,44 +168,51 @@ impl Device {
         }
     }
 
-    pub fn check_size(self, width: Nm, length: Nm) -> Result<(), IllegalSize> {
-        let name = self.model();
-        if width < self.min_width() {
-            return Err(IllegalSize(format!(
-                "{name} width {width} um is below the minimum of {} um",
-                self.min_width()
-            )));
-        }
-        if width > self.max_width() {
-            return Err(IllegalSize(format!(
-                "{name} width {width} um is above the {} um the generators draw",
-                self.max_width()
-            )));
-        }
-        if length < self.min_length() {
-            return Err(IllegalSize(format!(
-                "{name} length {length} um is below the minimum of {} um",
-                self.min_length()
-            )));
-        }
-        if length > self.max_length() {
-            return Err(IllegalSize(format!(
-                "{name} length {length} um is above the {} um the generators draw",
-                self.max_length()
-            )));
+    /// Refuses a width or length outside what the kit allows and the
+    /// generators draw, width first.
+    pub fn check_size(self, width: Nm, length: Nm) -> Result<(), ParamError> {
+        let limits = [
+            (Field::Width, width, self.min_width(), self.max_width()),
+            (Field::Length, length, self.min_length(), self.max_length()),
+        ];
+        for (field, value, minimum, maximum) in limits {
+            let what = format!("{} {}", self.model(), field.name());
+            if value < minimum {
+                let cause = Cause::BelowMinimum {
+                    value,
+                    minimum,
+                    what,
+                };
+                return Err(ParamError::new(field, cause));
+            }
+            if value > maximum {
+                let cause = Cause::AboveMaximum {
+                    value,
+                    maximum,
+                    what,
+                };
+                return Err(ParamError::new(field, cause));
+            }
         }
         Ok(())
     }
 }
 
 impl FromStr for Device {
-    type Err = UnknownDevice;
-    fn from_str(text: &str) -> Result<Device, UnknownDevice> {
+    type Err = ParamError;
+    fn from_str(text: &str) -> Result<Device, ParamError> {
         Device::ALL
             .iter()
             .copied()
             .find(|d| d.model() == text)
-            .ok_or_else(|| UnknownDevice(text.to_string()))
+            .ok_or_else(|| {
+                let cause = Cause::Unknown {
+                    text: text.to_string(),
+                    what: "SG13G2 devices".to_string(),
+                    known: Device::ALL.iter().map(|d| d.model().to_string()).collect(),
+                };
+                ParamError::new(Field::Device, cause)
+            })
     }
 }
 
@@ -256,19 +235,93 @@ mod tests {
 
     #[test]
     fn unknown_kit_name_lists_the_variants() {
-        let message = "nokit".parse::<Device>().unwrap_err().to_string();
+        let error = "nokit".parse::<Device>().unwrap_err();
+        assert_eq!(error.field, Field::Device);
+        let Cause::Unknown { text, known, .. } = &error.cause else {
+            panic!("{error:?}");
+        };
+        assert_eq!(text, "nokit");
+        assert_eq!(known.len(), Device::ALL.len());
+        let message = error.to_string();
         assert!(message.contains("'nokit'"), "{message}");
         for device in Device::ALL {
             assert!(message.contains(device.model()), "{message}");
+        }
+        assert!("".parse::<Device>().is_err());
+        assert!("SG13_LV_NMOS".parse::<Device>().is_err());
+    }
+
+    fn below(result: Result<(), ParamError>) -> (Field, Nm, Nm) {
+        match result.unwrap_err() {
+            ParamError {
+                field,
+                cause: Cause::BelowMinimum { value, minimum, .. },
+            } => (field, value, minimum),
+            other => panic!("{other:?}"),
+        }
+    }
+
+    fn above(result: Result<(), ParamError>) -> (Field, Nm, Nm) {
+        match result.unwrap_err() {
+            ParamError {
+                field,
+                cause: Cause::AboveMaximum { value, maximum, .. },
+            } => (field, value, maximum),
+            other => panic!("{other:?}"),
         }
     }
 
     #[test]
     fn rppd_sizes() {
-        assert!(Device::Rppd.check_size(Nm::nm(500), Nm::nm(6000)).is_ok());
-        assert!(Device::Rppd.check_size(Nm::nm(495), Nm::nm(6000)).is_err());
-        assert!(Device::Rppd.check_size(Nm::nm(500), Nm::nm(495)).is_err());
-        assert!(Device::Rppd.check_size(Nm::nm(500), Nm::nm(500)).is_ok());
+        let nm = Nm::nm;
+        let rppd = Device::Rppd;
+        assert!(rppd.check_size(nm(500), nm(6000)).is_ok());
+        assert!(rppd.check_size(nm(500), nm(500)).is_ok());
+        assert!(rppd.check_size(nm(10_000), nm(100_000)).is_ok());
+        let width = below(rppd.check_size(nm(495), nm(6000)));
+        assert_eq!(width, (Field::Width, nm(495), nm(500)));
+        let length = below(rppd.check_size(nm(500), nm(495)));
+        assert_eq!(length, (Field::Length, nm(495), nm(500)));
+        let width = above(rppd.check_size(nm(10_005), nm(6000)));
+        assert_eq!(width, (Field::Width, nm(10_005), nm(10_000)));
+        let length = above(rppd.check_size(nm(500), nm(100_005)));
+        assert_eq!(length, (Field::Length, nm(100_005), nm(100_000)));
+    }
+
+    #[test]
+    fn transistor_sizes() {
+        let nm = Nm::nm;
+        for device in [Device::LvNmos, Device::LvPmos] {
+            assert!(device.check_size(nm(150), nm(130)).is_ok());
+            assert!(device.check_size(nm(10_000), nm(10_000)).is_ok());
+            let width = below(device.check_size(nm(145), nm(130)));
+            assert_eq!(width, (Field::Width, nm(145), nm(150)));
+            let width = above(device.check_size(nm(10_005), nm(130)));
+            assert_eq!(width, (Field::Width, nm(10_005), nm(10_000)));
+            let length = below(device.check_size(nm(150), nm(125)));
+            assert_eq!(length, (Field::Length, nm(125), nm(130)));
+            let length = above(device.check_size(nm(150), nm(10_005)));
+            assert_eq!(length, (Field::Length, nm(10_005), nm(10_000)));
+        }
+        let message = Device::LvPmos
+            .check_size(nm(145), nm(130))
+            .unwrap_err()
+            .to_string();
+        assert_eq!(
+            message,
+            "width: 0.145 um is below the 0.15 um minimum of sg13_lv_pmos width"
+        );
+    }
+
+    #[test]
+    fn width_is_named_before_length() {
+        let nm = Nm::nm;
+        let error = Device::LvNmos.check_size(nm(145), nm(125)).unwrap_err();
+        assert_eq!(error.field, Field::Width);
+        let error = Device::LvNmos.check_size(nm(10_005), nm(125)).unwrap_err();
+        assert_eq!(error.field, Field::Width);
+        let error = Device::LvNmos.check_size(nm(150), nm(125)).unwrap_err();
+        assert_eq!(error.field, Field::Length);
     }
 
     #[test]

@@ -1,10 +1,10 @@
 use super::tap;
+use crate::error::{Cause, Field, ParamError};
 use crate::geom::Rect;
 use crate::layout::{Cell, Library, PinDirection, PinUse};
 use crate::netlist::Subckt;
 use crate::pdk::{rules, Layer};
 use crate::units::Nm;
-use std::fmt;
 use std::str::FromStr;
 
 pub const DEFAULT_INNER_WIDTH: &str = "5";
@@ -56,22 +56,20 @@ impl Kind {
     }
 }
 
-#[derive(Debug, Clone, PartialEq, Eq)]
-pub struct KindError(String);
-
-impl fmt::Display for KindError {
-    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
-        write!(f, "unknown guard ring kind '{}'; kinds are p and n", self.0)
-    }
-}
-
 impl FromStr for Kind {
-    type Err = KindError;
-    fn from_str(text: &str) -> Result<Kind, KindError> {
+    type Err = ParamError;
+    fn from_str(text: &str) -> Result<Kind, ParamError> {
         match text {
             "p" => Ok(Kind::P),
             "n" => Ok(Kind::N),
-            other => Err(KindError(other.to_string())),
+            other => {
+                let cause = Cause::Unknown {
+                    text: other.to_string(),
+                    what: "guard ring kinds".to_string(),
+                    known: vec!["p".to_string(), "n".to_string()],
+                };
+                Err(ParamError::new(Field::Kind, cause))
+            }
         }
     }
 }
@@ -85,13 +83,28 @@ pub struct Params {
 }
 
 impl Params {
-    pub fn new(kind: Kind, inner_width: Nm, inner_height: Nm) -> Result<Params, String> {
-        for (name, value) in [("w", inner_width), ("h", inner_height)] {
-            if value < kind.min_opening() || value > MAX_OPENING {
-                return Err(format!(
-                    "--{name} {value} um is outside the {} um to {MAX_OPENING} um the ring opening may take",
-                    kind.min_opening()
-                ));
+    pub fn new(kind: Kind, inner_width: Nm, inner_height: Nm) -> Result<Params, ParamError> {
+        let what = || format!("the opening of {}", kind.cell_name());
+        let sides = [
+            (Field::InnerWidth, inner_width),
+            (Field::InnerHeight, inner_height),
+        ];
+        for (field, value) in sides {
+            if value < kind.min_opening() {
+                let cause = Cause::BelowMinimum {
+                    value,
+                    minimum: kind.min_opening(),
+                    what: what(),
+                };
+                return Err(ParamError::new(field, cause));
+            }
+            if value > MAX_OPENING {
+                let cause = Cause::AboveMaximum {
+                    value,
+                    maximum: MAX_OPENING,
+                    what: what(),
+                };
+                return Err(ParamError::new(field, cause));
             }
         }
         Ok(Params {
@@ -169,23 +182,64 @@ pub fn schematic(params: &Params) -> Subckt {
 mod tests {
     use super::*;
 
+    fn refused(kind: Kind, width: i64, height: i64) -> (Field, Cause) {
+        let error = Params::new(kind, Nm::nm(width), Nm::nm(height)).unwrap_err();
+        (error.field, error.cause)
+    }
+
     #[test]
     fn opening_limits() {
-        assert!(Params::new(Kind::P, Nm::nm(995), Nm::nm(5000)).is_err());
-        assert!(Params::new(Kind::P, Nm::nm(1000), Nm::nm(5000)).is_ok());
-        assert!(Params::new(Kind::P, Nm::nm(5000), Nm::nm(995)).is_err());
-        assert!(Params::new(Kind::N, Nm::nm(1095), Nm::nm(5000)).is_err());
-        assert!(Params::new(Kind::N, Nm::nm(1100), Nm::nm(1100)).is_ok());
+        let nm = Nm::nm;
+        assert!(Params::new(Kind::P, nm(1000), nm(5000)).is_ok());
+        assert!(Params::new(Kind::N, nm(1100), nm(1100)).is_ok());
+        assert!(Params::new(Kind::P, MAX_OPENING, MAX_OPENING).is_ok());
+        for (kind, width, height, field, limit) in [
+            (Kind::P, 995, 5000, Field::InnerWidth, 1000),
+            (Kind::P, 5000, 995, Field::InnerHeight, 1000),
+            (Kind::N, 1095, 5000, Field::InnerWidth, 1100),
+            (Kind::N, 5000, 1095, Field::InnerHeight, 1100),
+        ] {
+            let (refused_field, cause) = refused(kind, width, height);
+            assert_eq!(refused_field, field);
+            assert!(
+                matches!(cause, Cause::BelowMinimum { value, minimum, .. }
+                    if minimum == nm(limit) && value == nm(width.min(height))),
+                "{cause:?}"
+            );
+        }
+        let beyond = MAX_OPENING.value() + 5;
+        for (width, height, field) in [
+            (beyond, 5000, Field::InnerWidth),
+            (5000, beyond, Field::InnerHeight),
+        ] {
+            let (refused_field, cause) = refused(Kind::N, width, height);
+            assert_eq!(refused_field, field);
+            assert!(
+                matches!(cause, Cause::AboveMaximum { maximum, .. } if maximum == MAX_OPENING),
+                "{cause:?}"
+            );
+        }
+        let (field, _) = refused(Kind::P, 995, 995);
+        assert_eq!(field, Field::InnerWidth);
     }
 
     #[test]
     fn kinds() {
         assert_eq!("p".parse::<Kind>().unwrap(), Kind::P);
         assert_eq!("n".parse::<Kind>().unwrap(), Kind::N);
-        assert!("nokit"
-            .parse::<Kind>()
-            .unwrap_err()
-            .to_string()
-            .contains("'nokit'"));
+        for text in ["nokit", "P", ""] {
+            let error = text.parse::<Kind>().unwrap_err();
+            assert_eq!(error.field, Field::Kind);
+            assert!(
+                matches!(&error.cause, Cause::Unknown { text: given, known, .. }
+                    if given == text && known == &["p", "n"]),
+                "{error:?}"
+            );
+        }
+        let message = "nokit".parse::<Kind>().unwrap_err().to_string();
+        assert!(
+            message.contains("'nokit'") && message.contains("p and n"),
+            "{message}"
+        );
     }
 }

@@ -1,5 +1,6 @@
 use super::mos::Mos;
 use super::tap;
+use crate::error::{Cause, Field, ParamError};
 use crate::geom::Rect;
 use crate::layout::{Cell, Library, PinDirection, PinUse};
 use crate::netlist::Subckt;
@@ -20,17 +21,30 @@ pub struct Params {
 }
 
 impl Params {
-    pub fn new(wn: Nm, wp: Nm) -> Result<Params, String> {
-        for (name, width) in [("wn", wn), ("wp", wp)] {
-            if width < MIN_WIDTH || width > MAX_WIDTH {
-                return Err(format!(
-                    "--{name} {width} um is outside the {MIN_WIDTH} um to {MAX_WIDTH} um that inverter_pair draws"
-                ));
+    pub fn new(wn: Nm, wp: Nm) -> Result<Params, ParamError> {
+        let what = || "a finger of inverter_pair".to_string();
+        for (field, width) in [(Field::Wn, wn), (Field::Wp, wp)] {
+            if width < MIN_WIDTH {
+                let cause = Cause::BelowMinimum {
+                    value: width,
+                    minimum: MIN_WIDTH,
+                    what: what(),
+                };
+                return Err(ParamError::new(field, cause));
+            }
+            if width > MAX_WIDTH {
+                let cause = Cause::AboveMaximum {
+                    value: width,
+                    maximum: MAX_WIDTH,
+                    what: what(),
+                };
+                return Err(ParamError::new(field, cause));
             }
         }
+        let as_field = |field| move |error: ParamError| ParamError { field, ..error };
         Ok(Params {
-            nmos: Mos::nmos(wn, LENGTH)?,
-            pmos: Mos::pmos(wp, LENGTH)?,
+            nmos: Mos::nmos(wn, LENGTH).map_err(as_field(Field::Wn))?,
+            pmos: Mos::pmos(wp, LENGTH).map_err(as_field(Field::Wp))?,
         })
     }
 }
@@ -267,10 +281,30 @@ mod tests {
     use super::*;
 
     #[test]
-    fn narrow_fingers_are_refused() {
-        let message = Params::new(Nm::nm(295), Nm::nm(600)).unwrap_err();
-        assert!(message.contains("--wn 0.295 um is outside"), "{message}");
-        assert!(Params::new(Nm::nm(300), Nm::nm(300)).is_ok());
+    fn widths_outside_the_limits_are_refused() {
+        let nm = Nm::nm;
+        assert!(Params::new(nm(300), nm(300)).is_ok());
+        assert!(Params::new(nm(5000), nm(5000)).is_ok());
+        for (wn, wp, field) in [(295, 600, Field::Wn), (600, 295, Field::Wp)] {
+            let error = Params::new(nm(wn), nm(wp)).unwrap_err();
+            assert_eq!(error.field, field);
+            assert!(
+                matches!(error.cause, Cause::BelowMinimum { value, minimum, .. }
+                    if value == nm(295) && minimum == MIN_WIDTH),
+                "{error:?}"
+            );
+        }
+        for (wn, wp, field) in [(5005, 600, Field::Wn), (600, 5005, Field::Wp)] {
+            let error = Params::new(nm(wn), nm(wp)).unwrap_err();
+            assert_eq!(error.field, field);
+            assert!(
+                matches!(error.cause, Cause::AboveMaximum { value, maximum, .. }
+                    if value == nm(5005) && maximum == MAX_WIDTH),
+                "{error:?}"
+            );
+        }
+        let error = Params::new(nm(295), nm(5005)).unwrap_err();
+        assert_eq!(error.field, Field::Wn);
     }
 
     #[test]

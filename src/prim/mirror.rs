@@ -1,5 +1,8 @@
-use super::mos::{Mos, BAR_HALF_WIDTH, GATE_HEAD, LANDING_HALF_HEIGHT, LANDING_HALF_WIDTH};
-use super::{odd_step, tap};
+use super::mos::{
+    Mos, BAR_HALF_WIDTH, GATE_HEAD, LANDING_HALF_HEIGHT, LANDING_HALF_WIDTH, MAX_FINGERS,
+};
+use super::{count_above, count_below, odd_step, tap};
+use crate::error::{Cause, Field, ParamError};
 use crate::geom::Rect;
 use crate::layout::{Cell, Library, PinDirection, PinUse};
 use crate::netlist::Subckt;
@@ -27,31 +30,41 @@ pub struct Params {
 }
 
 impl Params {
-    pub fn new(width: Nm, length: Nm, fingers: i64, dummies: i64) -> Result<Params, String> {
+    pub fn new(width: Nm, length: Nm, fingers: i64, dummies: i64) -> Result<Params, ParamError> {
         if width < MIN_WIDTH {
-            return Err(format!(
-                "--w {width} um is below the {MIN_WIDTH} um that mirror draws"
-            ));
+            let cause = Cause::BelowMinimum {
+                value: width,
+                minimum: MIN_WIDTH,
+                what: "a finger of mirror".to_string(),
+            };
+            return Err(ParamError::new(Field::Width, cause));
         }
         let finger = Mos::new(Device::LvNmos, width, length, 1)?;
-        if fingers < 4 || fingers % 4 != 0 {
-            return Err(format!(
-                "--fingers {fingers} is no multiple of 4; the fingers go in pairs that share a drain, and the pairs in the order ABBA"
-            ));
+
+        let each = "fingers of each device";
+        if fingers < 4 {
+            return Err(count_below(Field::Fingers, fingers, 4, each));
         }
-        if fingers as usize > super::mos::MAX_FINGERS {
-            return Err(format!(
-                "--fingers {fingers} is above the {} drawn",
-                super::mos::MAX_FINGERS
-            ));
+        if fingers % 4 != 0 {
+            let cause = Cause::NotMultiple {
+                value: fingers,
+                step: 4,
+                why: "the fingers go in pairs that share a drain, and the pairs in the order ABBA"
+                    .to_string(),
+            };
+            return Err(ParamError::new(Field::Fingers, cause));
         }
+        let most = MAX_FINGERS as i64;
+        if fingers > most {
+            return Err(count_above(Field::Fingers, fingers, most, each));
+        }
+
+        let ends = "dummies at each end of the row";
         if dummies < 0 {
-            return Err(format!("--dummies {dummies} is negative"));
+            return Err(count_below(Field::Dummies, dummies, 0, ends));
         }
         if dummies > MAX_DUMMIES {
-            return Err(format!(
-                "--dummies {dummies} is above the {MAX_DUMMIES} the row takes"
-            ));
+            return Err(count_above(Field::Dummies, dummies, MAX_DUMMIES, ends));
         }
         Ok(Params {
             finger,
@@ -264,7 +277,7 @@ pub fn layout(params: &Params) -> Library {
 mod tests {
     use super::*;
 
-    fn params(fingers: i64, dummies: i64) -> Result<Params, String> {
+    fn params(fingers: i64, dummies: i64) -> Result<Params, ParamError> {
         Params::new(Nm::nm(1000), Nm::nm(500), fingers, dummies)
     }
 
@@ -281,16 +294,104 @@ mod tests {
         );
     }
 
+    fn refused(result: Result<Params, ParamError>) -> (Field, Cause) {
+        let error = result.unwrap_err();
+        (error.field, error.cause)
+    }
+
     #[test]
     fn refused_counts() {
-        assert!(params(2, 1).unwrap_err().contains("no multiple of 4"));
-        assert!(params(6, 1).is_err());
-        assert!(params(0, 1).is_err());
-        assert!(params(4, -1).unwrap_err().contains("negative"));
-        assert!(Params::new(Nm::nm(295), Nm::nm(500), 4, 1)
-            .unwrap_err()
-            .contains("below"));
+        assert!(params(4, 0).is_ok());
         assert!(params(8, 0).is_ok());
+        assert!(params(64, MAX_DUMMIES).is_ok());
+        for fingers in [3, 2, 0, -4] {
+            let (field, cause) = refused(params(fingers, 1));
+            assert_eq!(field, Field::Fingers);
+            assert!(
+                matches!(cause, Cause::CountBelow { value, minimum: 4, .. } if value == fingers),
+                "{cause:?}"
+            );
+        }
+        for fingers in [5, 6, 7, 66] {
+            let (field, cause) = refused(params(fingers, 1));
+            assert_eq!(field, Field::Fingers);
+            assert!(
+                matches!(cause, Cause::NotMultiple { value, step: 4, .. } if value == fingers),
+                "{cause:?}"
+            );
+        }
+        let (field, cause) = refused(params(68, 1));
+        assert_eq!(field, Field::Fingers);
+        assert!(
+            matches!(
+                cause,
+                Cause::CountAbove {
+                    value: 68,
+                    maximum: 64,
+                    ..
+                }
+            ),
+            "{cause:?}"
+        );
+        let (field, cause) = refused(params(4, -1));
+        assert_eq!(field, Field::Dummies);
+        assert!(
+            matches!(
+                cause,
+                Cause::CountBelow {
+                    value: -1,
+                    minimum: 0,
+                    ..
+                }
+            ),
+            "{cause:?}"
+        );
+        let (field, cause) = refused(params(4, MAX_DUMMIES + 1));
+        assert_eq!(field, Field::Dummies);
+        assert!(
+            matches!(
+                cause,
+                Cause::CountAbove {
+                    value: 9,
+                    maximum: 8,
+                    ..
+                }
+            ),
+            "{cause:?}"
+        );
+    }
+
+    #[test]
+    fn refused_sizes() {
+        let nm = Nm::nm;
+        let size = |width, length| Params::new(nm(width), nm(length), 4, 1);
+        assert!(size(300, 130).is_ok());
+        assert!(size(10_000, 10_000).is_ok());
+        let (field, cause) = refused(size(295, 500));
+        assert_eq!(field, Field::Width);
+        assert!(
+            matches!(&cause, Cause::BelowMinimum { minimum, what, .. }
+                if *minimum == nm(300) && what.contains("mirror")),
+            "{cause:?}"
+        );
+        let (field, cause) = refused(size(10_005, 500));
+        assert_eq!(field, Field::Width);
+        assert!(
+            matches!(cause, Cause::AboveMaximum { maximum, .. } if maximum == nm(10_000)),
+            "{cause:?}"
+        );
+        let (field, cause) = refused(size(1000, 125));
+        assert_eq!(field, Field::Length);
+        assert!(
+            matches!(cause, Cause::BelowMinimum { minimum, .. } if minimum == nm(130)),
+            "{cause:?}"
+        );
+        let (field, cause) = refused(size(1000, 10_005));
+        assert_eq!(field, Field::Length);
+        assert!(
+            matches!(cause, Cause::AboveMaximum { maximum, .. } if maximum == nm(10_000)),
+            "{cause:?}"
+        );
     }
 
     #[test]

@@ -6,12 +6,37 @@ pub mod rpair;
 pub mod rppd;
 pub mod tap;
 
+use crate::error::{Cause, Field, ParamError};
 use crate::units::Nm;
 
 /// One grid step when `length` is an odd number of steps, else nothing. A
 /// layout takes it off before halving and places it on one side by choice.
 pub fn odd_step(length: Nm) -> Nm {
     Nm::steps(length.grid_steps().rem_euclid(2))
+}
+
+pub(crate) fn count_below(field: Field, value: i64, minimum: i64, what: &str) -> ParamError {
+    let what = what.to_string();
+    ParamError::new(
+        field,
+        Cause::CountBelow {
+            value,
+            minimum,
+            what,
+        },
+    )
+}
+
+pub(crate) fn count_above(field: Field, value: i64, maximum: i64, what: &str) -> ParamError {
+    let what = what.to_string();
+    ParamError::new(
+        field,
+        Cause::CountAbove {
+            value,
+            maximum,
+            what,
+        },
+    )
 }
 
 #[cfg(test)]

@@ -1,4 +1,5 @@
-use super::{odd_step, tap};
+use super::{count_above, count_below, odd_step, tap};
+use crate::error::{Cause, Field, ParamError};
 use crate::geom::Rect;
 use crate::layout::{Cell, Library, PinDirection, PinUse};
 use crate::netlist::{length_param, Subckt};
@@ -17,20 +18,22 @@ pub struct Mos {
 }
 
 impl Mos {
-    pub fn new(device: Device, width: Nm, length: Nm, fingers: i64) -> Result<Mos, String> {
+    pub fn new(device: Device, width: Nm, length: Nm, fingers: i64) -> Result<Mos, ParamError> {
         if device.is_resistor() {
-            return Err(format!("{device} is not a transistor"));
+            let cause = Cause::Wrong {
+                text: device.model().to_string(),
+                why: "is not a transistor".to_string(),
+            };
+            return Err(ParamError::new(Field::Device, cause));
         }
-        device
-            .check_size(width, length)
-            .map_err(|e| e.to_string())?;
+        device.check_size(width, length)?;
+        let what = format!("fingers of {device}");
         if fingers < 1 {
-            return Err(format!("{device} needs at least one finger, not {fingers}"));
+            return Err(count_below(Field::Fingers, fingers, 1, &what));
         }
-        if fingers as usize > MAX_FINGERS {
-            return Err(format!(
-                "{device} with {fingers} fingers is above the {MAX_FINGERS} drawn"
-            ));
+        let most = MAX_FINGERS as i64;
+        if fingers > most {
+            return Err(count_above(Field::Fingers, fingers, most, &what));
         }
         Ok(Mos {
             device,
@@ -40,11 +43,11 @@ impl Mos {
         })
     }
 
-    pub fn nmos(width: Nm, length: Nm) -> Result<Mos, String> {
+    pub fn nmos(width: Nm, length: Nm) -> Result<Mos, ParamError> {
         Mos::new(Device::LvNmos, width, length, 1)
     }
 
-    pub fn pmos(width: Nm, length: Nm) -> Result<Mos, String> {
+    pub fn pmos(width: Nm, length: Nm) -> Result<Mos, ParamError> {
         Mos::new(Device::LvPmos, width, length, 1)
     }
 
@@ -391,26 +394,83 @@ mod tests {
     #[test]
     fn smallest_sizes() {
         assert!(Mos::nmos(nm(150), nm(130)).is_ok());
-        let message = Mos::nmos(nm(145), nm(130)).unwrap_err();
+        let error = Mos::nmos(nm(145), nm(130)).unwrap_err();
+        assert_eq!(error.field, Field::Width);
         assert!(
-            message.contains("width 0.145 um is below the minimum of 0.15 um"),
-            "{message}"
+            matches!(error.cause, Cause::BelowMinimum { value, minimum, .. }
+                if value == nm(145) && minimum == nm(150)),
+            "{error:?}"
         );
-        let message = Mos::pmos(nm(300), nm(125)).unwrap_err();
+        let error = Mos::pmos(nm(300), nm(125)).unwrap_err();
+        assert_eq!(error.field, Field::Length);
         assert!(
-            message.contains("length 0.125 um is below the minimum of 0.13 um"),
-            "{message}"
+            matches!(error.cause, Cause::BelowMinimum { value, minimum, .. }
+                if value == nm(125) && minimum == nm(130)),
+            "{error:?}"
+        );
+    }
+
+    #[test]
+    fn largest_sizes() {
+        assert!(Mos::new(Device::LvPmos, nm(10_000), nm(10_000), 64).is_ok());
+        let error = Mos::pmos(nm(10_005), nm(130)).unwrap_err();
+        assert_eq!(error.field, Field::Width);
+        assert!(
+            matches!(error.cause, Cause::AboveMaximum { maximum, .. } if maximum == nm(10_000)),
+            "{error:?}"
+        );
+        let error = Mos::nmos(nm(300), nm(10_005)).unwrap_err();
+        assert_eq!(error.field, Field::Length);
+        assert!(
+            matches!(error.cause, Cause::AboveMaximum { maximum, .. } if maximum == nm(10_000)),
+            "{error:?}"
         );
     }
 
     #[test]
     fn refused_finger_counts() {
-        assert!(Mos::new(Device::LvNmos, nm(300), nm(130), 0).is_err());
-        assert!(Mos::new(Device::LvNmos, nm(300), nm(130), -1).is_err());
-        assert!(Mos::new(Device::LvNmos, nm(300), nm(130), 65).is_err());
-        assert!(Mos::new(Device::Rppd, nm(500), nm(6000), 1)
-            .unwrap_err()
-            .contains("not a transistor"));
+        let fingers = |count| Mos::new(Device::LvNmos, nm(300), nm(130), count);
+        assert!(fingers(1).is_ok());
+        assert!(fingers(64).is_ok());
+        for count in [0, -1] {
+            let error = fingers(count).unwrap_err();
+            assert_eq!(error.field, Field::Fingers);
+            assert!(
+                matches!(error.cause, Cause::CountBelow { value, minimum: 1, .. } if value == count),
+                "{error:?}"
+            );
+        }
+        let error = fingers(65).unwrap_err();
+        assert_eq!(error.field, Field::Fingers);
+        assert!(
+            matches!(
+                error.cause,
+                Cause::CountAbove {
+                    value: 65,
+                    maximum: 64,
+                    ..
+                }
+            ),
+            "{error:?}"
+        );
+        let error = Mos::new(Device::Rppd, nm(500), nm(6000), 1).unwrap_err();
+        assert_eq!(error.field, Field::Device);
+        assert!(matches!(error.cause, Cause::Wrong { .. }), "{error:?}");
+        assert!(
+            error.to_string().contains("rppd is not a transistor"),
+            "{error}"
+        );
+    }
+
+    /// The device is checked before the sizes, and the sizes before the count.
+    #[test]
+    fn first_fault_is_named() {
+        let error = Mos::new(Device::Rppd, nm(145), nm(130), 0).unwrap_err();
+        assert_eq!(error.field, Field::Device);
+        let error = Mos::new(Device::LvNmos, nm(145), nm(130), 0).unwrap_err();
+        assert_eq!(error.field, Field::Width);
+        let error = Mos::new(Device::LvNmos, nm(150), nm(125), 65).unwrap_err();
+        assert_eq!(error.field, Field::Length);
     }
 
     fn drawn(width: i64, length: i64, fingers: i64) -> (Mos, Cell, Placed) {

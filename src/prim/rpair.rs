@@ -1,5 +1,6 @@
 use super::rppd::{self, PAD_INSET};
-use super::{guard, odd_step};
+use super::{count_above, count_below, guard, odd_step};
+use crate::error::{Cause, Field, ParamError};
 use crate::geom::Rect;
 use crate::layout::{Cell, Library, PinDirection, PinUse};
 use crate::netlist::{length_param, Subckt};
@@ -45,37 +46,39 @@ impl Params {
         length: Nm,
         fingers: i64,
         dummies: i64,
-    ) -> Result<Params, String> {
+    ) -> Result<Params, ParamError> {
         if !device.is_resistor() {
-            return Err(format!(
-                "--dev {device} is not a resistor; rpair draws rppd"
-            ));
+            let cause = Cause::Wrong {
+                text: device.model().to_string(),
+                why: "is not a resistor, and rpair draws rppd".to_string(),
+            };
+            return Err(ParamError::new(Field::Device, cause));
         }
-        device
-            .check_size(width, length)
-            .map_err(|e| e.to_string())?;
-        if fingers < 1 {
-            return Err(format!(
-                "--fingers {fingers}: each resistor needs at least 2 fingers"
-            ));
+        device.check_size(width, length)?;
+
+        let each = "fingers of each resistor";
+        if fingers < 2 {
+            return Err(count_below(Field::Fingers, fingers, 2, each));
         }
         if fingers % 2 != 0 {
-            return Err(format!(
-                "--fingers {fingers} is odd; the centroids of A and B meet at the row centre only for an even count"
-            ));
+            let cause = Cause::NotMultiple {
+                value: fingers,
+                step: 2,
+                why: "the centroids of A and B meet at the row centre only for an even count"
+                    .to_string(),
+            };
+            return Err(ParamError::new(Field::Fingers, cause));
         }
         if fingers > MAX_FINGERS {
-            return Err(format!(
-                "--fingers {fingers} is above the {MAX_FINGERS} the row takes"
-            ));
+            return Err(count_above(Field::Fingers, fingers, MAX_FINGERS, each));
         }
+
+        let ends = "dummies at each end of the row";
         if dummies < 0 {
-            return Err(format!("--dummies {dummies} is negative"));
+            return Err(count_below(Field::Dummies, dummies, 0, ends));
         }
         if dummies > MAX_DUMMIES {
-            return Err(format!(
-                "--dummies {dummies} is above the {MAX_DUMMIES} the row takes"
-            ));
+            return Err(count_above(Field::Dummies, dummies, MAX_DUMMIES, ends));
         }
         Ok(Params {
             device,
@@ -258,7 +261,7 @@ pub fn layout(params: &Params) -> Library {
 mod tests {
     use super::*;
 
-    fn params(fingers: i64, dummies: i64) -> Result<Params, String> {
+    fn params(fingers: i64, dummies: i64) -> Result<Params, ParamError> {
         Params::new(Device::Rppd, Nm::nm(500), Nm::nm(6000), fingers, dummies)
     }
 
@@ -271,20 +274,124 @@ mod tests {
         assert_eq!(order, vec![Dummy, Dummy, A, B, B, A, Dummy, Dummy]);
     }
 
+    fn refused(result: Result<Params, ParamError>) -> (Field, Cause) {
+        let error = result.unwrap_err();
+        (error.field, error.cause)
+    }
+
     #[test]
     fn refused_counts() {
-        assert!(params(0, 1).unwrap_err().contains("at least 2"));
-        assert!(params(3, 1).unwrap_err().contains("odd"));
-        assert!(params(-2, 1).is_err());
-        assert!(params(4, -1).unwrap_err().contains("negative"));
-        assert!(params(MAX_FINGERS + 2, 1).is_err());
-        assert!(params(MAX_FINGERS, 0).is_ok());
+        assert!(params(2, 0).is_ok());
+        assert!(params(MAX_FINGERS, MAX_DUMMIES).is_ok());
+        for fingers in [1, 0, -2] {
+            let (field, cause) = refused(params(fingers, 1));
+            assert_eq!(field, Field::Fingers);
+            assert!(
+                matches!(cause, Cause::CountBelow { value, minimum: 2, .. } if value == fingers),
+                "{cause:?}"
+            );
+        }
+        let (field, cause) = refused(params(3, 1));
+        assert_eq!(field, Field::Fingers);
+        assert!(
+            matches!(
+                cause,
+                Cause::NotMultiple {
+                    value: 3,
+                    step: 2,
+                    ..
+                }
+            ),
+            "{cause:?}"
+        );
+        let (field, cause) = refused(params(MAX_FINGERS + 2, 1));
+        assert_eq!(field, Field::Fingers);
+        assert!(
+            matches!(
+                cause,
+                Cause::CountAbove {
+                    value: 66,
+                    maximum: 64,
+                    ..
+                }
+            ),
+            "{cause:?}"
+        );
+        let (field, cause) = refused(params(MAX_FINGERS + 1, 1));
+        assert_eq!(field, Field::Fingers);
+        assert!(
+            matches!(cause, Cause::NotMultiple { value: 65, .. }),
+            "{cause:?}"
+        );
+        let (field, cause) = refused(params(4, -1));
+        assert_eq!(field, Field::Dummies);
+        assert!(
+            matches!(
+                cause,
+                Cause::CountBelow {
+                    value: -1,
+                    minimum: 0,
+                    ..
+                }
+            ),
+            "{cause:?}"
+        );
+        let (field, cause) = refused(params(4, MAX_DUMMIES + 1));
+        assert_eq!(field, Field::Dummies);
+        assert!(
+            matches!(
+                cause,
+                Cause::CountAbove {
+                    value: 9,
+                    maximum: 8,
+                    ..
+                }
+            ),
+            "{cause:?}"
+        );
+    }
+
+    #[test]
+    fn refused_sizes() {
+        let nm = Nm::nm;
+        let size = |width, length| Params::new(Device::Rppd, nm(width), nm(length), 4, 1);
+        assert!(size(500, 500).is_ok());
+        assert!(size(10_000, 100_000).is_ok());
+        for (width, length, field, limit) in [
+            (495, 6000, Field::Width, 500),
+            (500, 495, Field::Length, 500),
+        ] {
+            let (refused_field, cause) = refused(size(width, length));
+            assert_eq!(refused_field, field);
+            assert!(
+                matches!(cause, Cause::BelowMinimum { minimum, .. } if minimum == nm(limit)),
+                "{cause:?}"
+            );
+        }
+        for (width, length, field, limit) in [
+            (10_005, 6000, Field::Width, 10_000),
+            (500, 100_005, Field::Length, 100_000),
+        ] {
+            let (refused_field, cause) = refused(size(width, length));
+            assert_eq!(refused_field, field);
+            assert!(
+                matches!(cause, Cause::AboveMaximum { maximum, .. } if maximum == nm(limit)),
+                "{cause:?}"
+            );
+        }
     }
 
     #[test]
     fn refuses_transistors() {
-        let error = Params::new(Device::LvNmos, Nm::nm(500), Nm::nm(6000), 4, 1).unwrap_err();
-        assert!(error.contains("not a resistor"), "{error}");
+        for device in [Device::LvNmos, Device::LvPmos] {
+            let (field, cause) = refused(Params::new(device, Nm::nm(500), Nm::nm(6000), 4, 1));
+            assert_eq!(field, Field::Device);
+            assert!(
+                matches!(&cause, Cause::Wrong { text, .. } if text == device.model()),
+                "{cause:?}"
+            );
+            assert!(cause.to_string().contains("is not a resistor"), "{cause}");
+        }
     }
 
     #[test]

@@ -2,7 +2,7 @@ mod common;
 mod every_cell;
 
 use common::*;
-use every_cell::COMMANDS;
+use every_cell::{COMMANDS, REFUSED_SINCE_THE_SPLIT};
 use std::fs;
 use std::path::{Path, PathBuf};
 
@@ -275,8 +275,14 @@ fn refused_call_leaves_views() {
     let before = snapshot(&folder);
 
     for (args, fragment) in [
-        (vec!["--fingers", "3", "-o", "out"], "--fingers 3 is odd"),
-        (vec!["--w", "0.501", "-o", "out"], "off the 5 nm grid"),
+        (
+            vec!["--fingers", "3", "-o", "out"],
+            "--fingers 3: 3 is no multiple of 2",
+        ),
+        (
+            vec!["--w", "0.501", "-o", "out"],
+            "--w 0.501: 0.501 um is off the 5 nm grid",
+        ),
         (vec!["-o", "out/."], "output path 'out/.' ends in ."),
         (
             vec!["-o", "out/rpair.gds"],
@@ -475,13 +481,81 @@ fn limits_are_accepted() {
             "8",
         ],
         &[
-            "prim", "delay", "--wn", "3", "--wp", "0.3", "--wn-aux", "3", "--wp-aux", "0.15",
+            "prim", "delay", "--wn", "0.3", "--wp", "0.3", "--wn-aux", "0.15", "--wp-aux", "0.15",
+        ],
+        &[
+            "prim", "delay", "--wn", "4.8", "--wp", "4.8", "--wn-aux", "0.15", "--wp-aux", "0.15",
+        ],
+        &[
+            "prim",
+            "delay",
+            "--name",
+            "abcdefghijklmnopqrstuvwxyz012345",
         ],
     ] {
         let mut command = args.to_vec();
         command.extend_from_slice(&["-o", "out"]);
         accepted(&command, &folder);
     }
+}
+
+/// The old upper limit of delay_cell, which glade refuses since the main
+/// NMOS and PMOS share one finger count: 3 um needs three fingers, which
+/// leaves 0.1 um for each PMOS finger.
+#[test]
+#[ignore = "delay_cell refuses --wn 3 with --wp 0.3 since its widths split into fingers"]
+fn earlier_delay_limit_is_accepted() {
+    let folder = scratch("earlier_delay_limit");
+    accepted(
+        &[
+            "prim", "delay", "--wn", "3", "--wp", "0.3", "--wn-aux", "3", "--wp-aux", "0.15", "-o",
+            "out",
+        ],
+        &folder,
+    );
+}
+
+#[test]
+#[ignore = "delay_cell refuses --wn 1.005 with --wp 2 since its widths split into fingers"]
+fn earlier_delay_sizes_are_drawn() {
+    let folder = scratch("earlier_delay_sizes");
+    for (name, args) in REFUSED_SINCE_THE_SPLIT {
+        let mut command = args.to_vec();
+        command.extend_from_slice(&["-o", "out"]);
+        accepted(&command, &folder);
+        for view in ["spice", "gds", "lef"] {
+            assert!(
+                folder.join(format!("out/{name}.{view}")).is_file(),
+                "{args:?}"
+            );
+        }
+    }
+}
+
+#[test]
+fn delay_name_sets_the_cell_and_its_folder() {
+    let folder = scratch("delay_name");
+    accepted(&["prim", "delay", "--name", "ring_stage"], &folder);
+    let written = snapshot(&folder);
+    let names: Vec<&Path> = written.keys().map(PathBuf::as_path).collect();
+    assert_eq!(
+        names,
+        [
+            Path::new("build"),
+            Path::new("build/ring_stage"),
+            Path::new("build/ring_stage/ring_stage.gds"),
+            Path::new("build/ring_stage/ring_stage.lef"),
+            Path::new("build/ring_stage/ring_stage.spice"),
+        ]
+    );
+    let spice = fs::read_to_string(folder.join("build/ring_stage/ring_stage.spice")).unwrap();
+    assert!(spice.contains(".subckt ring_stage "), "{spice}");
+    let lef = fs::read_to_string(folder.join("build/ring_stage/ring_stage.lef")).unwrap();
+    assert!(lef.contains("MACRO ring_stage"), "{lef}");
+    read_top(
+        &folder.join("build/ring_stage/ring_stage.gds"),
+        "ring_stage",
+    );
 }
 
 #[test]

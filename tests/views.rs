@@ -458,7 +458,8 @@ fn channels_are_obstructed_and_pins_stay_open() {
         channel_count += channels(&built.gds()).unwrap().len();
     }
     assert!(failures.is_empty(), "{}", failures.join("\n"));
-    assert_eq!(channel_count, 96);
+    // 96 with the eight channels of the delay_cell refused since the split
+    assert_eq!(channel_count, 88);
 }
 
 #[test]

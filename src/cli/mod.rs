@@ -1,4 +1,5 @@
 use crate::block::delay;
+use crate::error::{Field, ParamError};
 use crate::layout::Library;
 use crate::netlist::Subckt;
 use crate::output::{self, Views};
@@ -39,7 +40,7 @@ const EXAMPLES: [(&str, &[&str]); 6] = [
     ),
     (
         "delay",
-        &["glade prim delay --wn 0.3 --wp 0.6 --wn-aux 0.15 --wp-aux 0.3 [-o build/delay_cell]"],
+        &["glade prim delay --wn 0.3 --wp 0.6 --wn-aux 0.15 --wp-aux 0.3 [--name delay_cell] [-o build/delay_cell]"],
     ),
 ];
 
@@ -161,11 +162,26 @@ pub fn command() -> Command {
         ))
         .arg(out("build/mirror"));
     let delay = primitive("delay", "Differential delay cell of the ring VCO")
-        .arg(length("wn", "0.3", "main NMOS width"))
-        .arg(length("wp", "0.6", "main PMOS width"))
-        .arg(length("wn-aux", "0.15", "auxiliary NMOS width"))
-        .arg(length("wp-aux", "0.3", "auxiliary PMOS width"))
-        .arg(out("build/delay_cell"));
+        .arg(length("wn", "0.3", "main NMOS width, split into fingers"))
+        .arg(length("wp", "0.6", "main PMOS width, split into fingers"))
+        .arg(length(
+            "wn-aux",
+            "0.15",
+            "auxiliary NMOS width, split into fingers",
+        ))
+        .arg(length(
+            "wp-aux",
+            "0.3",
+            "auxiliary PMOS width, split into fingers",
+        ))
+        .arg(
+            Arg::new("name")
+                .long("name")
+                .value_name("cell")
+                .default_value(delay::CELL)
+                .help("name of the cell and its views"),
+        )
+        .arg(out("build/NAME"));
     let prim = Command::new("prim")
         .about("Draw one primitive cell and write its SPICE, GDS and LEF views")
         .subcommand_required(true)
@@ -199,6 +215,7 @@ where
     let options = Options {
         command: format!("prim {name}"),
         matches,
+        fields: fields(name),
     };
     match name {
         "rpair" => prim_rpair(&options),
@@ -249,36 +266,79 @@ fn command_path(args: &[OsString]) -> String {
     words.join(" ")
 }
 
+/// The option that sets each library field, by command.
+fn fields(command: &str) -> &'static [(Field, &'static str)] {
+    match command {
+        "rpair" => &[
+            (Field::Device, "dev"),
+            (Field::Width, "w"),
+            (Field::Length, "l"),
+            (Field::Fingers, "fingers"),
+            (Field::Dummies, "dummies"),
+        ],
+        "guard" => &[
+            (Field::Kind, "kind"),
+            (Field::InnerWidth, "w"),
+            (Field::InnerHeight, "h"),
+        ],
+        "mos" => &[
+            (Field::Device, "dev"),
+            (Field::Width, "w"),
+            (Field::Length, "l"),
+            (Field::Fingers, "ng"),
+        ],
+        "inverter-pair" => &[(Field::Wn, "wn"), (Field::Wp, "wp")],
+        "mirror" => &[
+            (Field::Width, "w"),
+            (Field::Length, "l"),
+            (Field::Fingers, "fingers"),
+            (Field::Dummies, "dummies"),
+        ],
+        "delay" => &[
+            (Field::Wn, "wn"),
+            (Field::Wp, "wp"),
+            (Field::WnAux, "wn-aux"),
+            (Field::WpAux, "wp-aux"),
+            (Field::Name, "name"),
+        ],
+        _ => &[],
+    }
+}
+
 struct Options<'a> {
     command: String,
     matches: &'a ArgMatches,
+    fields: &'static [(Field, &'static str)],
 }
 
 impl Options<'_> {
-    fn text(&self, key: &str) -> Option<String> {
-        self.matches.get_one::<String>(key).cloned()
+    fn text(&self, key: &str) -> String {
+        self.matches
+            .get_one::<String>(key)
+            .cloned()
+            .unwrap_or_default()
+    }
+
+    /// A refused value, as `prim CMD: --OPTION VALUE: cause`.
+    fn refusal(&self, key: &str, cause: impl std::fmt::Display) -> Error {
+        let text = self.text(key);
+        let value = if text.is_empty() { "''" } else { &text };
+        input(format!("{}: --{key} {value}: {cause}", self.command))
     }
 
     fn length(&self, key: &str) -> Result<Nm, Error> {
-        let text = self.text(key).unwrap_or_default();
-        Nm::parse_um(&text).map_err(|e| input(format!("{}: --{key}: {e}", self.command)))
+        Nm::parse_um(&self.text(key)).map_err(|e| self.refusal(key, e))
     }
 
     fn count(&self, key: &str) -> Result<i64, Error> {
-        let text = self.text(key).unwrap_or_default();
-        text.trim().parse::<i64>().map_err(|_| {
-            input(format!(
-                "{}: --{key}: '{text}' is not a whole number",
-                self.command
-            ))
-        })
+        let text = self.text(key);
+        text.trim()
+            .parse::<i64>()
+            .map_err(|_| self.refusal(key, format!("'{text}' is not a whole number")))
     }
 
     fn device(&self) -> Result<Device, Error> {
-        self.text("dev")
-            .unwrap_or_default()
-            .parse()
-            .map_err(|e| self.refused(e))
+        self.text("dev").parse().map_err(|e| self.refused(e))
     }
 
     fn out(&self, default: &str) -> PathBuf {
@@ -288,8 +348,20 @@ impl Options<'_> {
             .unwrap_or_else(|| PathBuf::from(default))
     }
 
-    fn refused(&self, reason: impl std::fmt::Display) -> Error {
-        input(format!("{}: {reason}", self.command))
+    /// The option of a field, or the field's own name where the command has
+    /// no option for it.
+    fn option(&self, field: Field) -> &'static str {
+        self.fields
+            .iter()
+            .find(|(known, _)| *known == field)
+            .map_or(field.name(), |(_, option)| option)
+    }
+
+    fn refused(&self, error: ParamError) -> Error {
+        let cause = error
+            .cause
+            .render(|field| format!("--{}", self.option(field)));
+        self.refusal(self.option(error.field), cause)
     }
 }
 
@@ -326,7 +398,6 @@ fn prim_rpair(options: &Options) -> Result<String, Error> {
 fn prim_guard(options: &Options) -> Result<String, Error> {
     let kind: guard::Kind = options
         .text("kind")
-        .unwrap_or_default()
         .parse()
         .map_err(|e| options.refused(e))?;
     let width = options.length("w")?;
@@ -374,8 +445,74 @@ fn prim_delay(options: &Options) -> Result<String, Error> {
     let wp = options.length("wp")?;
     let wn_aux = options.length("wn-aux")?;
     let wp_aux = options.length("wp-aux")?;
-    let out = options.out("build/delay_cell");
-    let params = delay::Params::new(delay::CELL, wn, wp, wn_aux, wp_aux)
+    let params = delay::Params::new(&options.text("name"), wn, wp, wn_aux, wp_aux)
         .map_err(|e| options.refused(e))?;
+    let out = options.out(&format!("build/{}", params.name));
     write_one(&out, &delay::layout(&params), &delay::schematic(&params))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    /// Every option named for a field is an option of its command.
+    #[test]
+    fn field_options_exist() {
+        let glade = command();
+        let prim = glade.find_subcommand("prim").unwrap();
+        for primitive in prim.get_subcommands() {
+            let name = primitive.get_name();
+            let table = fields(name);
+            assert!(!table.is_empty(), "prim {name} maps no field");
+            for (field, option) in table {
+                assert!(
+                    primitive
+                        .get_arguments()
+                        .any(|arg| arg.get_long() == Some(option)),
+                    "prim {name}: {field:?} maps to --{option}, which it lacks"
+                );
+            }
+        }
+        assert!(fields("nokit").is_empty());
+    }
+
+    fn refusal(args: &[&str]) -> String {
+        match run(args.iter().copied()) {
+            Err(Error::Input(message)) => message,
+            other => panic!("{args:?}: {other:?}"),
+        }
+    }
+
+    #[test]
+    fn messages_name_the_option_and_its_value() {
+        let cases: [(&[&str], &str); 6] = [
+            (
+                &["prim", "delay", "--wn-aux", "0.145", "-o", "/nonexistent/out"],
+                "prim delay: --wn-aux 0.145: 0.145 um is below the 0.15 um minimum of sg13_lv_nmos width",
+            ),
+            (
+                &["prim", "delay", "--wp-aux", "0.605"],
+                "prim delay: --wp-aux 0.605: 0.605 um is wider than --wp 0.6 um",
+            ),
+            (
+                &["prim", "mos", "--dev", "sg13_lv_nmos", "--ng", "0"],
+                "prim mos: --ng 0: 0 is below 1, the fewest fingers of sg13_lv_nmos",
+            ),
+            (
+                &["prim", "guard", "--kind", "p", "--h", "0.995"],
+                "prim guard: --h 0.995: 0.995 um is below the 1 um minimum of the opening of guard_p",
+            ),
+            (
+                &["prim", "rpair", "--w", ""],
+                "prim rpair: --w '': '' is not a length in micrometres",
+            ),
+            (
+                &["prim", "mirror", "--dummies", "1x"],
+                "prim mirror: --dummies 1x: '1x' is not a whole number",
+            ),
+        ];
+        for (args, message) in cases {
+            assert_eq!(refusal(args), message);
+        }
+    }
 }

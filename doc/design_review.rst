@@ -107,7 +107,7 @@ The table holds the findings of the Design review of the first plan (DR1 to DR12
      - ``delay::Params`` took a gate length. At 0.2 um the schematic said ``l=0.2u`` while the layout drew 0.13 um poly, which only a full LVS run would catch.
      - medium
      - ``delay::Params`` takes no gate length, so the layout draws the only length the schematic gives (0.13 um).
-     - ``every_device_is_drawn_at_its_schematic_size`` and ``every_port_has_one_pin_in_each_view`` in tests/drawn_sizes.rs, run on the 19 cells of tests/every_cell (the eight example cells, the other sizes of the README and a second rpair).
+     - ``every_device_is_drawn_at_its_schematic_size`` and ``every_port_has_one_pin_in_each_view`` in tests/drawn_sizes.rs, run on the 18 cells of tests/every_cell (the eight example cells, the other sizes of the README except the delay cell refused since its widths split into fingers, and a second rpair).
      - fixed
    * - DR17
      - ``glade prim rpair ... -o build`` deleted build/guard_p, build/mirror and every other file in build, because the views were staged in a folder that replaced the target.

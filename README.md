@@ -207,6 +207,7 @@ The delay cell of `--wn 1.005 --wp 2` was drawn before the cell split its widths
 | tests/drawn_sizes.rs | for the 18 cells of tests/every_cell (the eight examples, the other sizes above except the refused delay cell, and a second rpair), every transistor finger is drawn at its schematic's gate length and width and every rppd body at its w and l, and every schematic port has exactly one pin in the GDS and one in the LEF |
 | tests/views.rs | the GDS and LEF read back, every label lies on the grid inside its pin, no instance carries m=, and the LEF obstructions or port metal cover every rppd body and channel while no obstruction covers a pin |
 | tests/cells.rs, tests/rpair_geometry.rs, tests/guard_ring.rs | symmetry, centroids, channel widths and closed guard rings |
+| tests/symmetry.rs | rpair, mirror and inverter_pair mirror onto themselves to the nanometre on Activ, GatPoly, Cont and PolyRes about their axes, except the gate contacts of a mirror whose gate exceeds its contact by an odd number of grid steps, which sit exactly one step off |
 | tests/test_*.py | the hand calculations, the rpair hand check, the mode finder and the review table |
 
 ## Open items

@@ -184,10 +184,11 @@ impl Params {
             (*least..=MAX_HALF_FINGERS)
                 .all(|count| split(*width, count).is_none_or(|finger| finger < *narrowest))
         });
-        let (field, value, why) = match unsplittable {
+        let (field, value, others, why) = match unsplittable {
             Some((field, width, least, narrowest)) => (
                 *field,
                 *width,
+                Vec::new(),
                 format!(
                     "splits into no {least} to {MAX_HALF_FINGERS} equal fingers of at least {narrowest} um on the {} nm grid",
                     crate::units::GRID_NM
@@ -196,13 +197,14 @@ impl Params {
             None => (
                 Field::Wn,
                 wn,
+                vec![(Field::Wp, wp), (Field::WnAux, wn_aux), (Field::WpAux, wp_aux)],
                 format!(
-                    "with wp {wp}, wn_aux {wn_aux} and wp_aux {wp_aux} um gives no even count of at most {MAX_HALF_FINGERS} fingers a half with every finger on the {} nm grid",
+                    "gives no even count of at most {MAX_HALF_FINGERS} fingers a half with every finger on the {} nm grid",
                     crate::units::GRID_NM
                 ),
             ),
         };
-        Err(ParamError::new(field, Cause::NoFingerSplit { value, why }))
+        Err(ParamError::new(field, Cause::NoFingerSplit { value, others, why }))
     }
 }
 

@@ -1,4 +1,5 @@
-use super::tap;
+use super::{count_above, count_below, odd_step, tap};
+use crate::error::{Cause, Field, ParamError};
 use crate::geom::Rect;
 use crate::layout::{Cell, Library, PinDirection, PinUse};
 use crate::netlist::{length_param, Subckt};
@@ -17,20 +18,22 @@ pub struct Mos {
 }
 
 impl Mos {
-    pub fn new(device: Device, width: Nm, length: Nm, fingers: i64) -> Result<Mos, String> {
+    pub fn new(device: Device, width: Nm, length: Nm, fingers: i64) -> Result<Mos, ParamError> {
         if device.is_resistor() {
-            return Err(format!("{device} is not a transistor"));
+            let cause = Cause::Wrong {
+                text: device.model().to_string(),
+                why: "is not a transistor".to_string(),
+            };
+            return Err(ParamError::new(Field::Device, cause));
         }
-        device
-            .check_size(width, length)
-            .map_err(|e| e.to_string())?;
+        device.check_size(width, length)?;
+        let what = format!("fingers of {device}");
         if fingers < 1 {
-            return Err(format!("{device} needs at least one finger, not {fingers}"));
+            return Err(count_below(Field::Fingers, fingers, 1, &what));
         }
-        if fingers as usize > MAX_FINGERS {
-            return Err(format!(
-                "{device} with {fingers} fingers is above the {MAX_FINGERS} drawn"
-            ));
+        let most = MAX_FINGERS as i64;
+        if fingers > most {
+            return Err(count_above(Field::Fingers, fingers, most, &what));
         }
         Ok(Mos {
             device,
@@ -40,11 +43,11 @@ impl Mos {
         })
     }
 
-    pub fn nmos(width: Nm, length: Nm) -> Result<Mos, String> {
+    pub fn nmos(width: Nm, length: Nm) -> Result<Mos, ParamError> {
         Mos::new(Device::LvNmos, width, length, 1)
     }
 
-    pub fn pmos(width: Nm, length: Nm) -> Result<Mos, String> {
+    pub fn pmos(width: Nm, length: Nm) -> Result<Mos, ParamError> {
         Mos::new(Device::LvPmos, width, length, 1)
     }
 
@@ -74,10 +77,6 @@ pub const BAR_HALF_WIDTH: Nm = Nm::nm(150);
 pub const SOURCE_BAR: Nm = Nm::nm(300);
 pub const PSD_GATE_MARGIN: Nm = Nm::nm(300);
 pub const PSD_SIDE_MARGIN: Nm = Nm::nm(180);
-
-fn floor_grid(nm: i64) -> Nm {
-    Nm::steps(nm.div_euclid(crate::units::GRID_NM))
-}
 
 /// Where the drawer put a device, for the cells that wire it up.
 #[derive(Debug, Clone, PartialEq, Eq)]
@@ -122,8 +121,13 @@ impl Mos {
         let contacts_per_column = ((w.value() + 40) / CONT_PITCH.value()).max(1);
         let contact_span = CONT_PITCH * contacts_per_column - rules::CONT_SPACE;
         // an odd step count puts the stack one grid step below the centre
-        let contact_bottom = floor_grid((w - contact_span).value().div_euclid(2));
-        let middle = floor_grid(contact_bottom.value() + contact_span.value().div_euclid(2));
+        let spare = w - contact_span;
+        let low_step = odd_step(spare);
+        let contact_bottom = (spare - low_step)
+            .half()
+            .expect("even without the low step");
+        let middle = Nm::centre(contact_bottom, contact_bottom + contact_span)
+            .expect("a contact stack spans an even number of grid steps");
         let strap_low =
             (contact_bottom - rules::METAL1_ENDCAP_CONT).min(middle - LANDING_HALF_HEIGHT);
         let strap_high = (contact_bottom + contact_span + rules::METAL1_ENDCAP_CONT)
@@ -201,7 +205,12 @@ impl Mos {
 
         // fingers and the gate head
         let gate_x = |i: i64| enclose + d.pitch * i + cont + d.gate_to_contact;
-        let contact_x = |i: i64| gate_x(i) + floor_grid((l - cont).value().div_euclid(2));
+        // an odd step count leaves one grid step more poly right of the contact
+        let left_step = odd_step(l - cont);
+        let contact_inset = (l - cont - left_step)
+            .half()
+            .expect("even without the left step");
+        let contact_x = |i: i64| gate_x(i) + contact_inset;
         let last = self.fingers as i64 - 1;
         for i in 0..=last {
             cell.add(
@@ -249,7 +258,9 @@ impl Mos {
             );
             cell.add_net(Layer::Metal1, bar, source);
             source_bar = Some(bar);
-            let half_via = Nm::steps(rules::VIA1_SIZE.grid_steps() / 2);
+            let half_via = rules::VIA1_SIZE
+                .half()
+                .expect("Via1 is an even number of grid steps");
             for k in (1..=self.fingers as i64).step_by(2) {
                 let centre = enclose + d.pitch * k + Nm::nm(80);
                 cell.add(
@@ -383,26 +394,83 @@ mod tests {
     #[test]
     fn smallest_sizes() {
         assert!(Mos::nmos(nm(150), nm(130)).is_ok());
-        let message = Mos::nmos(nm(145), nm(130)).unwrap_err();
+        let error = Mos::nmos(nm(145), nm(130)).unwrap_err();
+        assert_eq!(error.field, Field::Width);
         assert!(
-            message.contains("width 0.145 um is below the minimum of 0.15 um"),
-            "{message}"
+            matches!(error.cause, Cause::BelowMinimum { value, minimum, .. }
+                if value == nm(145) && minimum == nm(150)),
+            "{error:?}"
         );
-        let message = Mos::pmos(nm(300), nm(125)).unwrap_err();
+        let error = Mos::pmos(nm(300), nm(125)).unwrap_err();
+        assert_eq!(error.field, Field::Length);
         assert!(
-            message.contains("length 0.125 um is below the minimum of 0.13 um"),
-            "{message}"
+            matches!(error.cause, Cause::BelowMinimum { value, minimum, .. }
+                if value == nm(125) && minimum == nm(130)),
+            "{error:?}"
+        );
+    }
+
+    #[test]
+    fn largest_sizes() {
+        assert!(Mos::new(Device::LvPmos, nm(10_000), nm(10_000), 64).is_ok());
+        let error = Mos::pmos(nm(10_005), nm(130)).unwrap_err();
+        assert_eq!(error.field, Field::Width);
+        assert!(
+            matches!(error.cause, Cause::AboveMaximum { maximum, .. } if maximum == nm(10_000)),
+            "{error:?}"
+        );
+        let error = Mos::nmos(nm(300), nm(10_005)).unwrap_err();
+        assert_eq!(error.field, Field::Length);
+        assert!(
+            matches!(error.cause, Cause::AboveMaximum { maximum, .. } if maximum == nm(10_000)),
+            "{error:?}"
         );
     }
 
     #[test]
     fn refused_finger_counts() {
-        assert!(Mos::new(Device::LvNmos, nm(300), nm(130), 0).is_err());
-        assert!(Mos::new(Device::LvNmos, nm(300), nm(130), -1).is_err());
-        assert!(Mos::new(Device::LvNmos, nm(300), nm(130), 65).is_err());
-        assert!(Mos::new(Device::Rppd, nm(500), nm(6000), 1)
-            .unwrap_err()
-            .contains("not a transistor"));
+        let fingers = |count| Mos::new(Device::LvNmos, nm(300), nm(130), count);
+        assert!(fingers(1).is_ok());
+        assert!(fingers(64).is_ok());
+        for count in [0, -1] {
+            let error = fingers(count).unwrap_err();
+            assert_eq!(error.field, Field::Fingers);
+            assert!(
+                matches!(error.cause, Cause::CountBelow { value, minimum: 1, .. } if value == count),
+                "{error:?}"
+            );
+        }
+        let error = fingers(65).unwrap_err();
+        assert_eq!(error.field, Field::Fingers);
+        assert!(
+            matches!(
+                error.cause,
+                Cause::CountAbove {
+                    value: 65,
+                    maximum: 64,
+                    ..
+                }
+            ),
+            "{error:?}"
+        );
+        let error = Mos::new(Device::Rppd, nm(500), nm(6000), 1).unwrap_err();
+        assert_eq!(error.field, Field::Device);
+        assert!(matches!(error.cause, Cause::Wrong { .. }), "{error:?}");
+        assert!(
+            error.to_string().contains("rppd is not a transistor"),
+            "{error}"
+        );
+    }
+
+    /// The device is checked before the sizes, and the sizes before the count.
+    #[test]
+    fn first_fault_is_named() {
+        let error = Mos::new(Device::Rppd, nm(145), nm(130), 0).unwrap_err();
+        assert_eq!(error.field, Field::Device);
+        let error = Mos::new(Device::LvNmos, nm(145), nm(130), 0).unwrap_err();
+        assert_eq!(error.field, Field::Width);
+        let error = Mos::new(Device::LvNmos, nm(150), nm(125), 65).unwrap_err();
+        assert_eq!(error.field, Field::Length);
     }
 
     fn drawn(width: i64, length: i64, fingers: i64) -> (Mos, Cell, Placed) {
@@ -492,6 +560,31 @@ mod tests {
         let low = contacts.iter().map(|r| r.y0).min().unwrap() - placed.strip.y0;
         let high = placed.strip.y1 - contacts.iter().map(|r| r.y1).max().unwrap();
         assert_eq!(high - low, nm(5));
+    }
+
+    /// A 0.135 gate is an odd number of grid steps wider than its contact, so
+    /// the contact has one grid step more poly on its right than on its left.
+    #[test]
+    fn odd_step_gate_puts_the_contact_one_step_left() {
+        for (length, extra) in [(135, 5), (130, 0), (500, 0), (505, 5)] {
+            let (_, cell, placed) = drawn(600, length, 2);
+            let gates: Vec<Rect> = cell
+                .shapes_on(Layer::GatPoly)
+                .map(|s| s.rect)
+                .filter(|r| r.y0 < Nm::ZERO)
+                .collect();
+            let contacts: Vec<Rect> = cell
+                .shapes_on(Layer::Cont)
+                .map(|s| s.rect)
+                .filter(|r| r.y0 > placed.strip.y1)
+                .collect();
+            assert_eq!((gates.len(), contacts.len()), (2, 2));
+            for (gate, contact) in gates.iter().zip(&contacts) {
+                let left = contact.x0 - gate.x0;
+                let right = gate.x1 - contact.x1;
+                assert_eq!(right - left, nm(extra), "l = {length}");
+            }
+        }
     }
 
     #[test]

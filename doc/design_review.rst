@@ -18,7 +18,7 @@ The table holds the findings of the Design review of the first plan (DR1 to DR12
      - high
      - A headroom rule in the sizing: at vin = 1.0 V the ring voltage must exceed by at least 100 mV the lowest voltage at which the ring runs at ss, -40 C and high resistance. The study picks R1/R2 under that rule.
      - The row delay_cell_vring_min (``signoff run signoff/prims.toml``, bench delay_vmin), then a sizing test of the rule, the study's ratio table, the tune bench at every corner and a cold start at ss and -40 C.
-     - open as ``glade:study:ratio`` and ``glade:crossings:vco``. The extracted delay_cell at its example sizes toggles within 20 ns down to 0.500 V at tt and ss and 0.475 V at ff (``signoff run signoff/prims.toml``, bench delay_vmin). Its schematic (tests/cases/delay_cell_schematic.sp) needs 0.600 V at ss and -40 C (``signoff sim --schematic`` of delay_vmin at that crossing in a scratch configuration outside CI, the extracted cell not run there), so the rule asks for at least 0.7 V on the ring at vin = 1.0 V at these sizes. The ring, the VCO and the sizing are not built.
+     - open as ``glade:study:ratio`` and ``glade:crossings:vco``. The redrawn delay_cell toggles within 20 ns down to 0.500 V at tt and ss and 0.475 V at ff, and delay_cell_x4 down to 0.500 V at tt and 0.475 V at ss and ff (``signoff run signoff/prims.toml``, bench delay_vmin). At ss, -40 C, 1.14 V and high resistance both extracted cells need 0.600 V (``signoff sim tests/cases/delay_headroom.toml delay_vmin --corner ss_cold_low``, outside CI), so the rule asks for at least 0.700 V on the ring at vin = 1.0 V at these sizes. The ring, the VCO and the sizing are not built.
    * - DR2
      - A ring entered while running keeps oscillating at vin = 1.0 V (116 MHz at tt), but it did not start there from rest. Every planned bench entered the top of the range already running.
      - high

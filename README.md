@@ -92,7 +92,7 @@ Bad input is refused before anything is written. A fault while the temporary fil
 
 Every cell starts at the origin, or where it has a boundary, the boundary does, and its ports are labelled on their metal. A label lies at the centre of its pin, or half a grid step below or left of it where the pin is an odd number of grid steps wide or high. The LEF abstract puts the metal of each port under its PIN and all other metal under OBS. It also obstructs the devices, so that a router keeps off them: every rppd body (the PolyRes area) on every routing layer of the kit (Metal1 to Metal5, TopMetal1 and TopMetal2), and every transistor channel on Metal1. Port metal of the same layer is cut out of these areas, so that every pin stays reachable.
 
-Blocks are built by placing cells as instances, never by drawing their devices again. An instance holds its cell, a name, one of the eight orientations with an offset, and the nets of the block that its ports are connected to. A port of an instance is reached through the instance, which gives the pin shapes of the child in the block's coordinates. An exported port becomes a port of the block, with a pin shape and label in the block on every placed pin shape of the child. The GDS holds every cell of the hierarchy once, leaves first, and the SPICE file every subcircuit once in the same order. Two different cells or subcircuits under one name are refused. The LEF abstract is written for the top cell alone from the flattened hierarchy: metal of a child port that is connected to a port of the block goes under that PIN, and all other metal of every level goes under OBS. A cell may have a boundary, the abutment box by which cells in a row or ring are placed, and rails may reach past it. Where a cell has a boundary, the boundary is its LEF SIZE and the lower left corner of the boundary is placed at the origin, so shapes may lie at negative coordinates. Without one, the SIZE is the bounding box of the whole hierarchy. No cell of this release places another yet.
+Blocks are built by placing cells as instances, never by drawing their devices again. An instance holds its cell, a name, one of the eight orientations with an offset, and the nets of the block that its ports are connected to. A port of an instance is reached through the instance, which gives the pin shapes of the child in the block's coordinates. An exported port becomes a port of the block, with a pin shape and label in the block on every placed pin shape of the child. The GDS holds every cell of the hierarchy once, leaves first, and the SPICE file every subcircuit once in the same order. Two different cells or subcircuits under one name are refused. The LEF abstract is written for the top cell alone from the flattened hierarchy: metal of a child port that is connected to a port of the block goes under that PIN, and all other metal of every level goes under OBS. A cell may have a boundary, the abutment box by which cells in a row or ring are placed, and rails may reach past it. Where a cell has a boundary, the boundary is its LEF SIZE and the lower left corner of the boundary is placed at the origin, so shapes may lie at negative coordinates. Without one, the SIZE is the bounding box of the whole hierarchy. No cell of this release places another yet. The tile of the delay cell's tiling check does (see Results).
 
 ### rpair
 
@@ -167,34 +167,57 @@ The main widths go from 0.3 um to 4.8 um and the auxiliary ones from the kit's 0
 
 ## Results
 
-The figures below come from `signoff run signoff/prims.toml` in `make check` unless a row names another run. All are on the extracted cells.
+The figures below come from `signoff run signoff/prims.toml` in `make check` at COMMIT unless a row names another run. All are on the extracted cells. The rows "before the redraw" hold the figures of the previous delay_cell layout, with inputs at the outer edges and mirrored halves, from the same run at 04d99a4.
 
 | figure | tt, 27 C | ss, 125 C | ff, -40 C |
 | --- | --- | --- | --- |
 | rpair mismatch, sigma of 40 samples (limit 1.0 %) | 0.765 % | | |
 | resistor A of rpair (`make figures`; the hand calculation gives 796.72 ohm) | 796.72 ohm | | |
-| delay_cell stage delay, ring voltage 1.2 V | 53.9 ps | 70.1 ps | 41.3 ps |
-| the same, 0.8 V | 188 ps | 239 ps | 138 ps |
-| the same, 0.6 V | 1078 ps | 1358 ps | 655 ps |
-| delay_cell output skew, 1.2 V | 2.0 ps | 5.4 ps | 1.6 ps |
-| the same, 0.8 V | 48.5 ps | 63.6 ps | 35.2 ps |
-| the same, 0.6 V | 459 ps | 563 ps | 281 ps |
-| lowest ring voltage at which delay_cell toggles within 20 ns | 0.500 V | 0.500 V | 0.475 V |
 
-The delay bench (tb/delay.sp) drives a chain of four cells differentially and measures the second against the first, and the skew is the time between the mid-rail crossings of the second cell's two outputs. The output that rises on its PMOS leads, and the gap grows as the ring voltage falls, because the NMOS sources sit above their bodies. The lowest ring voltage is stepped down in 25 mV steps (tb/delay_vmin.sp). At ss and -40 C, a crossing outside the configured corners, the schematic of the cell needs 0.600 V (`signoff sim` of delay_vmin with `--schematic --corner ss --at temp=-40` in a scratch configuration whose schematic was tests/cases/delay_cell_schematic.sp, the same eight devices; not run in CI, and not on the extracted cell).
+| figure, ring voltage | tt, 27 C | ss, 125 C | ff, -40 C |
+| --- | --- | --- | --- |
+| delay_cell stage delay, 1.2 V | 67.1 ps | 87.5 ps | 51.3 ps |
+| the same before the redraw | 53.9 ps | 70.1 ps | 41.3 ps |
+| delay_cell_x4 stage delay, 1.2 V | 43.8 ps | 56.7 ps | 34.2 ps |
+| delay_cell stage delay, 0.8 V | 237 ps | 302 ps | 173 ps |
+| the same before the redraw | 188 ps | 239 ps | 138 ps |
+| delay_cell_x4 stage delay, 0.8 V | 157 ps | 192 ps | 121 ps |
+| delay_cell stage delay, 0.6 V | 1378 ps | 1743 ps | 830 ps |
+| the same before the redraw | 1078 ps | 1358 ps | 655 ps |
+| delay_cell_x4 stage delay, 0.6 V | 960 ps | 1059 ps | 658 ps |
+| delay_cell output skew, 1.2 V | 3.8 ps | 8.2 ps | 2.9 ps |
+| the same before the redraw | 2.0 ps | 5.4 ps | 1.6 ps |
+| delay_cell_x4 output skew, 1.2 V | 3.2 ps | 5.2 ps | 2.7 ps |
+| delay_cell output skew, 0.8 V | 56.0 ps | 72.9 ps | 41.2 ps |
+| the same before the redraw | 48.5 ps | 63.6 ps | 35.2 ps |
+| delay_cell_x4 output skew, 0.8 V | 27.7 ps | 31.5 ps | 24.2 ps |
+| delay_cell output skew, 0.6 V | 542 ps | 658 ps | 333 ps |
+| the same before the redraw | 459 ps | 563 ps | 281 ps |
+| delay_cell_x4 output skew, 0.6 V | 316 ps | 322 ps | 233 ps |
+| lowest ring voltage at which delay_cell toggles within 20 ns | 0.500 V | 0.500 V | 0.475 V |
+| the same before the redraw | 0.500 V | 0.500 V | 0.475 V |
+| the same for delay_cell_x4 | 0.500 V | 0.475 V | 0.475 V |
+
+The delay bench (tb/delay.sp) drives a chain of four cells of each size differentially and measures the second cell against the first, and the skew is the time between the mid-rail crossings of the second cell's two outputs. The output that rises on its PMOS leads, and the gap grows as the ring voltage falls, because the NMOS sources sit above their bodies. The lowest ring voltage is stepped down in 25 mV steps from the supply (tb/delay_vmin.sp).
+
+The redrawn cell is slower at the example sizes. Its schematic gives 42.0 ps at tt and 1.2 V and delay_cell_x4's 35.5 ps (`signoff sim signoff/prims.toml delay --corner tt --schematic` at COMMIT), so the wiring adds 60 % at the example sizes and 23 % at the 4x size. The extra wiring is the price of tiling: both inputs and outputs run across the cell on Metal2, each output has a cross track to the other half, and the drains rise to Metal3 through via stacks. The largest extracted coupling in the example cell is 0.74 fF between outp and outn. In delay_cell_x4 it is 1.09 fF while the devices are four times as wide, which is why the 4x size loses less (`signoff extract signoff/prims.toml` at COMMIT).
+
+For the headroom rule, the lowest ring voltage is taken at ss, -40 C, 1.14 V and high resistance, a crossing outside the configured corners. There both extracted cells need 0.600 V, and their schematics 0.600 V (delay_cell) and 0.575 V (delay_cell_x4) (`signoff sim tests/cases/delay_headroom.toml delay_vmin --corner ss_cold_low`, with and without `--schematic`, at COMMIT, outside CI). At these sizes the rule therefore asks for at least 0.700 V on the ring at vin = 1.0 V.
+
+The tiling was checked on a tile of four cells written as one GDS cell by `cargo run --release --example delay_tile`: two cells side by side, and above them two more flipped about the first row's vdd rail, for both sizes. `signoff run tests/cases/delay_tile.toml --only drc` passed both tiles (2 of 2 items) at COMMIT, outside CI. In CI, `abutting_rails_and_wells_overlap_exactly` in tests/delay_cell.rs writes the same tiles, reads them back and checks that the rails, wells, implants, tap diffusion and tap contacts that cross each shared edge lie exactly on the neighbour's.
 
 The resistor's hand value comes from the sheet and end resistance of the kit's rppd model (`scripts/rppd_hand.py`), and `tests/test_rppd_hand.py` holds it to ngspice within 3 %. A hand calculation of the stage delay at tt and 1.2 V from the devices' drive currents and the node capacitance (`scripts/delay_hand.py`) gives 46.1 ps, against 42.0 ps for the schematic chain, and `tests/test_delay_hand.py` holds the ratio between 0.7 and 1.4.
 
-Sizes other than the examples were drawn by `glade` and run through `signoff run --only drc,lvs` in a scratch configuration with the same corners, outside CI. Each passed both checks:
+Sizes other than the examples were drawn by `glade` and run through `signoff run --only drc,lvs,lef` in a scratch configuration with the same corners, outside CI. Each passed all three checks. The delay sizes ran at COMMIT, the others at 04d99a4:
 
 | command | sizes |
 | --- | --- |
-| `prim delay` | `--wn 0.6 --wp 1.2 --wn-aux 0.3 --wp-aux 0.6`, and `--wn 1.005 --wp 2 --wn-aux 0.295 --wp-aux 0.15` |
+| `prim delay` | `--wn 0.6 --wp 1.2 --wn-aux 0.3 --wp-aux 0.6`, `--wn 1.005 --wp 2.01 --wn-aux 0.295 --wp-aux 0.15` (three main fingers and one auxiliary), `--wn 1.2 --wp 2.4 --wn-aux 0.15 --wp-aux 0.15`, `--wn 0.9 --wp 1.8 --wn-aux 0.45 --wp-aux 0.9`, `--wn 0.5 --wp 0.7 --wn-aux 0.25 --wp-aux 0.35`, `--wn 1.8 --wp 3.6 --wn-aux 0.9 --wp-aux 1.8`, `--wn 2.4 --wp 4.8 --wn-aux 2.4 --wp-aux 4.8`, `--wn 4.8 --wp 4.8 --wn-aux 0.15 --wp-aux 0.15`, `--wn 0.3 --wp 0.3 --wn-aux 0.15 --wp-aux 0.15` and `--wn 4.8 --wp 1.2 --wn-aux 4.8 --wp-aux 1.2` |
 | `prim inverter-pair` | `--wn 1 --wp 2.005`, and `--wn 0.6 --wp 0.3` |
 | `prim mirror` | `--w 0.3 --l 0.13 --fingers 8 --dummies 2`, `--w 2.005 --l 1 --fingers 4 --dummies 0`, and `--w 0.645 --l 0.135 --fingers 4 --dummies 1` |
 | `prim mos` | NMOS `--w 0.15 --ng 1`, PMOS `--w 0.6 --ng 3`, and NMOS `--w 0.645 --l 0.135 --ng 2` |
 
-The delay cell of `--wn 1.005 --wp 2` was drawn before the cell split its widths into fingers. It is refused now, because `--wp 2` needs two fingers and 1.005 um splits into no two fingers on the grid.
+The delay cell of `--wn 1.005 --wp 2 --wn-aux 0.295 --wp-aux 0.15`, which passed DRC and LVS before the redraw, is refused now. Its `--wp 2` needs two fingers, 1.005 um splits into no two fingers on the grid, and no larger even count of fingers works for all four widths.
 
 | run | time |
 | --- | --- |
@@ -210,10 +233,11 @@ The delay cell of `--wn 1.005 --wp 2` was drawn before the cell split its widths
 | test | what it holds |
 | --- | --- |
 | tests/cli.rs, with the table tests/cases/refused_commands.txt | every refused command line exits with its code and one line and leaves every earlier file in the folder byte for byte, an accepted call leaves the files of other cells, and the help of every command shows its example |
-| tests/drawn_sizes.rs | for the 18 cells of tests/every_cell (the eight examples, the other sizes above except the refused delay cell, and a second rpair), every transistor finger is drawn at its schematic's gate length and width and every rppd body at its w and l, and every schematic port has exactly one pin in the GDS and one in the LEF |
+| tests/drawn_sizes.rs | for the 21 cells of tests/every_cell (the nine examples, other sizes of the cells above, a delay cell of 4.8 um on every device and a second rpair), every transistor finger is drawn at its schematic's gate length and width and every rppd body at its w and l, and every schematic port has exactly one pin in the GDS and one in the LEF |
 | tests/views.rs | the GDS and LEF read back, every label lies on the grid inside its pin, no instance carries m=, and the LEF obstructions or port metal cover every rppd body and channel while no obstruction covers a pin |
 | tests/cells.rs, tests/rpair_geometry.rs, tests/guard_ring.rs | symmetry, centroids, channel widths and closed guard rings |
 | tests/hierarchy.rs | a cell placed MXR90 inside a cell placed R270 and a second placement, against hand-worked rectangles: the instance's pin shapes, the bounding box, the LEF SIZE, PIN and OBS, the GDS references and the flattened shapes and labels, boundaries, and the refused ports, names and GDS references |
+| tests/delay_cell.rs | at 27 sizes of the delay cell, with one to four fingers an inverter: inputs and outputs on opposite edges of the boundary at the same tracks, the second half the first moved by half the width, width and height in whole 10 nm steps, outp and outn with the next cell's inputs carrying the same metal on Metal1, Metal2 and Metal3, and a written and read-back 2 by 2 tile of each size whose rails, wells, implants and taps overlap exactly across every shared edge |
 | tests/symmetry.rs | rpair, mirror and inverter_pair mirror onto themselves to the nanometre on Activ, GatPoly, Cont and PolyRes about their axes, except the gate contacts of a mirror whose gate exceeds its contact by an odd number of grid steps, which sit exactly one step off |
 | tests/test_*.py | the hand calculations, the rpair hand check, the mode finder and the review table |
 

@@ -40,7 +40,10 @@ const EXAMPLES: [(&str, &[&str]); 6] = [
     ),
     (
         "delay",
-        &["glade prim delay --wn 0.3 --wp 0.6 --wn-aux 0.15 --wp-aux 0.3 [--name delay_cell] [-o build/delay_cell]"],
+        &[
+            "glade prim delay --wn 0.3 --wp 0.6 --wn-aux 0.15 --wp-aux 0.3 [--name delay_cell] [-o build/delay_cell]",
+            "glade prim delay --wn 1.2 --wp 2.4 --wn-aux 0.6 --wp-aux 1.2 --name delay_cell_x4 [-o build/delay_cell_x4]",
+        ],
     ),
 ];
 

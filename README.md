@@ -37,6 +37,7 @@ The project needs these on the machine, and CI fails when one is missing:
 | `glade prim inverter-pair --wn 0.3 --wp 0.6 [-o build/inverter_pair]` | inverter_pair |
 | `glade prim mirror --w 1 --l 0.5 --fingers 4 --dummies 1 [-o build/mirror]` | mirror |
 | `glade prim delay --wn 0.3 --wp 0.6 --wn-aux 0.15 --wp-aux 0.3 [--name delay_cell] [-o build/delay_cell]` | delay_cell (or the name given) |
+| `glade prim delay --wn 1.2 --wp 2.4 --wn-aux 0.6 --wp-aux 1.2 --name delay_cell_x4 [-o build/delay_cell_x4]` | delay_cell_x4 |
 
 Lengths are in micrometres and must lie on the 5 nm grid, and counts are whole numbers. Each option may be given once. The values below are accepted, and every other value is refused.
 
@@ -155,7 +156,7 @@ The differential delay cell of the reference paper (A highly linear VCO for use 
 
 The cell is drawn to tile into the ring. Its two halves hold the same devices in the same orientation, the second half being the first moved by half the cell width. A half is a row of NMOS fingers over ctrl and a row of PMOS fingers under vdd, main fingers first and auxiliary ones after them, all on one 0.57 um pitch. Every source column is shared with the next half, or with the next cell at the cell's sides, so main and auxiliary fingers together are an even number in each half. The drains of each column are joined on Metal3. The inputs and outputs are Metal2 tracks that run across the cell: inp and outp lie on one track and inn and outn on another, the inputs at the left edge and the outputs at the right edge. Abutted cells therefore join each output to the next input with no wire of their own. Two cross tracks of equal length carry each output to the auxiliary gates in the other half, so that outp and outn, each with the next cell's input, have the same metal on every layer. The tracks are ordered so that no track runs beside one that switches the opposite way. vss and vdd are centred on the lower and upper edges of the cell's boundary, each over its tap, and ctrl runs above vss. Cells abut side by side, and a row flipped about its vdd or vss rail shares that rail with the row before it. Rails, wells, implants and tap contacts that cross an edge lie exactly on those of the neighbour.
 
-The main widths go from 0.3 um to 4.8 um and the auxiliary ones from the kit's 0.15 um up to the main widths. Each inverter takes the fewest fingers of at most 1.2 um that split both its widths on the 5 nm grid, with main fingers at least 0.3 um wide and at most 8 fingers in a half. A size that has no such split is refused with the width it names. `--name` sets the cell's name, so that two sizes can stand in one library. The example cell (one main and one auxiliary finger) is 2.28 um by 4.46 um and delay_cell_x4 (`--wn 1.2 --wp 2.4 --wn-aux 0.6 --wp-aux 1.2`, two fingers each) is 4.56 um by 5.34 um, both measured on the boundary.
+The widths are split into fingers as given under Commands, and `--name` lets two sizes stand in one library. The example cell (one main and one auxiliary finger) is 2.28 um by 4.46 um and delay_cell_x4 (`--wn 1.2 --wp 2.4 --wn-aux 0.6 --wp-aux 1.2`, two fingers each) is 4.56 um by 5.34 um, both measured on the boundary.
 
 | port | direction | layer | meaning |
 | --- | --- | --- | --- |

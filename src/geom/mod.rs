@@ -310,16 +310,7 @@ mod tests {
     #[test]
     fn gds_angles_match_the_orientation() {
         // reflect about x, then turn: check each against the point map
-        for orientation in [
-            Orientation::R0,
-            Orientation::R90,
-            Orientation::R180,
-            Orientation::R270,
-            Orientation::MX,
-            Orientation::MY,
-            Orientation::MXR90,
-            Orientation::MYR90,
-        ] {
+        for orientation in Orientation::ALL {
             let (reflect, angle) = orientation.gds();
             let (x, y) = (3.0_f64, 7.0_f64);
             let y = if reflect { -y } else { y };

@@ -168,7 +168,7 @@ The widths are split into fingers as given under Commands, and `--name` lets two
 
 ## Results
 
-The figures below come from `signoff run signoff/prims.toml` in `make check` at COMMIT unless a row names another run. All are on the extracted cells. The rows "before the redraw" hold the figures of the previous delay_cell layout, with inputs at the outer edges and mirrored halves, from the same run at 04d99a4.
+The figures below come from `signoff run signoff/prims.toml` in `.ci/run` on a clean clone at 3afe6a5 unless a row names another run. All are on the extracted cells. The rows "before the redraw" hold the figures of the previous delay_cell layout, with inputs at the outer edges and mirrored halves, from the same run at 04d99a4.
 
 | figure | tt, 27 C | ss, 125 C | ff, -40 C |
 | --- | --- | --- | --- |
@@ -201,15 +201,15 @@ The figures below come from `signoff run signoff/prims.toml` in `make check` at 
 
 The delay bench (tb/delay.sp) drives a chain of four cells of each size differentially and measures the second cell against the first, and the skew is the time between the mid-rail crossings of the second cell's two outputs. The output that rises on its PMOS leads, and the gap grows as the ring voltage falls, because the NMOS sources sit above their bodies. The lowest ring voltage is stepped down in 25 mV steps from the supply (tb/delay_vmin.sp).
 
-The redrawn cell is slower at the example sizes. Its schematic gives 42.0 ps at tt and 1.2 V and delay_cell_x4's 35.5 ps (`signoff sim signoff/prims.toml delay --corner tt --schematic` at COMMIT), so the wiring adds 60 % at the example sizes and 23 % at the 4x size. The extra wiring is the price of tiling: both inputs and outputs run across the cell on Metal2, each output has a cross track to the other half, and the drains rise to Metal3 through via stacks. The largest extracted coupling in the example cell is 0.74 fF between outp and outn. In delay_cell_x4 it is 1.09 fF while the devices are four times as wide, which is why the 4x size loses less (`signoff extract signoff/prims.toml` at COMMIT).
+The redrawn cell is slower at the example sizes. Its schematic gives 42.0 ps at tt and 1.2 V and delay_cell_x4's 35.5 ps (`signoff sim signoff/prims.toml delay --corner tt --schematic` at 0612f54), so the wiring adds 60 % at the example sizes and 23 % at the 4x size. The extra wiring is the price of tiling: both inputs and outputs run across the cell on Metal2, each output has a cross track to the other half, and the drains rise to Metal3 through via stacks. The largest extracted coupling in the example cell is 0.74 fF between outp and outn. In delay_cell_x4 it is 1.09 fF while the devices are four times as wide, which is why the 4x size loses less (`signoff extract signoff/prims.toml` at 0612f54).
 
-For the headroom rule, the lowest ring voltage is taken at ss, -40 C, 1.14 V and high resistance, a crossing outside the configured corners. There both extracted cells need 0.600 V, and their schematics 0.600 V (delay_cell) and 0.575 V (delay_cell_x4) (`signoff sim tests/cases/delay_headroom.toml delay_vmin --corner ss_cold_low`, with and without `--schematic`, at COMMIT, outside CI). At these sizes the rule therefore asks for at least 0.700 V on the ring at vin = 1.0 V.
+For the headroom rule, the lowest ring voltage is taken at ss, -40 C, 1.14 V and high resistance, a crossing outside the configured corners. There both extracted cells need 0.600 V, and their schematics 0.600 V (delay_cell) and 0.575 V (delay_cell_x4) (`signoff sim tests/cases/delay_headroom.toml delay_vmin --corner ss_cold_low`, with and without `--schematic`, at 0612f54, outside CI). At these sizes the rule therefore asks for at least 0.700 V on the ring at vin = 1.0 V.
 
-The tiling was checked on a tile of four cells written as one GDS cell by `cargo run --release --example delay_tile`: two cells side by side, and above them two more flipped about the first row's vdd rail, for both sizes. `signoff run tests/cases/delay_tile.toml --only drc` passed both tiles (2 of 2 items) at COMMIT, outside CI. In CI, `abutting_rails_and_wells_overlap_exactly` in tests/delay_cell.rs writes the same tiles, reads them back and checks that the rails, wells, implants, tap diffusion and tap contacts that cross each shared edge lie exactly on the neighbour's.
+The tiling was checked on a tile of four cells written as one GDS cell by `cargo run --release --example delay_tile`: two cells side by side, and above them two more flipped about the first row's vdd rail, for both sizes. `signoff run tests/cases/delay_tile.toml --only drc` passed both tiles (2 of 2 items) at 0612f54, outside CI. In CI, `abutting_rails_and_wells_overlap_exactly` in tests/delay_cell.rs writes the same tiles, reads them back and checks that the rails, wells, implants, tap diffusion and tap contacts that cross each shared edge lie exactly on the neighbour's.
 
 The resistor's hand value comes from the sheet and end resistance of the kit's rppd model (`scripts/rppd_hand.py`), and `tests/test_rppd_hand.py` holds it to ngspice within 3 %. A hand calculation of the stage delay at tt and 1.2 V from the devices' drive currents and the node capacitance (`scripts/delay_hand.py`) gives 46.1 ps, against 42.0 ps for the schematic chain, and `tests/test_delay_hand.py` holds the ratio between 0.7 and 1.4.
 
-Sizes other than the examples were drawn by `glade` and run through `signoff run --only drc,lvs,lef` in a scratch configuration with the same corners, outside CI. Each passed all three checks. The delay sizes ran at COMMIT, the others at 04d99a4:
+Sizes other than the examples were drawn by `glade` and checked by `signoff run` in a scratch configuration with the same corners, outside CI. The delay sizes passed `--only drc,lvs,lef` at 0612f54, and the others `--only drc,lvs` at 04d99a4:
 
 | command | sizes |
 | --- | --- |

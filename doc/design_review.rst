@@ -48,7 +48,7 @@ The table holds the findings of the Design review of the first plan (DR1 to DR12
      - medium
      - CI is planned for 2 cores with about 80 CPU-minutes of ngspice split among the benches (DR20). Every bench is timed with ``signoff sim`` before it joins CI, and CI prints the core count and the time of each configuration.
      - The CI log of ``.ci/run``, which prints the core count and the wall time of each ``signoff run``.
-     - open for the VCO and sampler benches (``vco:spec:*`` and ``samp:spec:*``), which carry most of the budget and are not written. The primitives meet it: at commit 04d99a4, on a clean clone pinned to 2 cores with an empty HOME, ``.ci/run`` took 147 s and ``signoff run signoff/prims.toml`` 27 s.
+     - open for the VCO and sampler benches (``vco:spec:*`` and ``samp:spec:*``), which carry most of the budget and are not written. The primitives meet it: at commit 4a44f4c, with both delay cell sizes, on a clean clone pinned to 2 cores with an empty HOME, ``.ci/run`` took 178 s and ``signoff run signoff/prims.toml`` 67 s.
    * - DR7
      - The tuning gain is negative, so a span taken as f(1.0 V) minus f(0.2 V) fails. A signed offset fails whenever VCO B is faster, a mismatch printed as a magnitude shows 0.6 of the true sigma, and i(vdd) is negative and shared by both VCOs.
      - medium

@@ -223,9 +223,9 @@ The delay cell of `--wn 1.005 --wp 2 --wn-aux 0.295 --wp-aux 0.15`, which passed
 | run | time |
 | --- | --- |
 | `glade prim rpair` with the example arguments (`/usr/bin/time` on the release build at 04d99a4) | under 10 ms |
-| `signoff run signoff/prims.toml`, whole, on 8 cores | 14 s (`.ci/run` on a clean clone at 04d99a4, empty HOME) |
-| `signoff run signoff/prims.toml`, whole, on 2 cores | 27 s (the same under `taskset -c 0,1`) |
-| `.ci/run`, whole | 76 s on 8 cores and 147 s on 2 cores at 04d99a4, building the crate and fetching its crates into an empty cargo cache |
+| `signoff run signoff/prims.toml`, whole, on 8 cores | 27 s (`.ci/run` on a clean clone at 3afe6a5, empty HOME) |
+| `signoff run signoff/prims.toml`, whole, on 2 cores | 67 s (`.ci/run` on a clean clone at 4a44f4c under `taskset -c 0,1`) |
+| `.ci/run`, whole | 95 s on 8 cores at 3afe6a5 and 178 s on 2 cores at 4a44f4c, building the crate and fetching its crates into an empty cargo cache |
 
 ## Tests
 

@@ -1,6 +1,8 @@
 mod common;
+mod every_cell;
 
-use common::{read_top, scratch};
+use common::scratch;
+use every_cell::covered;
 use glade::block::delay::{self, Params};
 use glade::geom::{Orientation, Rect, Transform};
 use glade::layout::gds::{self, ReadCell};
@@ -208,9 +210,11 @@ fn union_area_counts_overlaps_once() {
     assert_eq!(union_area(&[]), 0);
 }
 
-/// The shapes of each placed instance of a read-back tile, in the tile's
-/// frame, with the instance's boundary.
-fn placed(cells: &[ReadCell], top: &str, boundary: Rect) -> Vec<(String, Rect, Vec<(Layer, Rect)>)> {
+/// Each reference of a read-back tile: its transform, its boundary and the
+/// shapes of its cell, in the tile's frame.
+type Placed = (Transform, Rect, Vec<(Layer, Rect)>);
+
+fn placed(cells: &[ReadCell], top: &str, boundary: Rect) -> Vec<Placed> {
     let tile = cells.iter().find(|c| c.name == top).expect("the tile");
     tile.references
         .iter()
@@ -221,7 +225,7 @@ fn placed(cells: &[ReadCell], top: &str, boundary: Rect) -> Vec<(String, Rect, V
                 .iter()
                 .map(|(layer, rect)| (*layer, rect.transform(&reference.transform)))
                 .collect();
-            (reference.name.clone(), boundary.transform(&reference.transform), shapes)
+            (reference.transform, boundary.transform(&reference.transform), shapes)
         })
         .collect()
 }
@@ -237,9 +241,7 @@ fn overhang(shapes: &[(Layer, Rect)], layer: Layer, other: &Rect) -> Vec<Rect> {
 
 fn covered_by(pieces: &[Rect], shapes: &[(Layer, Rect)], layer: Layer) -> bool {
     let cover: Vec<Rect> = shapes.iter().filter(|(l, _)| *l == layer).map(|(_, r)| *r).collect();
-    pieces
-        .iter()
-        .all(|piece| union_area(&[*piece]) == union_area(&clip(&cover, piece)))
+    pieces.iter().all(|piece| covered(piece, &cover))
 }
 
 #[test]
@@ -257,10 +259,6 @@ fn coverage_needs_every_part_of_every_piece() {
     assert!(covered_by(&[], &halves, Layer::PSd));
 }
 
-fn clip(shapes: &[Rect], to: &Rect) -> Vec<Rect> {
-    shapes.iter().filter_map(|s| s.intersection(to)).collect()
-}
-
 /// Rails, wells, implants, tap diffusion and tap contacts that one cell
 /// draws past a shared edge lie exactly on the neighbour's own.
 fn abutment_problems(size: [i64; 4]) -> Vec<String> {
@@ -273,30 +271,28 @@ fn abutment_problems(size: [i64; 4]) -> Vec<String> {
     let cells = gds::read(&path).expect("the tile reads back");
     let cell_boundary = library.cell(delay::CELL).and_then(|c| c.boundary).expect("a boundary");
     let placed = placed(&cells, &top, cell_boundary);
-    let find = |name: &str| {
-        let reference = read_top(&path, &top)
-            .references
+    // Metal1 is judged on the rails alone, which run the whole width
+    let width = cell_boundary.width();
+    let find = |name: &str| -> (Rect, Vec<(Layer, Rect)>) {
+        let transform = transform_of(&library, name);
+        let (_, boundary, shapes) = placed
             .iter()
-            .position(|r| r.transform == transform_of(&library, name))
+            .find(|(t, _, _)| *t == transform)
             .unwrap_or_else(|| panic!("instance {name} in the read-back tile"));
-        placed[reference].clone()
+        let kept = shapes
+            .iter()
+            .filter(|(l, r)| *l != Layer::Metal1 || r.width() >= width)
+            .copied()
+            .collect();
+        (*boundary, kept)
     };
     let mut problems = Vec::new();
     for (left, right) in [("a", "b"), ("c", "d"), ("a", "c"), ("b", "d")] {
-        let (a, b) = (find(left), find(right));
-        assert!(a.1.intersection(&b.1).is_none(), "{left} and {right} overlap");
+        let ((box_a, shapes_a), (box_b, shapes_b)) = (find(left), find(right));
+        assert!(box_a.intersection(&box_b).is_none(), "{left} and {right} overlap");
         for layer in [Layer::Metal1, Layer::NWell, Layer::PSd, Layer::Activ, Layer::Cont] {
-            let rails_only = |shapes: &[(Layer, Rect)], full: Nm| -> Vec<(Layer, Rect)> {
-                shapes
-                    .iter()
-                    .filter(|(l, r)| *l != Layer::Metal1 || r.width() >= full)
-                    .copied()
-                    .collect()
-            };
-            let width = cell_boundary.width();
-            let (shapes_a, shapes_b) = (rails_only(&a.2, width), rails_only(&b.2, width));
-            if !covered_by(&overhang(&shapes_a, layer, &b.1), &shapes_b, layer)
-                || !covered_by(&overhang(&shapes_b, layer, &a.1), &shapes_a, layer)
+            if !covered_by(&overhang(&shapes_a, layer, &box_b), &shapes_b, layer)
+                || !covered_by(&overhang(&shapes_b, layer, &box_a), &shapes_a, layer)
             {
                 problems.push(format!("{size:?}: {layer:?} between {left} and {right}"));
             }

@@ -282,6 +282,8 @@ pub struct Plan {
     pub nmos: (Nm, Nm),
     pub pmos: (Nm, Nm),
     pub ctrl: (Nm, Nm),
+    /// Heights of the drain via stacks in the nmos and pmos rows.
+    pub stacks: (Nm, Nm),
 }
 
 fn finger_widths(params: &Params, pmos: bool) -> Vec<Nm> {
@@ -357,20 +359,17 @@ pub fn plan(params: &Params) -> Plan {
         lowest + TRACK_PITCH * 4,
     ];
 
-    // the pmos row is placed from the top track up, by the same two rules
-    let p_top_for = |top: Nm| {
-        let pmos = (top - p_height, top);
-        let stack = via_stack_centre(params, true, pmos);
-        let drain_bottom = pmos.0 + rules::ACTIV_ENCLOSE_CONT - rules::METAL1_ENDCAP_CONT;
-        let metal_bottom = drain_bottom.min(stack - LANDING_PAD_HALF + Nm::steps(1));
-        metal_bottom - rules::METAL1_SPACE - landing_reach >= tracks[3]
-            && stack - landing_reach - rules::METAL2_SPACE - TRACK.half().expect("even") >= tracks[3]
-    };
-    let mut p_top = tracks[3] + p_height;
-    while !p_top_for(p_top) {
-        p_top += Nm::steps(1);
-    }
-    let pmos = (p_top - p_height, p_top);
+    // the pmos row sits on the top track by the same two rules; both move
+    // with the row, so the row is raised by the larger shortfall
+    let lowest_pmos = (tracks[3], tracks[3] + p_height);
+    let stack = via_stack_centre(params, true, lowest_pmos);
+    let drain_bottom = lowest_pmos.0 + rules::ACTIV_ENCLOSE_CONT - rules::METAL1_ENDCAP_CONT;
+    let metal_bottom = drain_bottom.min(stack - LANDING_PAD_HALF + Nm::steps(1));
+    let shortfall = (tracks[3] - (metal_bottom - rules::METAL1_SPACE - landing_reach))
+        .max(tracks[3] - (stack - landing_reach - rules::METAL2_SPACE - TRACK.half().expect("even")))
+        .max(Nm::ZERO);
+    let pmos = (lowest_pmos.0 + shortfall, lowest_pmos.1 + shortfall);
+    let p_top = pmos.1;
     let mut height = p_top + PMOS_TO_RAIL;
     // the pitch of flipped rows stays a whole number of 10 nm steps
     height += Nm::steps(height.grid_steps() % 2);
@@ -382,6 +381,7 @@ pub fn plan(params: &Params) -> Plan {
         nmos,
         pmos,
         ctrl,
+        stacks: (n_stack, stack + shortfall),
     }
 }
 
@@ -446,7 +446,7 @@ fn draw_half(
                 cell.add_net(Layer::Metal1, strap, if pmos { "vdd" } else { "ctrl" });
                 continue;
             }
-            let centre = via_stack_centre(params, pmos, row);
+            let centre = if pmos { plan.stacks.1 } else { plan.stacks.0 };
             let via = Rect::new(x - via_half, centre - via_half, x + via_half, centre + via_half);
             // a square of Metal1 area M1.d around the via
             let under_via = Rect::new(
@@ -476,8 +476,7 @@ fn draw_half(
     }
 
     // drain straps on Metal3 from the nmos landing to the pmos one
-    let n_stack = via_stack_centre(params, false, plan.nmos);
-    let p_stack = via_stack_centre(params, true, plan.pmos);
+    let (n_stack, p_stack) = plan.stacks;
     for k in (1..fingers).step_by(2) {
         let x = column_x(k);
         cell.add_net(

@@ -2,7 +2,7 @@ GLADE := target/release/glade
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 CORES := $(shell nproc)
-CELLS := rpair guard_p guard_n lv_nmos lv_pmos inverter_pair mirror delay_cell delay_cell_x4
+CELLS := rpair guard_p guard_n lv_nmos lv_pmos inverter_pair mirror delay_cell delay_cell_x4 ring
 
 .PHONY: all cells glade views test check signoff sign-off drc lvs pex figures pending clean
 
@@ -21,6 +21,7 @@ cells: glade
 	$(GLADE) prim mirror --w 1 --l 0.5 --fingers 4 --dummies 1 -o build/mirror
 	$(GLADE) prim delay --wn 0.3 --wp 0.6 --wn-aux 0.15 --wp-aux 0.3 -o build/delay_cell
 	$(GLADE) prim delay --wn 1.2 --wp 2.4 --wn-aux 0.6 --wp-aux 1.2 --name delay_cell_x4 -o build/delay_cell_x4
+	$(GLADE) prim ring --stages 15 --wn 0.3 --wp 0.6 --wn-aux 0.15 --wp-aux 0.3 -o build/ring
 
 # the committed SPICE and LEF views, which signoff compares with fresh builds
 views: cells

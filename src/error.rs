@@ -28,6 +28,8 @@ pub enum Field {
     WpAux,
     /// Name of the cell written.
     Name,
+    /// Stage count of the ring.
+    Stages,
 }
 
 impl Field {
@@ -47,6 +49,7 @@ impl Field {
             Field::WnAux => "wn_aux",
             Field::WpAux => "wp_aux",
             Field::Name => "name",
+            Field::Stages => "stages",
         }
     }
 }

@@ -50,7 +50,7 @@ fn below(field: Field, value: Nm, minimum: Nm, what: &str) -> ParamError {
     )
 }
 
-fn check_name(name: &str) -> Result<(), ParamError> {
+pub(crate) fn check_name(name: &str) -> Result<(), ParamError> {
     let wrong = |why: String| {
         ParamError::new(
             Field::Name,
@@ -664,6 +664,183 @@ pub fn tile(params: &Params) -> Result<Library, LayoutError> {
     }
     tile.boundary = Some(Rect::new(Nm::ZERO, Nm::ZERO, width * 2, height * 2));
     tile.into_library()
+}
+
+
+pub const HOLD_PORTS: [&str; 7] = ["outp", "outn", "gp", "gn", "vdd", "ctrl", "vss"];
+
+/// The hold cell beside each delay cell of the ring: a PMOS from vdd to
+/// each output, twice the main PMOS width. Its outputs run through on the
+/// delay cell's tracks, and its rails continue the delay cell's.
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct Hold {
+    pub name: String,
+    pub device: Mos,
+}
+
+impl Hold {
+    pub fn new(name: &str, params: &Params) -> Result<Hold, ParamError> {
+        check_name(name)?;
+        let main = params.main.pmos;
+        let device = Mos::new(Device::LvPmos, main.width, LENGTH, 2 * main.fingers as i64)
+            .expect("the main PMOS finger is legal");
+        Ok(Hold {
+            name: name.to_string(),
+            device,
+        })
+    }
+
+    fn fingers(&self) -> usize {
+        self.device.fingers
+    }
+
+    /// Columns of the outp device start one pitch in, those of the outn
+    /// device one pitch after its last one; the cell ends on the last.
+    fn columns(&self, outn: bool) -> impl Iterator<Item = (usize, Nm)> {
+        let first = if outn { self.fingers() + 2 } else { 1 };
+        (0..=self.fingers()).map(move |k| (k, PITCH * (first + k) as i64))
+    }
+
+    pub fn width(&self) -> Nm {
+        PITCH * (2 * self.fingers() + 2) as i64
+    }
+
+    /// Where the gate bars of the outp and outn devices meet a source
+    /// column, at the height of track 2: the ring ties them there or
+    /// takes them up to its start track.
+    pub fn gates(&self) -> (Nm, Nm) {
+        (
+            PITCH * (self.fingers() + 1) as i64,
+            PITCH * (self.fingers() + 2) as i64,
+        )
+    }
+}
+
+pub fn hold_schematic(hold: &Hold) -> Subckt {
+    let mut subckt = Subckt::new(&hold.name, &HOLD_PORTS);
+    hold.device.add_to(&mut subckt, "MHP", ["outp", "gp", "vdd", "vdd"]);
+    hold.device.add_to(&mut subckt, "MHN", ["outn", "gn", "vdd", "vdd"]);
+    subckt
+}
+
+pub fn hold_layout(hold: &Hold, plan: &Plan) -> Library {
+    let mut cell = Cell::new(hold.name.as_str());
+    let width = hold.width();
+    let finger = hold.device.width;
+    let height = COLUMN_HEIGHT.max(finger);
+    let cont_half = rules::CONT_SIZE.half().expect("even");
+    let via_half = rules::VIA1_SIZE.half().expect("even");
+    let gate_half = LENGTH.half().expect("even");
+    let [_, track_p, level, track_n] = plan.tracks;
+    let top = plan.pmos.1;
+    let stack = plan.stacks.1;
+
+    for (outn, drain, gate) in [(false, "outp", "gp"), (true, "outn", "gn")] {
+        let columns: Vec<(usize, Nm)> = hold.columns(outn).collect();
+        let track = if outn { track_n } else { track_p };
+        for window in columns.windows(2) {
+            let (x0, x1) = (window[0].1, window[1].1);
+            cell.add(Layer::Activ, Rect::new(x0, top - finger, x1, top));
+        }
+        for &(k, x) in &columns {
+            cell.add(
+                Layer::Activ,
+                Rect::new(x - COLUMN_HALF_WIDTH, top - height, x + COLUMN_HALF_WIDTH, top),
+            );
+            let contacts: Vec<Rect> = contact_rows(height)
+                .into_iter()
+                .map(|y| Rect::new(x - cont_half, top - height + y, x + cont_half, top - height + y + rules::CONT_SIZE))
+                .collect();
+            for contact in &contacts {
+                cell.add(Layer::Cont, *contact);
+            }
+            let low = contacts[0].y0 - rules::METAL1_ENDCAP_CONT;
+            let high = contacts[contacts.len() - 1].y1 + rules::METAL1_ENDCAP_CONT;
+            if k % 2 == 0 {
+                cell.add_net(Layer::Metal1, Rect::new(x - cont_half, low, x + cont_half, plan.height), "vdd");
+                continue;
+            }
+
+            // drain: up to Metal2 at the delay cell's stack height, then
+            // down on Metal3 to the output's track
+            let under_via = Rect::new(
+                x - LANDING_PAD_HALF,
+                stack - LANDING_PAD_HALF + Nm::steps(1),
+                x + LANDING_PAD_HALF,
+                stack + LANDING_PAD_HALF + Nm::steps(1),
+            );
+            let strap = Rect::new(x - cont_half, low.min(under_via.y0), x + cont_half, high.max(under_via.y1));
+            cell.add_net(Layer::Metal1, strap, drain);
+            cell.add_net(Layer::Metal1, under_via, drain);
+            cell.add(Layer::Via1, via(x, stack));
+            cell.add_net(
+                Layer::Metal2,
+                Rect::new(x - LANDING_HALF_WIDTH, stack - via_half - VIA_ENDCAP, x + LANDING_HALF_WIDTH, stack + via_half + VIA_ENDCAP),
+                drain,
+            );
+            cell.add(Layer::Via2, via(x, stack));
+            cell.add(Layer::Via2, via(x, track));
+            // both drains reach down to the outp track, so that outp and
+            // outn carry the same Metal3
+            cell.add_net(
+                Layer::Metal3,
+                Rect::new(x - STRAP_HALF_WIDTH, track_p - via_half - VIA_ENDCAP, x + STRAP_HALF_WIDTH, stack + via_half + VIA_ENDCAP),
+                drain,
+            );
+        }
+
+        // gates down to a bar at track 2, which reaches the source column
+        // at the device's inner end
+        let gates: Vec<Nm> = columns[..columns.len() - 1].iter().map(|(_, x)| *x + PITCH.half().expect("even")).collect();
+        for &x in &gates {
+            cell.add(Layer::GatPoly, Rect::new(x - gate_half, level - POLY_PAD_HALF, x + gate_half, top + Nm::nm(180)));
+            cell.add(Layer::Cont, Rect::new(x - cont_half, level - cont_half, x + cont_half, level + cont_half));
+        }
+        let (first, last) = (gates[0], gates[gates.len() - 1]);
+        cell.add(
+            Layer::GatPoly,
+            Rect::new(first - POLY_PAD_HALF, level - POLY_PAD_HALF, last + POLY_PAD_HALF, level + POLY_PAD_HALF),
+        );
+        let (gp, gn) = hold.gates();
+        let bar = if outn {
+            Rect::new(gn - via_half - VIA_ENDCAP, level - BAR_HALF_HEIGHT, last + cont_half + rules::METAL1_ENDCAP_CONT, level + BAR_HALF_HEIGHT)
+        } else {
+            Rect::new(first - cont_half - rules::METAL1_ENDCAP_CONT, level - BAR_HALF_HEIGHT, gp + via_half + VIA_ENDCAP, level + BAR_HALF_HEIGHT)
+        };
+        cell.add_pin(gate, Layer::Metal1, bar, PinDirection::Input, PinUse::Signal);
+    }
+
+    // the delay cell's tracks carried through
+    cell.add_pin("outp", Layer::Metal2, track(Nm::ZERO, width, track_p), PinDirection::Output, PinUse::Signal);
+    cell.add_pin("outn", Layer::Metal2, track(Nm::ZERO, width, track_n), PinDirection::Output, PinUse::Signal);
+
+    // rails, taps and wells as in the delay cell
+    let rail_half = RAIL.half().expect("even");
+    let span = |y0: Nm, y1: Nm| Rect::new(-COLUMN_HALF_WIDTH, y0, width + COLUMN_HALF_WIDTH, y1);
+    let vss = span(-rail_half, rail_half);
+    let vdd = span(plan.height - rail_half, plan.height + rail_half);
+    let ctrl = span(plan.ctrl.0, plan.ctrl.1);
+    for (rail, centre) in [(vss, Nm::ZERO), (vdd, plan.height)] {
+        cell.add(Layer::Activ, rail);
+        for k in 1..=(2 * hold.fingers() + 2) {
+            let x = PITCH * k as i64;
+            cell.add(Layer::Cont, Rect::new(x - cont_half, centre - cont_half, x + cont_half, centre + cont_half));
+        }
+    }
+    cell.add(Layer::PSd, vss.grow(rules::PSD_ENCLOSE_ACTIV_PWELL));
+    cell.add(
+        Layer::PSd,
+        Rect::new(-PSD_OVERHANG, plan.pmos.0 - Nm::nm(300), width + PSD_OVERHANG, plan.pmos.1 + Nm::nm(300)),
+    );
+    cell.add(
+        Layer::NWell,
+        Rect::new(-NWELL_OVERHANG, plan.pmos.0 - Nm::nm(310), width + NWELL_OVERHANG, plan.height + rail_half + Nm::nm(240)),
+    );
+    cell.add_pin("vdd", Layer::Metal1, vdd, PinDirection::Inout, PinUse::Power);
+    cell.add_pin("ctrl", Layer::Metal1, ctrl, PinDirection::Inout, PinUse::Power);
+    cell.add_pin("vss", Layer::Metal1, vss, PinDirection::Inout, PinUse::Ground);
+    cell.boundary = Some(Rect::new(Nm::ZERO, Nm::ZERO, width, plan.height));
+    cell.into_library().expect("a flat cell places no other cell")
 }
 
 #[cfg(test)]

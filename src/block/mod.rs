@@ -1,1 +1,2 @@
 pub mod delay;
+pub mod ring;

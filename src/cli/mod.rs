@@ -1,4 +1,4 @@
-use crate::block::delay;
+use crate::block::{delay, ring};
 use crate::error::{Field, ParamError};
 use crate::layout::Library;
 use crate::netlist::Subckt;
@@ -14,7 +14,7 @@ use std::ffi::OsString;
 use std::path::{Path, PathBuf};
 
 /// The example commands of the README, by primitive.
-const EXAMPLES: [(&str, &[&str]); 6] = [
+const EXAMPLES: [(&str, &[&str]); 7] = [
     (
         "rpair",
         &["glade prim rpair --dev rppd --w 0.5 --l 6 --fingers 4 --dummies 1 -o build/rpair"],
@@ -44,6 +44,10 @@ const EXAMPLES: [(&str, &[&str]); 6] = [
             "glade prim delay --wn 0.3 --wp 0.6 --wn-aux 0.15 --wp-aux 0.3 [--name delay_cell] [-o build/delay_cell]",
             "glade prim delay --wn 1.2 --wp 2.4 --wn-aux 0.6 --wp-aux 1.2 --name delay_cell_x4 [-o build/delay_cell_x4]",
         ],
+    ),
+    (
+        "ring",
+        &["glade prim ring --stages 15 --wn 0.3 --wp 0.6 --wn-aux 0.15 --wp-aux 0.3 [--name ring] [-o build/ring]"],
     ),
 ];
 
@@ -185,11 +189,25 @@ pub fn command() -> Command {
                 .help("name of the cell and its views"),
         )
         .arg(out("build/NAME"));
+    let ring = primitive("ring", "Folded ring of delay cells with a start input")
+        .arg(count("stages", "15", "delay cells in the loop, odd"))
+        .arg(length("wn", "0.3", "main NMOS width of each delay cell"))
+        .arg(length("wp", "0.6", "main PMOS width of each delay cell"))
+        .arg(length("wn-aux", "0.15", "auxiliary NMOS width of each delay cell"))
+        .arg(length("wp-aux", "0.3", "auxiliary PMOS width of each delay cell"))
+        .arg(
+            Arg::new("name")
+                .long("name")
+                .value_name("cell")
+                .default_value(ring::CELL)
+                .help("name of the cell and its views"),
+        )
+        .arg(out("build/NAME"));
     let prim = Command::new("prim")
         .about("Draw one primitive cell and write its SPICE, GDS and LEF views")
         .subcommand_required(true)
         .after_help(examples(None))
-        .subcommands([rpair, guard, mos, inverter_pair, mirror, delay]);
+        .subcommands([rpair, guard, mos, inverter_pair, mirror, delay, ring]);
     Command::new("glade")
         .about("Analog layout cells for IHP SG13G2")
         .subcommand_required(true)
@@ -227,6 +245,7 @@ where
         "inverter-pair" => prim_inverter_pair(&options),
         "mirror" => prim_mirror(&options),
         "delay" => prim_delay(&options),
+        "ring" => prim_ring(&options),
         other => unreachable!("primitive {other} has no drawer"),
     }
 }
@@ -298,6 +317,14 @@ fn fields(command: &str) -> &'static [(Field, &'static str)] {
             (Field::Dummies, "dummies"),
         ],
         "delay" => &[
+            (Field::Wn, "wn"),
+            (Field::Wp, "wp"),
+            (Field::WnAux, "wn-aux"),
+            (Field::WpAux, "wp-aux"),
+            (Field::Name, "name"),
+        ],
+        "ring" => &[
+            (Field::Stages, "stages"),
             (Field::Wn, "wn"),
             (Field::Wp, "wp"),
             (Field::WnAux, "wn-aux"),
@@ -452,6 +479,18 @@ fn prim_delay(options: &Options) -> Result<String, Error> {
         .map_err(|e| options.refused(e))?;
     let out = options.out(&format!("build/{}", params.name));
     write_one(&out, &delay::layout(&params), &delay::schematic(&params))
+}
+
+fn prim_ring(options: &Options) -> Result<String, Error> {
+    let stages = options.count("stages")?;
+    let wn = options.length("wn")?;
+    let wp = options.length("wp")?;
+    let wn_aux = options.length("wn-aux")?;
+    let wp_aux = options.length("wp-aux")?;
+    let params = ring::Params::new(&options.text("name"), stages, wn, wp, wn_aux, wp_aux)
+        .map_err(|e| options.refused(e))?;
+    let out = options.out(&format!("build/{}", params.name));
+    write_one(&out, &ring::layout(&params), &ring::schematic(&params))
 }
 
 #[cfg(test)]

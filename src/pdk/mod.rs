@@ -25,6 +25,10 @@ pub enum Layer {
     Metal3,
     Metal3Pin,
     Metal3Text,
+    Via3,
+    Metal4,
+    Metal4Pin,
+    Metal4Text,
     NWell,
     ExtBlock,
     PolyRes,
@@ -49,6 +53,10 @@ impl Layer {
             Layer::Metal3 => (30, 0),
             Layer::Metal3Pin => (30, 2),
             Layer::Metal3Text => (30, 25),
+            Layer::Via3 => (49, 0),
+            Layer::Metal4 => (50, 0),
+            Layer::Metal4Pin => (50, 2),
+            Layer::Metal4Text => (50, 25),
             Layer::PSd => (14, 0),
             Layer::Via1 => (19, 0),
             Layer::SalBlock => (28, 0),
@@ -67,7 +75,7 @@ impl Layer {
             .find(|l| l.gds() == (layer, datatype))
     }
 
-    pub const ALL: [Layer; 22] = [
+    pub const ALL: [Layer; 26] = [
         Layer::Activ,
         Layer::GatPoly,
         Layer::Cont,
@@ -85,6 +93,10 @@ impl Layer {
         Layer::Metal3,
         Layer::Metal3Pin,
         Layer::Metal3Text,
+        Layer::Via3,
+        Layer::Metal4,
+        Layer::Metal4Pin,
+        Layer::Metal4Text,
         Layer::NWell,
         Layer::ExtBlock,
         Layer::PolyRes,
@@ -98,6 +110,7 @@ impl Layer {
             Layer::Metal1 => Some("Metal1"),
             Layer::Metal2 => Some("Metal2"),
             Layer::Metal3 => Some("Metal3"),
+            Layer::Metal4 => Some("Metal4"),
             _ => None,
         }
     }
@@ -107,6 +120,7 @@ impl Layer {
             Layer::Metal1 => Some((Layer::Metal1Pin, Layer::Metal1Text)),
             Layer::Metal2 => Some((Layer::Metal2Pin, Layer::Metal2Text)),
             Layer::Metal3 => Some((Layer::Metal3Pin, Layer::Metal3Text)),
+            Layer::Metal4 => Some((Layer::Metal4Pin, Layer::Metal4Text)),
             _ => None,
         }
     }

@@ -220,6 +220,8 @@ def measure_drawn(path, top_name, delay_cells, prefixes):
                     )
             wire.areas[layer] = mine.merged().area()
             wire.narrowest[layer] = min(min(p.bbox().width(), p.bbox().height()) for p in mine.each())
+        if not wire.areas:
+            raise Refusal(f"{name} has no metal drawn in {top_name} itself")
         wires[name] = wire
 
     stage_clusters = {net.cluster_id for net in nets.values()}
@@ -273,8 +275,8 @@ def judge_drawn(wires, rows, prefixes, stages=None, source="ring"):
     shortest = min(names, key=lambda n: lengths[n][0])
     longest = max((name for name in names if name != shortest), key=lambda n: lengths[n][0])
     spread = lengths[longest][0] - lengths[shortest][0]
-    # a spread of one grid step fails, since an area rule on a 5 nm grid leaves no smaller gap
-    # between wires that are drawn alike
+    # a wire one grid step longer than the rest must fail, so the spread is held under one step
+    # and not to it, and wires drawn alike measure exactly equal
     if spread >= GRID_NM:
         faults.append(
             f"{longest} is {spread * DBU_UM:.3f} um longer than {shortest} (limit under {GRID_NM * DBU_UM:.3f} um)"
@@ -300,7 +302,7 @@ def judge_drawn(wires, rows, prefixes, stages=None, source="ring"):
         dummies = sum(1 for placement in row if placement.dummy)
         lines.append(f"{label}: {len(row)} delay cells, {dummies} of them dummies")
         if lacking:
-            faults.append(f"{label} has no dummy at its {' or its '.join(dict.fromkeys(lacking))}")
+            faults.append(f"{label} has no dummy at its {' or its '.join(lacking)}")
 
     width_text = ", ".join(f"{layer} {width * DBU_UM:.3f}" for layer, width in sorted(widths.items()))
     summary = (

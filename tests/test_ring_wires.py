@@ -116,6 +116,15 @@ def test_overlapping_pieces_count_once(python, tmp_path):
     assert lengths_of(run.stdout)["p[1]"][0] == 9.4
 
 
+@pytest.mark.xfail(strict=True, reason="the length is taken over all metals, so a wire that trades Metal3 for a "
+                   "wider Metal2 of equal area measures equal, and only the extracted check sees the difference")
+def test_a_wire_of_equal_area_on_other_layers_fails(python, tmp_path):
+    run = check(python, "drawn", ring(python, tmp_path, "--wide-bottom", "p[1]"))
+    found = lengths_of(run.stdout)
+    assert found["p[1]"][1] == {"Metal2": 2.4, "Metal3": 7.0}
+    assert_verdict(run, "drawn", "FAIL")
+
+
 @pytest.mark.parametrize("net", ["p[0]", "p[4]"])
 def test_a_fifth_via_fails(python, tmp_path, net):
     run = check(python, "drawn", ring(python, tmp_path, "--extra-via", net))
@@ -142,6 +151,13 @@ def test_a_row_end_without_its_dummy_fails(python, tmp_path, end, words):
     assert words in run.stdout
 
 
+@pytest.mark.xfail(strict=True, reason="a dummy is a cell whose inputs reach no stage net, so an end cell with "
+                   "open inputs counts as one although its inputs are tied to no rail")
+def test_an_end_cell_with_open_inputs_fails(python, tmp_path):
+    run = check(python, "drawn", ring(python, tmp_path, "--float-dummy", "A-left"))
+    assert_verdict(run, "drawn", "FAIL")
+
+
 def test_other_prefixes_are_read_when_asked(python, tmp_path):
     path = ring(python, tmp_path, "--prefix", "n")
     assert_verdict(check(python, "drawn", path, "--prefix", "n"), "drawn", "PASS")
@@ -152,6 +168,7 @@ def test_other_prefixes_are_read_when_asked(python, tmp_path):
     (["--no-labels"], [], "holds no stage net (p[j])"),
     (["--label-twice", "p[1]", "p[2]"], [], "label p[2] stands on two nets"),
     (["--label-twice", "p[1]", "p[7]"], [], "p[1] and p[7] are one net"),
+    (["--wire-cell", "ring_route"], [], "p[0] has no metal drawn in ring itself"),
     ([], ["--stages", "7"], "holds no p[5], p[6]"),
     ([], ["--stages", "3"], "holds p[3], p[4] beyond 3 stages"),
     ([], ["--top", "ring_top"], "no cell ring_top"),

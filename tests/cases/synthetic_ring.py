@@ -32,6 +32,11 @@ U_METAL2 = [(3000, 1800, 3200, 2000), (3000, -2000, 4000, -1800), (3800, 1800, 4
 U_METAL3 = [(3000, -2000, 3200, 2000), (3800, -2000, 4000, 2000)]
 U_VIA2 = [(3005, 1805, 3195, 1995), (3005, -1995, 3195, -1805), (3805, -1995, 3995, -1805), (3805, 1805, 3995, 1995)]
 
+# the same U with a bottom twice as wide and 0.5 um higher: 1 um more Metal2, 1 um less Metal3
+WIDE_METAL2 = [(3000, 1800, 3200, 2000), (3000, -1500, 4000, -1100), (3800, 1800, 4000, 2000)]
+WIDE_METAL3 = [(3000, -1500, 3200, 2000), (3800, -1500, 4000, 2000)]
+WIDE_VIA2 = [(3005, 1805, 3195, 1995), (3005, -1495, 3195, -1305), (3805, -1495, 3995, -1305), (3805, 1805, 3995, 1995)]
+
 
 class Wire:
     def __init__(self, metal2, metal3, via2):
@@ -43,10 +48,12 @@ class Wire:
         self.shapes.setdefault(layer, []).append(box)
 
 
-def u_wire(trans):
+def u_wire(trans, wide=False):
     def place(boxes):
         return [trans * kdb.Box(*box) for box in boxes]
 
+    if wide:
+        return Wire(place(WIDE_METAL2), place(WIDE_METAL3), place(WIDE_VIA2))
     return Wire(place(U_METAL2), place(U_METAL3), place(U_VIA2))
 
 
@@ -119,7 +126,7 @@ def tie_offs(trans):
 
 
 def build(path, stages=5, top_name="ring", prefix="p", longer=(), extra_via=(), split=(), metal4=(),
-          missing_dummy=None, label_twice=None, labels=True):
+          missing_dummy=None, label_twice=None, labels=True, wire_cell=None, wide=(), float_dummy=None):
     if stages < 3 or stages % 2 == 0:
         raise ValueError("the synthetic ring takes an odd stage count of at least 3")
     a = (stages + 1) // 2
@@ -147,26 +154,32 @@ def build(path, stages=5, top_name="ring", prefix="p", longer=(), extra_via=(), 
         "B-left": {("B", 0)},
         "B-right": {("B", a), ("B", a + 1)},
     }[missing_dummy]
+    floating = {"A-left": {("A", 0)}, None: set()}[float_dummy]
     extra = []
     for trans, dummy, key in slots:
         if key in omitted:
             continue
         top.insert(kdb.CellInstArray(delay.cell_index(), trans))
         top.insert(kdb.CellInstArray(hold.cell_index(), trans * kdb.Trans(2000, 0)))
-        if dummy:
+        if dummy and key not in floating:
             extra += tie_offs(trans)
 
     # stages 0 to a - 1 in row A from slot 1, then row B from k = b down to k = 1
     wires = []
     for j in range(stages):
         if j < a - 1:
-            wires.append(u_wire(slot_a(j + 1)))
+            wires.append(u_wire(slot_a(j + 1), f"{prefix}[{j}]" in wide))
         elif j == a - 1:
             wires.append(fold_wire(a))
         elif j < stages - 1:
-            wires.append(u_wire(slot_b(b - (j - a))))
+            wires.append(u_wire(slot_b(b - (j - a)), f"{prefix}[{j}]" in wide))
         else:
             wires.append(return_wire())
+
+    routing = top
+    if wire_cell:
+        routing = layout.create_cell(wire_cell)
+        top.insert(kdb.CellInstArray(routing.cell_index(), kdb.Trans()))
 
     for j, wire in enumerate(wires):
         name = f"{prefix}[{j}]"
@@ -174,15 +187,12 @@ def build(path, stages=5, top_name="ring", prefix="p", longer=(), extra_via=(), 
         if name in longer:
             main = metal2[wire.main]
             metal2[wire.main] = kdb.Box(main.left - GRID, main.bottom, main.right, main.top)
+        # every leg is upright
         if name in split:
             leg = metal3[0]
-            middle = leg.center()
-            if leg.height() > leg.width():
-                metal3[0:1] = [kdb.Box(leg.left, leg.bottom, leg.right, middle.y + 100),
-                               kdb.Box(leg.left, middle.y - 100, leg.right, leg.top)]
-            else:
-                metal3[0:1] = [kdb.Box(leg.left, leg.bottom, middle.x + 100, leg.top),
-                               kdb.Box(middle.x - 100, leg.bottom, leg.right, leg.top)]
+            middle = leg.center().y
+            metal3[0:1] = [kdb.Box(leg.left, leg.bottom, leg.right, middle + 100),
+                           kdb.Box(leg.left, middle - 100, leg.right, leg.top)]
         if name in extra_via or name in metal4:
             leg = metal3[0]
             cut = kdb.Box(leg.left + 5, leg.center().y - 95, leg.right - 5, leg.center().y + 95)
@@ -193,7 +203,7 @@ def build(path, stages=5, top_name="ring", prefix="p", longer=(), extra_via=(), 
                 wire.add(METAL4, cut.enlarged(5, 5))
         for layer, boxes in wire.shapes.items():
             for box in boxes:
-                top.shapes(layout.layer(*layer)).insert(box)
+                routing.shapes(layout.layer(*layer)).insert(box)
         if labels:
             names = [name] + ([label_twice[1]] if label_twice and label_twice[0] == name else [])
             for text in names:
@@ -218,10 +228,14 @@ def main():
     parser.add_argument("--missing-dummy", choices=("A-left", "A-right", "B-left", "B-right"))
     parser.add_argument("--label-twice", nargs=2, metavar=("NET", "NAME"))
     parser.add_argument("--no-labels", action="store_true")
+    parser.add_argument("--wide-bottom", action="append", default=[])
+    parser.add_argument("--float-dummy", choices=("A-left",), help="leave the inputs of this dummy open")
+    parser.add_argument("--wire-cell", help="draw the stage wires in a cell of this name placed in the top cell")
     arguments = parser.parse_args()
     build(arguments.path, arguments.stages, arguments.top, arguments.prefix, arguments.longer,
           arguments.extra_via, arguments.split, arguments.metal4, arguments.missing_dummy,
-          arguments.label_twice, not arguments.no_labels)
+          arguments.label_twice, not arguments.no_labels, arguments.wire_cell, arguments.wide_bottom,
+          arguments.float_dummy)
     return 0
 
 

@@ -1,10 +1,13 @@
 GLADE := target/release/glade
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
+# the layout checks need the klayout module
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+RING_STAGES := 15
 CORES := $(shell nproc)
 CELLS := rpair guard_p guard_n lv_nmos lv_pmos inverter_pair mirror delay_cell delay_cell_x4 ring
 
-.PHONY: all cells glade views test check signoff sign-off drc lvs pex figures pending clean
+.PHONY: all cells glade views test check signoff sign-off drc lvs pex figures wires pending clean
 
 all: cells
 
@@ -53,6 +56,17 @@ figures: cells
 	signoff sim signoff/prims.toml rpair --corner tt --samples 0 > build/figures/rpair_tt.txt
 	$(PYTHON) scripts/rpair_hand_check.py build/figures/rpair_tt.txt
 
+# the ring's stage wires: equal drawn lengths, and extracted stage nets within
+# 2 %, read from the netlist of the signoff run; an unmet spread is open only
+# while signoff/pending holds glade:ring:stage_caps
+wires: cells
+	$(KLAYOUT_PYTHON) scripts/ring_wires.py drawn build/ring/ring.gds --stages $(RING_STAGES)
+	@status=0; $(PYTHON) scripts/ring_wires.py extracted build/signoff/prims/netlists/ring.spice --stages $(RING_STAGES) || status=$$?; \
+	open=$$(grep -c '^glade:ring:stage_caps ' signoff/pending || true); \
+	if [ $$status = 0 ] && [ $$open != 0 ]; then echo "wires: the spread is met, so glade:ring:stage_caps must leave signoff/pending"; exit 1; fi; \
+	if [ $$status = 1 ] && [ $$open != 0 ]; then echo "wires: the extracted spread stays open (signoff/pending: glade:ring:stage_caps)"; exit 0; fi; \
+	exit $$status
+
 pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
@@ -61,6 +75,7 @@ check: test
 	@status=0; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory figures || status=1; \
+	$(MAKE) --no-print-directory wires || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	signoff lock || status=1; \
 	exit $$status

@@ -271,6 +271,62 @@ fn garbled_netlists_fail() {
     assert_eq!(parse_spice(&continued), parse_spice(NETLIST));
 }
 
+const HIERARCHY: &str = "* t
+.subckt leaf a vss
+XM1 a a vss vss sg13_lv_nmos w=0.6u l=0.13u ng=2
+.ends leaf
+
+.subckt pair a b vss
+XL1 a vss leaf
+XL2 b vss leaf
+XR1 a b vss rppd w=0.5u l=6u b=0
+.ends pair
+
+.subckt t a b c vss
+XP1 a b vss pair
+XL3 c vss leaf
+.ends t
+";
+
+#[test]
+fn placed_subcircuits_count_once_for_every_placement() {
+    let schematic = parse_spice(HIERARCHY).unwrap();
+    assert_eq!(schematic.name, "t");
+    assert_eq!(schematic.ports, ["a", "b", "c", "vss"]);
+    let nm = Nm::nm;
+    let finger = device("sg13_lv_nmos", nm(130), nm(300));
+    let mut expected = vec![finger; 6];
+    expected.push(device("rppd", nm(6000), nm(500)));
+    let mut devices = schematic.devices;
+    devices.sort();
+    expected.sort();
+    assert_eq!(devices, expected);
+}
+
+#[test]
+fn garbled_hierarchies_fail() {
+    for (from, to, words) in [
+        ("XL3 c vss leaf", "XL3 c leaf", "with 1 nodes for 2 ports"),
+        ("XL3 c vss leaf", "XL3 c vss vss leaf", "with 3 nodes for 2 ports"),
+        ("XL3 c vss leaf", "XL3 c vss leaf m=2", "not a kit device line"),
+        ("XL3 c vss leaf", "XL3 c vss nokit", "not a kit device line"),
+        ("XP1 a b vss pair", "XP1 a vss leaf", "pair is placed nowhere below t"),
+        (".ends leaf\n", "", "opens inside leaf"),
+        (".subckt pair a b vss", ".subckt leaf a b vss", "leaf is defined twice"),
+        (".ends t\n", ".ends t\n.subckt u a\n.ends u\n", "t is placed nowhere below u"),
+    ] {
+        let garbled = HIERARCHY.replacen(from, to, 1);
+        assert_ne!(garbled, HIERARCHY, "{from}");
+        let error = parse_spice(&garbled).unwrap_err();
+        assert!(error.contains(words), "{error}\n{garbled}");
+    }
+
+    // a subcircuit placed before it is defined is read as a kit device
+    let early = HIERARCHY.replacen("XL1 a vss leaf", "XL1 a vss late", 1)
+        + ".subckt late a vss\n.ends late\n";
+    assert!(parse_spice(&early).is_err());
+}
+
 #[test]
 fn unreadable_layout_fails() {
     // a gate that ends on Activ

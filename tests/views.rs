@@ -460,9 +460,10 @@ fn channels_are_obstructed_and_pins_stay_open() {
     }
     assert!(failures.is_empty(), "{}", failures.join("\n"));
     // the delay cells with fingers: 1.005 um in 3 + 1 fingers a half (16
-    // channels), the 4x size in 2 + 2 (16) and 4.8 um in 4 + 4 (32), beside
-    // the 88 of the other commands
-    assert_eq!(channel_count, 88 + 16 + 16 + 32);
+    // channels), the 4x size in 2 + 2 (16) and 4.8 um in 4 + 4 (32), the
+    // 15-stage ring's 20 delay cells of 8 and 20 hold cells of 4 (240),
+    // beside the 88 of the other commands
+    assert_eq!(channel_count, 88 + 16 + 16 + 32 + 240);
 }
 
 #[test]

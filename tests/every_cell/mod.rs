@@ -207,6 +207,13 @@ pub const COMMANDS: &[(&str, &[&str])] = &[
         ],
     ),
     (
+        "ring",
+        &[
+            "prim", "ring", "--stages", "15", "--wn", "0.3", "--wp", "0.6", "--wn-aux", "0.15",
+            "--wp-aux", "0.3",
+        ],
+    ),
+    (
         "rpair",
         &[
             "prim",
@@ -607,8 +614,10 @@ fn instance(line: &str) -> Result<Vec<Device>, String> {
         .collect())
 }
 
-/// Reads the one subcircuit of a cell's netlist. Every line must be a
-/// comment, the subcircuit's own lines or a kit device, else it fails.
+/// Reads a cell's netlist: the cell is the last subcircuit, and each one
+/// before it must be placed by a later one, so that its devices count once
+/// for every placement. Every line must be a comment, a subcircuit's own
+/// line, a kit device or a placement, else it fails.
 pub fn parse_spice(text: &str) -> Result<Schematic, String> {
     let mut lines: Vec<String> = Vec::new();
     for raw in text.lines() {
@@ -623,45 +632,67 @@ pub fn parse_spice(text: &str) -> Result<Schematic, String> {
             lines.push(line.to_string());
         }
     }
-    let mut schematic: Option<Schematic> = None;
-    let mut closed = false;
+    let mut done: Vec<Schematic> = Vec::new();
+    let mut placed: Vec<String> = Vec::new();
+    let mut open: Option<Schematic> = None;
     for line in &lines {
         let words: Vec<&str> = line.split_whitespace().collect();
         let keyword = words[0].to_lowercase();
         if keyword == ".subckt" {
-            if schematic.is_some() {
-                return Err(format!("a second subcircuit is not read here: {line}"));
+            if let Some(outer) = &open {
+                return Err(format!("{line} opens inside {}", outer.name));
             }
             let name = words
                 .get(1)
                 .ok_or_else(|| format!("subcircuit without a name: {line}"))?;
-            schematic = Some(Schematic {
+            if done.iter().any(|known| known.name == *name) {
+                return Err(format!("subcircuit {name} is defined twice"));
+            }
+            open = Some(Schematic {
                 name: name.to_string(),
                 ports: words[2..].iter().map(|p| p.to_string()).collect(),
                 devices: Vec::new(),
             });
             continue;
         }
-        let open = match &mut schematic {
-            Some(open) if !closed => open,
-            _ => return Err(format!("line outside the subcircuit: {line}")),
+        let Some(current) = &mut open else {
+            return Err(format!("line outside the subcircuit: {line}"));
         };
         if keyword == ".ends" {
-            if words.len() > 2 || words.get(1).is_some_and(|n| *n != open.name) {
-                return Err(format!("{line} does not close {}", open.name));
+            if words.len() > 2 || words.get(1).is_some_and(|n| *n != current.name) {
+                return Err(format!("{line} does not close {}", current.name));
             }
-            closed = true;
+            done.push(open.take().expect("a subcircuit is open"));
         } else if keyword.starts_with('x') {
-            open.devices.extend(instance(line)?);
+            let child = words.last().and_then(|last| done.iter().find(|known| known.name == *last));
+            match child {
+                Some(child) if !line.contains('=') => {
+                    let nodes = words.len() - 2;
+                    if nodes != child.ports.len() {
+                        return Err(format!(
+                            "{} places {} with {nodes} nodes for {} ports: {line}",
+                            current.name,
+                            child.name,
+                            child.ports.len()
+                        ));
+                    }
+                    current.devices.extend(child.devices.iter().cloned());
+                    placed.push(child.name.clone());
+                }
+                _ => current.devices.extend(instance(line)?),
+            }
         } else {
             return Err(format!("cannot read: {line}"));
         }
     }
-    match (schematic, closed) {
-        (Some(schematic), true) => Ok(schematic),
-        (Some(open), false) => Err(format!("subcircuit {} is never closed", open.name)),
-        (None, _) => Err("no subcircuit".to_string()),
+    if let Some(unclosed) = open {
+        return Err(format!("subcircuit {} is never closed", unclosed.name));
     }
+    let top = done.pop().ok_or("no subcircuit")?;
+    if let Some(loose) = done.iter().find(|child| !placed.contains(&child.name)) {
+        return Err(format!("subcircuit {} is placed nowhere below {}", loose.name, top.name));
+    }
+    Ok(top)
 }
 
 // pins
@@ -669,15 +700,17 @@ pub fn parse_spice(text: &str) -> Result<Schematic, String> {
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub struct GdsPin {
     pub name: String,
-    /// The pin layer (Metal1Pin or Metal2Pin).
+    /// The pin layer, Metal1Pin to Metal4Pin.
     pub layer: Layer,
     pub rect: Rect,
     pub label: (i64, i64),
 }
 
-pub const PIN_LAYERS: [(Layer, Layer); 2] = [
+pub const PIN_LAYERS: [(Layer, Layer); 4] = [
     (Layer::Metal1Pin, Layer::Metal1Text),
     (Layer::Metal2Pin, Layer::Metal2Text),
+    (Layer::Metal3Pin, Layer::Metal3Text),
+    (Layer::Metal4Pin, Layer::Metal4Text),
 ];
 
 /// Pins of a GDS cell: a shape on a pin layer with exactly one label on

@@ -495,6 +495,9 @@ fn limits_are_accepted() {
             "--name",
             "abcdefghijklmnopqrstuvwxyz012345",
         ],
+        &["prim", "ring", "--stages", "5"],
+        &["prim", "ring", "--stages", "31"],
+        &["prim", "ring", "--name", "abcdefghijklmnopqrstuvwxyz"],
     ] {
         let mut command = args.to_vec();
         command.extend_from_slice(&["-o", "out"]);

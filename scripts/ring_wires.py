@@ -53,20 +53,20 @@ def sort_key(name):
 
 
 def check_indices(names, prefixes, stages, source):
-    """Every prefix must number the same stages from 0 with no gap."""
+    """Every prefix must number the same stage nets from 0 with no gap, two for each stage."""
     if not names:
         wanted = " or ".join(f"{prefix}[j]" for prefix in sorted(prefixes))
         raise Refusal(f"{source} holds no stage net ({wanted})")
     if len(names) < 2:
         raise Refusal(f"{source} holds a single stage net {names[0]}, and a comparison needs two")
-    count = stages if stages is not None else max(sort_key(name)[1] for name in names) + 1
+    count = 2 * stages if stages is not None else max(sort_key(name)[1] for name in names) + 1
     expected = {f"{prefix}[{index}]" for prefix in prefixes for index in range(count)}
     missing = sorted(expected - set(names), key=sort_key)
     extra = sorted(set(names) - expected, key=sort_key)
     if missing:
         raise Refusal(f"{source} holds no {', '.join(missing)}")
     if extra:
-        raise Refusal(f"{source} holds {', '.join(extra)} beyond {count} stages")
+        raise Refusal(f"{source} holds {', '.join(extra)} beyond the {count} stage nets of {stages} stages")
 
 
 # drawn ring
@@ -415,7 +415,8 @@ def parse_arguments(argv):
                         help="name of the placed delay cell, once for each (default ring_delay)")
     parser.add_argument("--prefix", action="append", dest="prefixes",
                         help="stage net prefix, once for each (default p, for p[0], p[1] and on)")
-    parser.add_argument("--stages", type=int, help="number of stages the ring must hold")
+    parser.add_argument("--stages", type=int,
+                        help="number of stages the ring must hold, which drive stage nets 0 to 2N - 1")
     arguments = parser.parse_args(argv)
     arguments.delay_cells = set(arguments.delay_cells or ["ring_delay"])
     arguments.prefixes = set(arguments.prefixes or ["p"])

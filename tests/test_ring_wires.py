@@ -84,7 +84,7 @@ def test_ring_of_equal_wires_passes(python, tmp_path, stages):
     path = ring(python, tmp_path, "--stages", str(stages))
     run = check(python, "drawn", path, "--stages", str(stages))
     assert_verdict(run, "drawn", "PASS")
-    assert len(lengths_of(run.stdout)) == stages
+    assert sorted(lengths_of(run.stdout)) == sorted(f"p[{j}]" for j in range(2 * stages))
     assert "row A: " in run.stdout and "row B: " in run.stdout
 
 
@@ -102,8 +102,19 @@ def test_lengths_agree_with_a_hand_count(python, tmp_path):
     metal3 = (4600 - 1800) + (7200 - 4400)
     assert found["p[2]"] == ((metal2 + metal3) / 1000, {"Metal2": metal2 / 1000, "Metal3": metal3 / 1000}, "Via2 4")
 
+    # p[5], the outn wire of stage 0: stubs 3000..3450 and 3550..4000, bottom 3250..3750, legs -1400..2600
+    metal2 = (3450 - 3000) + (3750 - 3250) + (4000 - 3550)
+    metal3 = 2 * (2600 - -1400)
+    assert found["p[5]"] == ((metal2 + metal3) / 1000, {"Metal2": metal2 / 1000, "Metal3": metal3 / 1000}, "Via2 4")
 
-@pytest.mark.parametrize("net", ["p[0]", "p[2]", "p[4]"])
+    # the outn fold p[7]: stub 15000..15450, channel 11100..15450, landing 11500..11700, legs 2400..4350
+    # and 4150..6600
+    metal2 = (15450 - 15000) + (15450 - 11100) + (11700 - 11500)
+    metal3 = (4350 - 2400) + (6600 - 4150)
+    assert found["p[7]"] == ((metal2 + metal3) / 1000, {"Metal2": metal2 / 1000, "Metal3": metal3 / 1000}, "Via2 4")
+
+
+@pytest.mark.parametrize("net", ["p[0]", "p[2]", "p[4]", "p[5]", "p[7]", "p[9]"])
 def test_a_wire_one_grid_step_longer_fails(python, tmp_path, net):
     run = check(python, "drawn", ring(python, tmp_path, "--longer", net))
     assert_verdict(run, "drawn", "FAIL")
@@ -125,7 +136,7 @@ def test_a_wire_of_equal_area_on_other_layers_fails(python, tmp_path):
     assert_verdict(run, "drawn", "FAIL")
 
 
-@pytest.mark.parametrize("net", ["p[0]", "p[4]"])
+@pytest.mark.parametrize("net", ["p[0]", "p[4]", "p[6]"])
 def test_a_fifth_via_fails(python, tmp_path, net):
     run = check(python, "drawn", ring(python, tmp_path, "--extra-via", net))
     assert_verdict(run, "drawn", "FAIL")
@@ -167,16 +178,24 @@ def test_other_prefixes_are_read_when_asked(python, tmp_path):
 @pytest.mark.parametrize("options, check_options, words", [
     (["--no-labels"], [], "holds no stage net (p[j])"),
     (["--label-twice", "p[1]", "p[2]"], [], "label p[2] stands on two nets"),
-    (["--label-twice", "p[1]", "p[7]"], [], "p[1] and p[7] are one net"),
+    (["--label-twice", "p[1]", "p[17]"], [], "p[1] and p[17] are one net"),
     (["--wire-cell", "ring_route"], [], "p[0] has no metal drawn in ring itself"),
-    ([], ["--stages", "7"], "holds no p[5], p[6]"),
-    ([], ["--stages", "3"], "holds p[3], p[4] beyond 3 stages"),
+    ([], ["--stages", "7"], "holds no p[10], p[11], p[12], p[13]"),
+    ([], ["--stages", "6"], "holds no p[10], p[11]"),
+    ([], ["--stages", "4"], "holds p[8], p[9] beyond the 8 stage nets of 4 stages"),
+    ([], ["--stages", "3"], "holds p[6], p[7], p[8], p[9] beyond the 6 stage nets of 3 stages"),
     ([], ["--top", "ring_top"], "no cell ring_top"),
     ([], ["--delay-cell", "other_delay"], "ring places no other_delay"),
 ])
 def test_drawn_refusals(python, tmp_path, options, check_options, words):
     path = ring(python, tmp_path, *options)
     assert_refused(check(python, "drawn", path, *check_options), path, words)
+
+
+def test_stages_must_be_a_whole_number(python, tmp_path):
+    run = check(python, "drawn", ring(python, tmp_path), "--stages", "5.0")
+    assert run.returncode == 2 and run.stdout == ""
+    assert "--stages: invalid int value: '5.0'" in run.stderr
 
 
 def test_drawn_refuses_a_missing_file(python, tmp_path):
@@ -250,6 +269,26 @@ def test_extracted_reads_other_prefixes_when_asked(python):
 ])
 def test_extracted_refusals(python, name, words):
     assert_refused(check(python, "extracted", netlist(name)), netlist(name), words)
+
+
+@pytest.mark.parametrize("stages, words", [
+    ("2", ".subckt ring holds p[4] beyond the 4 stage nets of 2 stages"),
+    ("3", ".subckt ring holds no p[5]"),
+])
+def test_extracted_stage_count_is_half_the_stage_nets(python, stages, words):
+    assert_refused(check(python, "extracted", netlist("equal"), "--stages", stages), netlist("equal"), words)
+
+
+@pytest.mark.parametrize("stages, words", [
+    (4, "holds p[8], p[9] beyond the 8 stage nets of 4 stages"),
+    (6, "holds no p[10], p[11]"),
+])
+def test_judge_extracted_takes_two_stage_nets_a_stage(stages, words):
+    totals = {f"p[{j}]": 1e-15 for j in range(10)}
+    passed, lines = judge_extracted(totals, {"p"}, 5)
+    assert passed and len(lines) == 11
+    with pytest.raises(Refusal, match=re.escape(words)):
+        judge_extracted(totals, {"p"}, stages)
 
 
 def test_extracted_refuses_a_missing_file(python, tmp_path):

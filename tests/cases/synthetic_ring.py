@@ -1,7 +1,9 @@
 """Writes a small folded ring as GDS for the tests of scripts/ring_wires.py.
 
-Every stage wire is 9.4 um long on the wire rule of the check: an in-row U of 1.4 um of Metal2
-and two 4 um legs of Metal3, and a fold and a return of 3.8 um of Metal2 and 5.6 um of Metal3.
+Stage j drives p[j] on its outp track and p[j + N] on its outn track. Every stage wire is 9.4 um
+long on the wire rule of the check: an in-row U of 1.4 um of Metal2 and two 4 um legs of Metal3,
+a fold and a return on outp of 3.8 um of Metal2 and 5.6 um of Metal3, and a fold and a return on
+outn of 5 um of Metal2 and 4.4 um of Metal3, because their channel lies between the outp tracks.
 Coordinates are in nm.
 """
 
@@ -32,10 +34,17 @@ U_METAL2 = [(3000, 1800, 3200, 2000), (3000, -2000, 4000, -1800), (3800, 1800, 4
 U_METAL3 = [(3000, -2000, 3200, 2000), (3800, -2000, 4000, 2000)]
 U_VIA2 = [(3005, 1805, 3195, 1995), (3005, -1995, 3195, -1805), (3805, -1995, 3995, -1805), (3805, 1805, 3995, 1995)]
 
-# the same U with a bottom twice as wide and 0.5 um higher: 1 um more Metal2, 1 um less Metal3
-WIDE_METAL2 = [(3000, 1800, 3200, 2000), (3000, -1500, 4000, -1100), (3800, 1800, 4000, 2000)]
+# the outn U beside it, between its legs and 0.6 um higher
+N_METAL2 = [(3000, 2400, 3450, 2600), (3250, -1400, 3750, -1200), (3550, 2400, 4000, 2600)]
+N_METAL3 = [(3250, -1400, 3450, 2600), (3550, -1400, 3750, 2600)]
+N_VIA2 = [(3255, 2405, 3445, 2595), (3255, -1395, 3445, -1205), (3555, -1395, 3745, -1205), (3555, 2405, 3745, 2595)]
+
+# the same U with legs 0.5 um shorter and a bottom twice as wide: 1 um more Metal2, 1 um less
+# Metal3. The bottom sits 0.4 um above the legs' ends to keep clear of the outn U's bottom.
+WIDE_METAL2 = [(3000, 1800, 3200, 2000), (3000, -1100, 4000, -700), (3800, 1800, 4000, 2000)]
 WIDE_METAL3 = [(3000, -1500, 3200, 2000), (3800, -1500, 4000, 2000)]
-WIDE_VIA2 = [(3005, 1805, 3195, 1995), (3005, -1495, 3195, -1305), (3805, -1495, 3995, -1305), (3805, 1805, 3995, 1995)]
+WIDE_VIA2 = [(3005, 1805, 3195, 1995), (3005, -1095, 3195, -905), (3805, -1095, 3995, -905), (3805, 1805, 3995, 1995)]
+N_CHANNEL = (4150, 4350)
 
 
 class Wire:
@@ -48,13 +57,19 @@ class Wire:
         self.shapes.setdefault(layer, []).append(box)
 
 
-def u_wire(trans, wide=False):
+def u_wire(trans, wide=False, outn=False):
     def place(boxes):
         return [trans * kdb.Box(*box) for box in boxes]
 
+    if outn:
+        return Wire(place(N_METAL2), place(N_METAL3), place(N_VIA2))
     if wide:
         return Wire(place(WIDE_METAL2), place(WIDE_METAL3), place(WIDE_VIA2))
     return Wire(place(U_METAL2), place(U_METAL3), place(U_VIA2))
+
+
+def cuts(*centres):
+    return [kdb.Box(x - 95, y - 95, x + 95, y + 95) for x, y in centres]
 
 
 def fold_wire(a):
@@ -66,6 +81,26 @@ def fold_wire(a):
         [kdb.Box(x, 1800, x + 200, y1), kdb.Box(b, y0, b + 200, 7200)],
         [kdb.Box(x + 5, 1805, x + 195, 1995), kdb.Box(x + 5, y0 + 5, x + 195, y1 - 5),
          kdb.Box(b + 5, y0 + 5, b + 195, y1 - 5), kdb.Box(b + 5, 7005, b + 195, 7195)],
+    )
+
+
+def fold_wire_n(a):
+    # the channel runs 0.4 um past its upper leg, to match the outp wires' length
+    x = PITCH * a
+    y0, y1 = N_CHANNEL
+    return Wire(
+        [kdb.Box(x + 3000, 2400, x + 3450, 2600), kdb.Box(x - 900, y0, x + 3450, y1), kdb.Box(x - 500, 6400, x - 300, 6600)],
+        [kdb.Box(x + 3250, 2400, x + 3450, y1), kdb.Box(x - 500, y0, x - 300, 6600)],
+        cuts((x + 3350, 2500), (x + 3350, 4250), (x - 400, 4250), (x - 400, 6500)),
+    )
+
+
+def return_wire_n():
+    y0, y1 = N_CHANNEL
+    return Wire(
+        [kdb.Box(4850, 6400, 5050, 6600), kdb.Box(750, y0, 5050, y1), kdb.Box(3500, 2400, 4000, 2600)],
+        [kdb.Box(4850, y0, 5050, 6600), kdb.Box(3500, 2400, 3700, y1)],
+        cuts((4950, 6500), (4950, 4250), (3600, 4250), (3600, 2500)),
     )
 
 
@@ -164,17 +199,20 @@ def build(path, stages=5, top_name="ring", prefix="p", longer=(), extra_via=(), 
         if dummy and key not in floating:
             extra += tie_offs(trans)
 
-    # stages 0 to a - 1 in row A from slot 1, then row B from k = b down to k = 1
+    # stages 0 to a - 1 in row A from slot 1, then row B from k = b down to k = 1; the outp
+    # wires come first, so that wire j is stage net j
     wires = []
-    for j in range(stages):
-        if j < a - 1:
-            wires.append(u_wire(slot_a(j + 1), f"{prefix}[{j}]" in wide))
-        elif j == a - 1:
-            wires.append(fold_wire(a))
-        elif j < stages - 1:
-            wires.append(u_wire(slot_b(b - (j - a)), f"{prefix}[{j}]" in wide))
-        else:
-            wires.append(return_wire())
+    for outn in (False, True):
+        for j in range(stages):
+            wide_here = not outn and f"{prefix}[{j}]" in wide
+            if j < a - 1:
+                wires.append(u_wire(slot_a(j + 1), wide_here, outn))
+            elif j == a - 1:
+                wires.append(fold_wire_n(a) if outn else fold_wire(a))
+            elif j < stages - 1:
+                wires.append(u_wire(slot_b(b - (j - a)), wide_here, outn))
+            else:
+                wires.append(return_wire_n() if outn else return_wire())
 
     routing = top
     if wire_cell:

@@ -334,6 +334,8 @@ fn no_instance_carries_a_multiplier() {
         "inverter_pair",
         "mirror",
         "delay_cell",
+        "delay_cell_x4",
+        "ring",
     ] {
         let path = committed.join(format!("{name}.spice"));
         let text =

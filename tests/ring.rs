@@ -241,7 +241,7 @@ fn a_hand_count_agrees_with_the_measurement() {
 }
 
 #[test]
-fn wire_problems_catch_a_longer_wire_a_fifth_cut_and_bad_labels() {
+fn wire_problems_catch_a_longer_wire_a_cut_more_or_less_and_bad_labels() {
     let (params, path) = written("wire_faults", 5, EXAMPLE);
     let cells = read(&path);
     let ring = top(&cells, &params.name).clone();
@@ -286,6 +286,19 @@ fn wire_problems_catch_a_longer_wire_a_fifth_cut_and_bad_labels() {
     cell.shapes
         .push((Layer::Via2, Rect::new(x - half, y - half, x + half, y + half)));
     assert_eq!(wire_problems(&cell, &params), ["p[6] has 5 Via2 cuts, not 4"]);
+
+    // a cut gone, which leaves the far part of the wire off the net
+    let mut cell = ring.clone();
+    let gone = wires["p[6]"].cuts[0];
+    cell.shapes.retain(|shape| *shape != (Layer::Via2, gone));
+    let problems = wire_problems(&cell, &params);
+    assert_eq!(problems.len(), 3, "{problems:?}");
+    assert_eq!(
+        problems[0],
+        "p[6] has 2 Metal2 and 1 Metal3 segments, not 3 and 2"
+    );
+    assert_eq!(problems[1], "p[6] has 2 Via2 cuts, not 4");
+    assert!(problems[2].starts_with("p[6] is "), "{problems:?}");
 
     // a label gone, a label on no metal, two labels on one net
     let mut cell = ring.clone();

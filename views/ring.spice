@@ -47,14 +47,14 @@ XS13 p[12] p[27] p[28] p[13] vdd ctrl vss ring_delay
 XH13 p[28] p[13] vdd vdd vdd ctrl vss ring_hold
 XS14 p[28] p[13] p[14] p[29] vdd ctrl vss ring_delay
 XH14 p[14] p[29] start vdd vdd ctrl vss ring_hold
-XSdam1 vss vss dam1_outp dam1_outn vdd ctrl vss ring_delay
+XSdam1 vss vdd dam1_outp dam1_outn vdd ctrl vss ring_delay
 XHdam1 dam1_outp dam1_outn vdd vdd vdd ctrl vss ring_hold
-XSda8 vss vss da8_outp da8_outn vdd ctrl vss ring_delay
+XSda8 vss vdd da8_outp da8_outn vdd ctrl vss ring_delay
 XHda8 da8_outp da8_outn vdd vdd vdd ctrl vss ring_hold
-XSdbm1 vss vss dbm1_outp dbm1_outn vdd ctrl vss ring_delay
+XSdbm1 vss vdd dbm1_outp dbm1_outn vdd ctrl vss ring_delay
 XHdbm1 dbm1_outp dbm1_outn vdd vdd vdd ctrl vss ring_hold
-XSdb0 vss vss db0_outp db0_outn vdd ctrl vss ring_delay
+XSdb0 vss vdd db0_outp db0_outn vdd ctrl vss ring_delay
 XHdb0 db0_outp db0_outn vdd vdd vdd ctrl vss ring_hold
-XSdb8 vss vss db8_outp db8_outn vdd ctrl vss ring_delay
+XSdb8 vss vdd db8_outp db8_outn vdd ctrl vss ring_delay
 XHdb8 db8_outp db8_outn vdd vdd vdd ctrl vss ring_hold
 .ends ring

@@ -260,7 +260,7 @@ pub fn schematic(params: &Params) -> Subckt {
     for slot in slots(params).iter().filter(|slot| slot.role == Role::Dummy) {
         let name = dummy_name(slot);
         let (outp, outn) = (format!("{name}_outp"), format!("{name}_outn"));
-        subckt.add_subckt(&format!("S{name}"), delay.clone(), &["vss", "vss", &outp, &outn, "vdd", "ctrl", "vss"]);
+        subckt.add_subckt(&format!("S{name}"), delay.clone(), &["vss", "vdd", &outp, &outn, "vdd", "ctrl", "vss"]);
         subckt.add_subckt(&format!("H{name}"), hold.clone(), &[&outp, &outn, "vdd", "vdd", "vdd", "ctrl", "vss"]);
     }
     subckt
@@ -320,7 +320,7 @@ pub fn layout(params: &Params) -> Library {
             }
             Role::Dummy => {
                 let name = dummy_name(&slot);
-                ("vss".into(), "vss".into(), format!("{name}_outp"), format!("{name}_outn"), "vdd", "vdd")
+                ("vss".into(), "vdd".into(), format!("{name}_outp"), format!("{name}_outn"), "vdd", "vdd")
             }
         };
         for (port, net) in [("inp", inp.as_str()), ("inn", &inn), ("outp", &outp), ("outn", &outn), ("vdd", "vdd"), ("ctrl", "ctrl"), ("vss", "vss")] {
@@ -357,19 +357,18 @@ pub fn layout(params: &Params) -> Library {
             cell.add(Layer::Via2, f.rect(via_at(gate_x, g.start)));
         }
 
-        // a dummy's inputs go down to vss on Metal3, with Via3 for the vss strap
+        // a dummy's inp goes down to vss and its inn up to vdd on Metal3,
+        // which sets its outputs apart with no current through its latch;
+        // Via3 under inp's tie lands the vss strap
         if slot.role == Role::Dummy {
             let (x_p, x_n) = (x, x - STUB_PITCH);
-            cell.add(Layer::Via2, f.rect(via_at(x_p, y_p)));
-            cell.add(Layer::Via2, f.rect(via_at(x_n, y_n)));
-            cell.add_net(Layer::Metal3, f.rect(segment(Point::new(x_p, y_p), Point::new(x_p, Nm::ZERO))), "vss");
-            cell.add_net(Layer::Metal3, f.rect(segment(Point::new(x_n, y_n), Point::new(x_n, Nm::ZERO))), "vss");
-            // wide enough for M2.d
-            let landing = Rect::new(x_n - WIRE_END - Nm::nm(30), -WIRE_HALF, x_p + WIRE_END + Nm::nm(30), WIRE_HALF);
-            cell.add_net(Layer::Metal2, f.rect(landing), "vss");
-            for x_tie in [x_p, x_n] {
-                cell.add(Layer::Via2, f.rect(via_at(x_tie, Nm::ZERO)));
-                cell.add(Layer::Via1, f.rect(via_at(x_tie, Nm::ZERO)));
+            for (x_tie, pin, rail, net) in [(x_p, y_p, Nm::ZERO, "vss"), (x_n, y_n, height, "vdd")] {
+                cell.add(Layer::Via2, f.rect(via_at(x_tie, pin)));
+                cell.add_net(Layer::Metal3, f.rect(segment(Point::new(x_tie, pin), Point::new(x_tie, rail))), net);
+                let landing = Rect::new(x_tie - LANDING_HALF_LENGTH, rail - WIRE_HALF, x_tie + LANDING_HALF_LENGTH, rail + WIRE_HALF);
+                cell.add_net(Layer::Metal2, f.rect(landing), net);
+                cell.add(Layer::Via2, f.rect(via_at(x_tie, rail)));
+                cell.add(Layer::Via1, f.rect(via_at(x_tie, rail)));
             }
             if slot.index != 0 {
                 cell.add(Layer::Via3, f.rect(via_at(x_p, Nm::ZERO)));

@@ -183,7 +183,7 @@ A second reading of the glade-ring architecture raised three more cases.
      - The ring can power up in its third-harmonic mode, and no bench starts it the way silicon does.
      - high
      - The start input of the ring, and a power-up bench of the VCO with mismatch, fast ramps and seeded harmonic starts.
-     - The schematic power-up study (``study/powerup/run.py`` with powerup.sp, then ``study/powerup/mode.py``), then the powerup bench of the VCO.
+     - The schematic power-up study (``study/powerup/run.py`` with powerup.sp, then ``scripts/mode.py``), then the powerup bench of the VCO.
      - held as ``glade:cell:vco`` until the VCO meets the start-up rule of the VCO document. 4 of 24 mismatch samples of a bare schematic ring were trapped after a 100 ps supply ramp.
    * - S2
      - The frequency rows are never run at 1.26 V, where the ring runs fastest, nor at the hardest start.

@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "study" / "powerup" / "mode.py"
+SCRIPT = ROOT / "scripts" / "mode.py"
 sys.path.insert(0, str(SCRIPT.parent))
 
 import mode  # noqa: E402

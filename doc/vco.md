@@ -42,11 +42,11 @@ The study ran a schematic ring of 15 delay cells at tt, 27 C, vin = 0.6 V, with 
 | three stages set | both | 0 to 10 each | 0 | | |
 | three wavefronts set | both | 0 to 10 each | 22 of 22 | | 283 to 291, 514 to 519 |
 
-Each row came from `python3 study/powerup/run.py --deck DECK --out FOLDER --scale S [--tramp T] --samples LIST` (powerup.sp for the ramps with T of 100p, 1n or 10n, seed_one.sp, seed_three.sp and seed_mode3.sp for the seeded starts, S of 1 or 4), followed by `python3 study/powerup/mode.py FOLDER/*/phases.dat`. The 1 us reruns added `--tstop 1u`. One 200 ns run costs about 18 s of CPU. Every trapped run reached the harmonic mode within 12 ns and stayed in it, two of them for 1 us. The harmonic mode runs at 2.2 to 2.6 times the fundamental. The ss and ff corners, rppd resistors, the extracted pair, samplers on the phases and transient noise were not simulated.
+Each row came from `python3 study/powerup/run.py --deck DECK --out FOLDER --scale S [--tramp T] --samples LIST` (powerup.sp for the ramps with T of 100p, 1n or 10n, seed_one.sp, seed_three.sp and seed_mode3.sp for the seeded starts, S of 1 or 4), followed by `python3 scripts/mode.py FOLDER/*/phases.dat`. The 1 us reruns added `--tstop 1u`. One 200 ns run costs about 18 s of CPU. Every trapped run reached the harmonic mode within 12 ns and stayed in it, two of them for 1 us. The harmonic mode runs at 2.2 to 2.6 times the fundamental. The ss and ff corners, rppd resistors, the extracted pair, samplers on the phases and transient noise were not simulated.
 
 ## Mode finder
 
-study/powerup/mode.py reads a run's phase record and gives the frequency from the crossings of p0 minus p15 over the last third of the run, with hysteresis at 20 % of the differential swing, and the mode as the number of wavefronts in the loop. A record with under 0.1 V of differential swing is reported as stopped or common mode. A record that swings but has fewer than three rising crossings in the last third is too short to measure and fails.
+scripts/mode.py reads a run's phase record and gives the frequency from the crossings of p0 minus p15 over the last third of the run, with hysteresis at 20 % of the differential swing, and the mode as the number of wavefronts in the loop. A record with under 0.1 V of differential swing is reported as stopped or common mode. A record that swings but has fewer than three rising crossings in the last third is too short to measure and fails.
 
 The record is the text that ngspice's wrdata writes with wr_vecnames and wr_singlescale. Its header names time and v(p0) to v(p29) once each and may name other v() vectors. Every row holds one finite number for each name and ends with a newline, and time starts at or after zero and rises from row to row, which also catches a time column swapped with a phase. A missing, compressed, binary or garbled record fails with one line on stderr (`mode.py: FILE: FAULT`), no row is printed for it, and the exit status is non-zero. tests/test_powerup_mode.py checks it on synthetic records. One case is a listed miss (strict xfail):
 

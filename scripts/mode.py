@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
+import argparse
 import math
+import os
 import re
 import sys
 
@@ -177,9 +179,53 @@ def analyse(path, window_fraction=1 / 3):
         raise ValueError(f"{path}: {error}") from None
 
 
+def fraction(text):
+    value = float(text)
+    if not 0 < value <= 1:
+        raise argparse.ArgumentTypeError(f"{text} is not a fraction above 0 and up to 1")
+    return value
+
+
+def record_of(path):
+    if path:
+        return path
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise ValueError("no record named and SIGNOFF_DIR is not set")
+    return os.path.join(folder, "phases.dat")
+
+
+def signoff(arguments):
+    parser = argparse.ArgumentParser(prog="mode.py --signoff")
+    parser.add_argument("--window", type=fraction, default=1 / 3, help="last fraction of the run measured")
+    parser.add_argument("record", nargs="?", help="default: $SIGNOFF_DIR/phases.dat")
+    options = parser.parse_args(arguments)
+
+    # figures go out only once the record is read and measured, so a fault prints none
+    try:
+        path = record_of(options.record)
+        r = analyse(path, options.window)
+    except OSError as error:
+        print(f"mode.py: {error.filename}: {error.strerror or error}", file=sys.stderr)
+        return 1
+    except ValueError as error:
+        print(f"mode.py: {error}", file=sys.stderr)
+        return 1
+
+    if r["f_mhz"] is None:
+        print(f"mode.py: {path}: no wavefront moves, the ring is {r['mode']}", file=sys.stderr)
+        print("wavefronts = 0")
+        return 0
+    print(f"wavefronts = {r['mode']}")
+    print(f"mode_f_mhz = {r['f_mhz']:.4f}")
+    return 0
+
+
 def main():
+    if len(sys.argv) > 1 and sys.argv[1] == "--signoff":
+        return signoff(sys.argv[2:])
     if len(sys.argv) < 2:
-        sys.exit("usage: mode.py phases.dat ...")
+        sys.exit("usage: mode.py phases.dat ... | mode.py --signoff [--window FRACTION] [phases.dat]")
     status = 0
     print("file f_mhz mode settle_ns swing_v modes_seen")
     for path in sys.argv[1:]:

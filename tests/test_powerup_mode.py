@@ -411,3 +411,84 @@ def test_script_usage():
     run = script()
     assert run.returncode != 0
     assert "usage" in run.stderr
+
+
+def signoff(*arguments, env=None):
+    return subprocess.run([sys.executable, str(SCRIPT), "--signoff", *map(str, arguments)], capture_output=True,
+                          text=True, env=env)
+
+
+def figures(run):
+    assert run.returncode == 0, run.stderr
+    printed = {}
+    for line in run.stdout.splitlines():
+        name, equals, value = line.split()
+        assert equals == "=" and name not in printed
+        printed[name] = float(value)
+    return printed
+
+
+def test_signoff_fundamental(tmp_path):
+    printed = figures(signoff(ring(tmp_path / "phases.dat", 12)))
+    assert printed.keys() == {"wavefronts", "mode_f_mhz"}
+    assert printed["wavefronts"] == 1
+    assert within(printed["mode_f_mhz"], loop_frequency((0,), FUNDAMENTAL_DELAY_S))
+
+
+def test_signoff_third_harmonic(tmp_path):
+    printed = figures(signoff(ring(tmp_path / "phases.dat", 36, EQUAL_THREE, HARMONIC_DELAY_S)))
+    assert printed["wavefronts"] == 3
+    assert within(printed["mode_f_mhz"], loop_frequency(EQUAL_THREE, HARMONIC_DELAY_S))
+
+
+def test_signoff_stopped_ring_has_no_wavefront(tmp_path):
+    path = level(tmp_path / "phases.dat", 1.2, 0.3)
+    run = signoff(path)
+    assert figures(run) == {"wavefronts": 0}
+    assert run.stderr == f"mode.py: {path}: no wavefront moves, the ring is stopped\n"
+
+
+def test_signoff_reads_the_signoff_folder(tmp_path):
+    ring(tmp_path / "phases.dat", 12)
+    printed = figures(signoff(env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}))
+    assert printed["wavefronts"] == 1
+
+
+def test_signoff_without_a_record_fails():
+    run = signoff(env={"PATH": "/usr/bin:/bin"})
+    assert run.returncode == 1
+    assert run.stdout == ""
+    assert run.stderr == "mode.py: no record named and SIGNOFF_DIR is not set\n"
+
+
+# a quarter period of offset puts rising crossings at 2.25, 3.25 and 4.25 periods, so the last half of
+# 4.3 periods holds three of them and that of 4.2 periods two
+@pytest.mark.parametrize("periods, counted", [(4.3, 3), (4.2, 2)])
+def test_signoff_window(tmp_path, periods, counted):
+    path = ring(tmp_path / "phases.dat", periods, fronts=(7.5,))
+    run = signoff("--window", 0.5, path)
+    if counted == 3:
+        assert figures(run)["wavefronts"] == 1
+    else:
+        assert run.returncode == 1
+        assert run.stdout == ""
+        assert run.stderr.startswith(f"mode.py: {path}: 0.900 V of swing but only 2 rising crossings")
+
+
+@pytest.mark.parametrize("window", ["0", "-0.5", "1.01", "nan", "inf", "third"])
+def test_signoff_bad_window_refused(tmp_path, window):
+    run = signoff("--window", window, ring(tmp_path / "phases.dat", 12))
+    assert run.returncode == 2
+    assert run.stdout == ""
+
+
+@pytest.mark.parametrize("kind", ["missing", "too few crossings", *GARBLED])
+def test_signoff_bad_record_fails(tmp_path, kind):
+    bad = bad_record(tmp_path / "phases.dat", kind)
+    run = signoff(bad)
+    assert run.returncode == 1
+    assert run.stdout == ""
+    assert "Traceback" not in run.stderr
+    lines = run.stderr.splitlines()
+    assert len(lines) == 1, run.stderr
+    assert lines[0].startswith(f"mode.py: {bad}: ")

@@ -240,7 +240,7 @@ The delay cell of `--wn 1.005 --wp 2 --wn-aux 0.295 --wp-aux 0.15`, which passed
 | tests/hierarchy.rs | a cell placed MXR90 inside a cell placed R270 and a second placement, against hand-worked rectangles: the instance's pin shapes, the bounding box, the LEF SIZE, PIN and OBS, the GDS references and the flattened shapes and labels, boundaries, and the refused ports, names and GDS references |
 | tests/delay_cell.rs | at 27 sizes of the delay cell, with one to four fingers an inverter: inputs and outputs on opposite edges of the boundary at the same tracks, the second half the first moved by half the width, width and height in whole 10 nm steps, outp and outn with the next cell's inputs carrying the same metal on Metal1, Metal2 and Metal3, and written and read-back 2 by 2 tiles of three sizes (the example, the 4x size and 2.4/4.8 um), whose rails, wells, implants and taps overlap exactly across every shared edge |
 | tests/symmetry.rs | rpair, mirror and inverter_pair mirror onto themselves to the nanometre on Activ, GatPoly, Cont and PolyRes about their axes, except the gate contacts of a mirror whose gate exceeds its contact by an odd number of grid steps, which sit exactly one step off |
-| tests/test_*.py | the hand calculations, the rpair hand check, the mode finder and the review table |
+| tests/test_*.py | the hand calculations, the rpair hand check, the mode finder and its sign-off figures, the phase spacing of the ring and the review table |
 
 ## Open items
 

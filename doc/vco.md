@@ -4,9 +4,9 @@ The VCO is the resistive-input ring oscillator of the reference paper (A highly 
 
 ## Start-up
 
-The ring has no start or reset input, and it must reach its fundamental mode from every supply ramp. A schematic study shows that a bare ring does not (see Power-up study below): with the kit's mismatch, 4 of 24 samples powered up in the third-harmonic mode on a 100 ps supply ramp, and every one stayed there. Benches that start from the DC operating point with a kick never see this, and neither do runs without mismatch.
+The ring must reach its fundamental mode from every supply ramp. A schematic study shows that a bare ring, with no start or reset input, does not (see Power-up study below): with the kit's mismatch, 4 of 24 samples powered up in the third-harmonic mode on a 100 ps supply ramp, and every one stayed there. Benches that start from the DC operating point with a kick never see this, and neither do runs without mismatch.
 
-The VCO therefore needs a power-up bench with mismatch samples, supply ramps of 100 ps, 1 ns and 10 ns from a discharged ring, and seeded three-wavefront starts. Every run must settle in the fundamental mode within a bounded time, found by the mode finder from the order of the phase crossings. A design that fails it gets a start circuit that forces a single wavefront into the ring, and the bench is run again on it.
+The VCO therefore needs a power-up bench with mismatch samples, supply ramps of 100 ps, 1 ns and 10 ns from a discharged ring, and seeded three-wavefront starts. Every run must settle in the fundamental mode within a bounded time, found by the mode finder from the order of the phase crossings. A design that fails it gets a start circuit that forces a single wavefront into the ring, and the bench is run again on it. The folded ring has such a start circuit, and its benches are described under Ring benches.
 
 ## Supply and temperature range
 
@@ -44,12 +44,57 @@ The study ran a schematic ring of 15 delay cells at tt, 27 C, vin = 0.6 V, with 
 
 Each row came from `python3 study/powerup/run.py --deck DECK --out FOLDER --scale S [--tramp T] --samples LIST` (powerup.sp for the ramps with T of 100p, 1n or 10n, seed_one.sp, seed_three.sp and seed_mode3.sp for the seeded starts, S of 1 or 4), followed by `python3 scripts/mode.py FOLDER/*/phases.dat`. The 1 us reruns added `--tstop 1u`. One 200 ns run costs about 18 s of CPU. Every trapped run reached the harmonic mode within 12 ns and stayed in it, two of them for 1 us. The harmonic mode runs at 2.2 to 2.6 times the fundamental. The ss and ff corners, rppd resistors, the extracted pair, samplers on the phases and transient noise were not simulated.
 
+## Ring benches
+
+The folded ring `ring` has a start input. While start is low, the hold cells of stages 0 and 14 pull outn of stage 0 and outp of stage 14 to vdd, which fixes stage 0 and turns the ring into a chain, so every wavefront leaves it within 15 stage delays. When start rises to vdd, the ring runs with the single wavefront that the hold leaves. The benches connect the ring's phases to plain nodes p0 to p29, each loaded with 12 fF, the load of two sampler inputs.
+
+| bench | deck | stimulus | figures |
+| --- | --- | --- | --- |
+| ring | tb/ring.sp | ideal source on ctrl at vdd minus vring, for vring of 1.2, 0.9 and 0.7 V; operating point with start low, start released at 1 ns | f_mhz, idd_ua, wavefronts, mode_f_mhz, phase_spacing_pct |
+| powerup | tb/powerup.sp | supply ramped in 100 ps, 1 ns or 10 ns from a discharged ring, start released after the hold | wavefronts, mode_f_mhz |
+| powerup_seeded | tb/powerup_seeded.sp | supply up, three wavefronts set by .ic, start released after the hold | wavefronts, mode_f_mhz |
+
+In the power-up benches, ctrl is fed from vin (0.6 V and 1.0 V) through R1 = 1.333 kohm, and R2 = 0.667 kohm runs from ctrl to vss. The ring voltage settles at 0.97 V for vin = 0.6 V and at 0.85 V for vin = 1.0 V (schematic, tt). The hold lasts one period bound after the end of the ramp, which is 16 ns at vin = 0.6 V and 26 ns at vin = 1.0 V, about 3.6 times the 15 stage delays that the held ring needs at tt. The seeded start sets the phases in runs of five at vdd and five at the unloaded ctrl level, which places three wavefronts ten phases apart. The operating point holds them, and they are let go at the start of the transient. When the hold is cut to 1 ps, every seeded run stays in the three-wavefront mode, so the bench tells a trapped ring from a good one.
+
+Every run has two transients. The coarse one, with a step of a hundredth of a period bound, finds the period from the second and third rising crossings of p0 minus p15 after the release. The measured run then uses a step of one six-hundredth of that period and lasts a whole number of periods after the release, 8 in the ring bench and 6 in the power-up benches. The period bound is 4 ns times vring / (vring - 0.5 V)^2, about 1.5 times the schematic ring's period at ss. The power-up benches take vring there as the ring voltage that the resistors give without ring current. The coarse run lasts four bounds after the release, so a ring up to about 2.5 times slower than the schematic at ss still gives it three crossings. The step was checked at every corner and ring voltage (Transient step of the ring and power-up benches, section Check).
+
+The ring bench lets 2 periods settle and counts the next 5. The frequency is 5 over the time between the 3rd and the 8th rising crossing of p0 minus p15 through 0.6 vring after the release, and the supply current is the mean current from vdd over the same periods. The wavefronts and the phase spacing are read by the post scripts from the last half of the record.
+
+The figures below come from a stand-in schematic of the ring with the circuit and ports of `glade prim ring --stages 15 --wn 0.3 --wp 0.6 --wn-aux 0.15 --wp-aux 0.3` and four dummy cells, through a scratch configuration equal to signoff/prims.toml but for its [library], at 3549c88 (`signoff sim CONFIG ring --schematic -j 3`).
+
+| figure, ring voltage | tt, 27 C | ss, 125 C | ff, -40 C |
+| --- | --- | --- | --- |
+| frequency, 1.2 V | 193.76 MHz | 147.82 MHz | 254.34 MHz |
+| frequency, 0.9 V | 86.40 MHz | 67.33 MHz | 115.54 MHz |
+| frequency, 0.7 V | 27.91 MHz | 22.08 MHz | 40.46 MHz |
+| supply current, 1.2 V | 148.6 uA | 112.4 uA | 198.3 uA |
+| supply current, 0.9 V | 46.2 uA | 35.7 uA | 63.5 uA |
+| supply current, 0.7 V | 11.2 uA | 8.86 uA | 16.6 uA |
+| wavefronts, every ring voltage | 1 | 1 | 1 |
+| phase spacing, worst ring voltage (limit 2 %) | 0.0086 % | 0.0081 % | 0.0076 % |
+
+Every power-up run of the rows, at tt with two mismatch samples, ended with one wavefront, at 109.4 to 110.9 MHz for vin = 0.6 V and 68.6 to 69.9 MHz for vin = 1.0 V. The rows hold the power-up benches at tt only, to keep within their CPU budget, while the ring bench holds the start from the held ring at every corner. Outside CI, both power-up benches also ran at ss and ff with two mismatch samples each (`signoff sim CONFIG powerup powerup_seeded --schematic -j 3 --corner ss,ff --samples 2` at 3549c88), and all 32 runs ended with one wavefront.
+
+| bench | corners and samples | CPU time (schematic) |
+| --- | --- | --- |
+| ring | tt, ss and ff, 3 ring voltages | 241 s |
+| powerup | tt, 2 samples, 3 ramps, 2 inputs | 198 s |
+| powerup_seeded | tt, 2 samples, 2 inputs | 65 s |
+
+The times are those of `signoff sim` on the scratch configuration with `--schematic` (one ngspice thread a run), and include the post scripts. One run of the ring bench takes about 26 s and one power-up run about 16 s. The extracted ring has not been simulated.
+
 ## Mode finder
 
 scripts/mode.py reads a run's phase record and gives the frequency from the crossings of p0 minus p15 over the last third of the run, with hysteresis at 20 % of the differential swing, and the mode as the number of wavefronts in the loop. A record with under 0.1 V of differential swing is reported as stopped or common mode. A record that swings but has fewer than three rising crossings in the last third is too short to measure and fails.
+
+For the sign-off benches, `mode.py --signoff [--window FRACTION] [RECORD]` reads one record (by default phases.dat in $SIGNOFF_DIR) over its last FRACTION (a third unless given) and prints `wavefronts = N` and `mode_f_mhz = F`. A stopped or common-mode ring prints `wavefronts = 0` and no frequency, with its state on stderr. A record that cannot be read or measured prints no figure, one line on stderr and exits with 1.
 
 The record is the text that ngspice's wrdata writes with wr_vecnames and wr_singlescale. Its header names time and v(p0) to v(p29) once each and may name other v() vectors. Every row holds one finite number for each name and ends with a newline, and time starts at or after zero and rises from row to row, which also catches a time column swapped with a phase. A missing, compressed, binary or garbled record fails with one line on stderr (`mode.py: FILE: FAULT`), no row is printed for it, and the exit status is non-zero. tests/test_powerup_mode.py checks it on synthetic records. One case is a listed miss (strict xfail):
 
 | case | miss |
 | --- | --- |
 | third-harmonic mode with unequally spaced wavefronts | the frequency is off by up to 1.6 %, because the crossings are counted over the window and not over whole turns of the loop |
+
+## Phase spacing
+
+scripts/phase_spacing.py reads the same record and takes the mid-swing level of each phase as the mean of its highest and lowest value over the window (the last third unless `--window` gives another fraction). It finds the last whole period of p0 in the window, from one rising crossing of that level to the next, and the first rising crossing of p1, p2, up to p29 each after the one before. The 30 intervals of that chain close the period, and the figure `phase_spacing_pct` is the largest deviation of an interval from a thirtieth of the period, in % of a thirtieth. The record fails with one line on stderr and no figure when it cannot be read, when a phase swings less than 0.1 V in the window, when p0 has fewer than two rising crossings in it, or when a phase has no rising crossing between the one before it and the end of the period, as in a ring with more than one wavefront. tests/test_phase_spacing.py checks it on synthetic records, among them intervals just past and just under 2 % and a hand-worked case of one phase 3 ps late in a 6 ns period (1.5 %).

@@ -7,9 +7,9 @@ folded ring power-up from a discharged ring, start released after a hold
 .param cphase=12f
 .param edge=50p
 
-* the hold lasts one period bound after the ramp, at least twice the 15 stage delays that the
-* held ring needs to clear every wavefront
-.param hold={bound}
+* the hold lasts two period bounds after the ramp, about four times the 15 stage delays that the
+* extracted ring needs to clear every wavefront at tt and vin = 1.0 V
+.param hold={2 * bound}
 .param release={tramp + hold}
 
 * a coarse run finds the period, which then sets the step and length of the measured run; the

@@ -5,7 +5,7 @@ folded ring started from three wavefronts, start released after a hold
 .param r2=0.667k
 .param cphase=12f
 .param edge=50p
-.param hold={bound}
+.param hold={2 * bound}
 .param release={hold}
 
 * a coarse run finds the period, which then sets the step and length of the measured run; the

@@ -6,7 +6,7 @@ folded ring frequency, supply current, wavefronts and phase spacing at one ring 
 .param edge=50p
 .param settle=2
 .param counted=5
-.param steps=600
+.param steps=900
 
 * a coarse run finds the period, which then sets the step and length of the measured run; the
 * bound is about 1.5 times the schematic ring's period at ss, and the coarse run lasts four bounds

@@ -56,30 +56,30 @@ The folded ring `ring` has a start input. While start is low, the hold cells of 
 
 In the power-up benches, ctrl is fed from vin (0.6 V and 1.0 V) through R1 = 1.333 kohm, and R2 = 0.667 kohm runs from ctrl to vss. The hold lasts two period bounds after the end of the ramp, which is 32 ns at vin = 0.6 V and 52 ns at vin = 1.0 V, about four times the 15 stage delays that the extracted ring needs to clear at tt and vin = 1.0 V. The seeded start sets the phases in runs of five at vdd and five at the unloaded ctrl level, which places three wavefronts ten phases apart. The operating point holds them, and they are let go at the start of the transient. When the hold is cut to 1 ps, every seeded run stays in the three-wavefront mode, so the bench tells a trapped ring from a good one.
 
-Every run has two transients. The coarse one, with a step of a hundredth of a period bound, finds the period from the second and third rising crossings of p0 minus p15 after the release. The measured run then uses a step of one six-hundredth of that period and lasts a whole number of periods after the release, 8 in the ring bench and 6 in the power-up benches. The period bound is 4 ns times vring / (vring - 0.5 V)^2, which is about 1.5 times the period of the schematic ring at ss and 1.1 times that of the extracted ring. The power-up benches take vring there as the ring voltage that the resistors give without ring current, so their bound is about one period of the extracted ring at tt and vin = 1.0 V. The coarse run lasts four bounds after the release and needs three crossings in that time. The step was checked at every corner and ring voltage (Transient step of the ring and power-up benches, section Check).
+Every run has two transients. The coarse one, with a step of a hundredth of a period bound, finds the period from the second and third rising crossings of p0 minus p15 after the release. The measured run then lasts a whole number of periods after the release, 8 in the ring bench and 6 in the power-up benches, with a step of one nine-hundredth of the period in the ring bench and one six-hundredth in the power-up benches. The period bound is 4 ns times vring / (vring - 0.5 V)^2, which is about 1.5 times the period of the schematic ring at ss and 1.1 times that of the extracted ring. The power-up benches take vring there as the ring voltage that the resistors give without ring current, so their bound is about one period of the extracted ring at tt and vin = 1.0 V. The coarse run lasts four bounds after the release and needs three crossings in that time. The step was checked at every corner and ring voltage (Transient step of the ring and power-up benches, section Check).
 
 The ring bench lets 2 periods settle and counts the next 5. The frequency is 5 over the time between the 3rd and the 8th rising crossing of p0 minus p15 through 0.6 vring after the release, and the supply current is the mean current from vdd over the same periods. The wavefronts and the phase spacing are read by the post scripts from the last half of the record.
 
 ## Ring bench results
 
-The figures come from the ring that `glade prim ring --stages 15 --wn 0.3 --wp 0.6 --wn-aux 0.15 --wp-aux 0.3` writes at c8b3e5a, run with the decks of 88ac0cb through a scratch configuration equal to signoff/prims.toml but for its [library] (`signoff sim CONFIG ring -j 3`, with and without `--schematic`).
+The figures come from the ring that `glade prim ring --stages 15 --wn 0.3 --wp 0.6 --wn-aux 0.15 --wp-aux 0.3` writes at c8b3e5a, run with the decks of b0a0cb4 through a scratch configuration equal to signoff/prims.toml but for its [library] (`signoff sim CONFIG ring -j 3`, with and without `--schematic`).
 
 | figure, ring voltage | tt, 27 C | ss, 125 C | ff, -40 C |
 | --- | --- | --- | --- |
-| frequency, 1.2 V | 143.35 MHz | 108.99 MHz | 189.11 MHz |
-| frequency, 0.9 V | 63.55 MHz | 49.36 MHz | 85.39 MHz |
-| frequency, 0.7 V | 20.38 MHz | 16.05 MHz | 29.71 MHz |
-| frequency of the schematic, 1.2 V | 193.76 MHz | 147.82 MHz | 254.34 MHz |
+| frequency, 1.2 V | 143.36 MHz | 109.00 MHz | 189.13 MHz |
+| frequency, 0.9 V | 63.55 MHz | 49.36 MHz | 85.40 MHz |
+| frequency, 0.7 V | 20.37 MHz | 16.05 MHz | 29.70 MHz |
+| frequency of the schematic, 1.2 V | 193.77 MHz | 147.83 MHz | 254.36 MHz |
 | frequency of the schematic, 0.9 V | 86.42 MHz | 67.34 MHz | 115.57 MHz |
 | frequency of the schematic, 0.7 V | 27.92 MHz | 22.08 MHz | 40.47 MHz |
 | supply current, 1.2 V | 676.6 uA | 500.7 uA | 918.6 uA |
-| supply current, 0.9 V | 269.1 uA | 194.9 uA | 384.5 uA |
+| supply current, 0.9 V | 269.1 uA | 194.9 uA | 384.4 uA |
 | supply current, 0.7 V | 74.0 uA | 51.2 uA | 120.3 uA |
 | wavefronts, every ring voltage, both netlists | 1 | 1 | 1 |
-| phase spacing, 1.2 V (limit 2 %) | 0.74 % | 0.70 % | 0.72 % |
-| phase spacing, 0.9 V | 0.95 % | 0.94 % | 0.91 % |
-| phase spacing, 0.7 V | 1.30 % | 1.26 % | 1.28 % |
-| phase spacing of the schematic, worst ring voltage | 0.028 % | 0.034 % | 0.051 % |
+| phase spacing, 1.2 V (limit 2 %) | 0.73 % | 0.70 % | 0.71 % |
+| phase spacing, 0.9 V | 0.93 % | 0.93 % | 0.91 % |
+| phase spacing, 0.7 V | 1.25 % | 1.21 % | 1.21 % |
+| phase spacing of the schematic, worst ring voltage | 0.033 % | 0.020 % | 0.036 % |
 
 The supply current of the schematic lies within 0.1 % of the extracted one. Most of it is drawn by the five dummy cells, whose inputs are both tied to vss: both main PMOS of each dummy conduct, and its outputs settle at 1.01 V at tt and 1.2 V ring voltage, where the auxiliary NMOS conduct as well. The operating point with start low draws 820 uA against 292 uA for a stand-in ring with the same stages and its dummies' inputs at vss and vdd, and the running stand-in drew 148.6 uA at tt and 1.2 V. The same current through R1 and R2 lowers the ring voltage of the power-up benches to 0.886 V at vin = 0.6 V and 0.796 V at vin = 1.0 V (tt), against 0.971 V and 0.851 V for the stand-in.
 
@@ -87,11 +87,11 @@ Every power-up run of the rows, at tt with two mismatch samples, ended with one 
 
 | bench | runs | CPU time, schematic | CPU time, extracted |
 | --- | --- | --- | --- |
-| ring | tt, ss and ff, 3 ring voltages each | 153 s | 176 s |
+| ring | tt, ss and ff, 3 ring voltages each | 185 s | 223 s |
 | powerup | tt, 2 samples, 3 ramps and 2 inputs | 197 s | 224 s |
 | powerup_seeded | tt, 2 samples, 2 inputs | 68 s | 82 s |
 
-The times are those of `signoff sim` with one ngspice thread a run and three runs at once, and they include the post scripts and the extraction. One ring run takes about 20 s and one power-up run about 20 s. The delay and rpair benches took 108 s more on the extracted cells (`signoff run signoff/prims.toml --only spec`).
+The times are those of `signoff sim` with one ngspice thread a run and three runs at once, and they include the post scripts and the extraction. One ring run takes about 25 s and one power-up run about 20 s. The delay and rpair benches took 108 s more on the extracted cells (`signoff run signoff/prims.toml --only spec`).
 
 ## Mode finder
 

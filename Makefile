@@ -58,13 +58,13 @@ figures: cells
 
 # the ring's stage wires: equal drawn lengths, and extracted stage nets within
 # 2 %, read from the netlist of the signoff run; an unmet spread is open only
-# while signoff/pending holds glade:ring:stage_caps
+# while signoff/pending holds glade:check:wire_lengths:extracted
 wires: cells
 	$(KLAYOUT_PYTHON) scripts/ring_wires.py drawn build/ring/ring.gds --stages $(RING_STAGES)
 	@status=0; $(PYTHON) scripts/ring_wires.py extracted build/signoff/prims/netlists/ring.spice --stages $(RING_STAGES) || status=$$?; \
-	open=$$(grep -c '^glade:ring:stage_caps ' signoff/pending || true); \
-	if [ $$status = 0 ] && [ $$open != 0 ]; then echo "wires: the spread is met, so glade:ring:stage_caps must leave signoff/pending"; exit 1; fi; \
-	if [ $$status = 1 ] && [ $$open != 0 ]; then echo "wires: the extracted spread stays open (signoff/pending: glade:ring:stage_caps)"; exit 0; fi; \
+	open=$$(grep -c '^glade:check:wire_lengths:extracted ' signoff/pending || true); \
+	if [ $$status = 0 ] && [ $$open != 0 ]; then echo "wires: the spread is met, so glade:check:wire_lengths:extracted must leave signoff/pending"; exit 1; fi; \
+	if [ $$status = 1 ] && [ $$open != 0 ]; then echo "wires: the extracted spread stays open (signoff/pending: glade:check:wire_lengths:extracted)"; exit 0; fi; \
 	exit $$status
 
 pending:

@@ -363,10 +363,12 @@ fn pin(pins: &[GdsPin], name: &str) -> Rect {
 /// What a delay cell's inputs are joined to in the top cell. The metal of
 /// an input is its pin and the child's Metal2 that touches the pin; it is on
 /// a stage net when a labelled group reaches it, and tied off when the group
-/// that reaches it has a Via1 down onto the cell's own vss rail.
-fn kind(inputs: &[Vec<Rect>], vss: &Rect, groups: &[(Option<String>, Group)], via1: &[Rect]) -> Kind {
+/// that reaches it has a Via1 onto the cell's own rail for that input (vss
+/// for inp, vdd for inn) or onto the rail's fill within 0.6 um of the cell.
+fn kind(inputs: &[Vec<Rect>], rails: &[Rect], groups: &[(Option<String>, Group)], via1: &[Rect]) -> Kind {
     let mut kinds = Vec::new();
-    for metal in inputs {
+    for (metal, rail) in inputs.iter().zip(rails) {
+        let rail = rail.grow_xy(Nm::nm(600), Nm::ZERO);
         let reached: Vec<&(Option<String>, Group)> = groups
             .iter()
             .filter(|(_, g)| {
@@ -377,7 +379,7 @@ fn kind(inputs: &[Vec<Rect>], vss: &Rect, groups: &[(Option<String>, Group)], vi
         let stage = reached.iter().filter(|(label, _)| label.is_some()).count();
         let tied = reached.iter().any(|(_, g)| {
             via1.iter()
-                .any(|v| v.overlaps(vss) && g.metal2.iter().any(|r| r.overlaps(v)))
+                .any(|v| v.overlaps(&rail) && g.metal2.iter().any(|r| r.overlaps(v)))
         });
         kinds.push(match (stage, tied) {
             (1, false) => Kind::Stage,
@@ -426,6 +428,7 @@ fn row_problems(cells: &[ReadCell], params: &Params) -> Vec<String> {
         })
         .collect();
     let vss = pin(&pins, "vss");
+    let vdd = pin(&pins, "vdd");
 
     // the top cell's routing with the stage label of each group, if any
     let labelled = match stage_wires(ring, params.stages) {
@@ -480,7 +483,7 @@ fn row_problems(cells: &[ReadCell], params: &Params) -> Vec<String> {
         slots.push(Slot {
             outline: placed.union(beside[0]),
             orientation: t.orientation,
-            kind: kind(&inputs, &vss.transform(t), &groups, &via1),
+            kind: kind(&inputs, &[vss.transform(t), vdd.transform(t)], &groups, &via1),
         });
     }
     if holds.len() != slots.len() {
@@ -511,7 +514,7 @@ fn row_problems(cells: &[ReadCell], params: &Params) -> Vec<String> {
     ] {
         for slot in row.iter().filter(|s| s.kind == Kind::Open) {
             problems.push(format!(
-                "the {name} row's delay cell at x = {} um has inputs on neither a stage net nor vss",
+                "the {name} row's delay cell at x = {} um has inputs on neither a stage net nor their rails",
                 slot.outline.x0
             ));
         }
@@ -670,7 +673,7 @@ fn row_problems_catch_open_inputs_and_a_shifted_row() {
     assert!(
         problems
             .iter()
-            .any(|p| p.contains("has inputs on neither a stage net nor vss")),
+            .any(|p| p.contains("has inputs on neither a stage net nor their rails")),
         "{problems:#?}"
     );
     assert!(
@@ -744,10 +747,11 @@ fn schematic_problems(subckt: &Subckt, params: &Params) -> Vec<String> {
     let delays = placed(&params.delay.name);
     let holds = placed(&params.hold.name);
 
-    // stages: inputs off vss, outputs p[s] and p[s + N] in either order
+    // stages: inputs off the dummies' ties (inp on vss, inn on vdd),
+    // outputs p[s] and p[s + N] in either order
     let stages: Vec<&Vec<String>> = delays
         .iter()
-        .filter(|nets| nets[0] != "vss" || nets[1] != "vss")
+        .filter(|nets| nets[0] != "vss" || nets[1] != "vdd")
         .collect();
     if stages.len() != n {
         problems.push(format!("{} stages, not {n}", stages.len()));

@@ -6,7 +6,9 @@ folded ring started from three wavefronts, start released after a hold
 .param cphase=12f
 .param edge=50p
 .param hold={2 * bound}
-.param release={hold}
+* held = 0 leaves start high from the beginning, which shows what the hold changes
+.param held=1
+.param release={held > 0.5 ? hold : 0}
 
 * a coarse run finds the period, which then sets the step and length of the measured run; the
 * bound is about 1.8 times the schematic ring's period at tt, taken at the ring voltage that the

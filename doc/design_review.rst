@@ -72,7 +72,7 @@ The table holds the findings of the Design review of the first plan (DR1 to DR12
      - medium
      - The shorter row is padded with a dummy slot, and the cell pitch is a multiple of 10 nm.
      - Tiler tests for odd and even N and the stage wire check.
-     - open as ``glade:cell:ring`` and ``glade:check:wire_lengths``. ``Nm`` has no division, and ``Nm::half`` and ``Nm::centre`` refuse an odd step count (``centring_needs_an_even_step_count`` in src/units/mod.rs). Every halving in the generators goes through them, and a deliberate one-step offset is named where it is drawn. The delay cell's width and height are whole 10 nm steps at every size that tests/delay_cell.rs draws (``pitch_and_height_are_whole_10nm_steps``). The tiler is not written.
+     - fixed for the ring, whose wire check stays open as ``glade:check:wire_lengths:extracted`` (DR13). The upper row of the odd ring is padded with a dummy at the fold and shifted by half a pitch, which lies on the grid because the pitch is a whole number of 20 nm steps (``rows_end_in_dummies_and_sit_a_pitch_apart`` in tests/ring.rs, at 5, 15 and 31 stages and the 4x size). An even stage count is refused (tests/cases/refused_commands.txt). ``Nm`` has no division, and ``Nm::half`` and ``Nm::centre`` refuse an odd step count (``centring_needs_an_even_step_count`` in src/units/mod.rs). Every halving in the generators goes through them, and a deliberate one-step offset is named where it is drawn. The delay cell's width and height are whole 10 nm steps at every size that tests/delay_cell.rs draws (``pitch_and_height_are_whole_10nm_steps``).
    * - DR11
      - At ff and -40 C with the headroom of DR1 the top frequency can exceed the 1 GHz sample clock, and a phase advance of a whole cycle cannot be read without counters.
      - high
@@ -90,19 +90,19 @@ The table holds the findings of the Design review of the first plan (DR1 to DR12
      - high
      - Inputs on one edge and outputs on the opposite edge at the same tracks, halves translated rather than mirrored, and rails centred on the boundaries.
      - The stage wire check on the drawn ring and on the extracted stage nets (within 2 %), and the phase-spacing figure of the ring bench.
-     - open as ``glade:cell:ring`` and ``glade:check:wire_lengths``. The delay cell is redrawn: its halves are translations of each other, inp and outp lie on one Metal2 track and inn and outn on another, at opposite edges, and outp and outn with the next cell's inputs carry the same metal on every layer (tests/delay_cell.rs). A 2 by 2 tile of two cells side by side and a flipped row passes DRC (README, Results) and its rails and wells overlap exactly (``abutting_rails_and_wells_overlap_exactly``). The ring, its wire check and the extracted stage nets are not built.
+     - open as ``glade:check:wire_lengths:extracted``. Every stage wire of the ring has one drawn length, the same layers and four Via2 cuts (``make wires`` in ``.ci/run`` at 4343106, 12.720 um by the check's rule on all 30 nets, and tests/ring.rs), and the phase spacing of the extracted ring is at most 1.26 % over three corners and three ring voltages (row ``ring_phase_spacing``, ``signoff run signoff/prims.toml`` at 4343106). The extracted stage nets spread by 10.50 % against the 2 % limit, the fold and the return being the heaviest (doc/ring.md, Stage wire check). The delay cell is redrawn: its halves are translations of each other, inp and outp lie on one Metal2 track and inn and outn on another, at opposite edges, and outp and outn with the next cell's inputs carry the same metal on every layer (tests/delay_cell.rs). A 2 by 2 tile of two cells side by side and a flipped row passes DRC (README, Results) and its rails and wells overlap exactly (``abutting_rails_and_wells_overlap_exactly``).
    * - DR14
      - The end cells of a row see an NWell edge 0.31 um from the PMOS Activ and open field beyond the outer gate, where inner cells see a neighbour 0.62 um away, so the end stages get another delay.
      - medium
      - A dummy delay cell with its inputs tied off at every row end, and a dummy in the empty slot of an odd ring.
      - The phase-spacing figure of the ring bench and the layout check for dummies.
-     - open as ``glade:cell:ring``.
+     - fixed. Every row of the ring starts and ends with a dummy delay cell and its hold cell, inp tied to vss and inn to vdd, and the odd ring's padding slot holds a dummy (``rows_end_in_dummies_and_sit_a_pitch_apart`` and ``a_row_without_its_end_dummy_fails`` in tests/ring.rs, and the row test of the drawn wire check). The phase spacing is at most 1.26 % against its 2 % row (``signoff run signoff/prims.toml`` at 4343106).
    * - DR15
      - A cell holding a 0.2 um square and an instance at x = 5 um wrote ``SIZE 0.200 BY 0.200`` to its LEF with no pin from the child, and the GDS reader drops instance transforms.
      - high
      - Instances hold their cell and transform, the bounding box, LEF and both netlists follow the hierarchy, and a port of an instance is reached through it.
      - Tests of a rotated and mirrored instance (bounding box, LEF size and pins, GDS read back), and the ring built from placed delay cells.
-     - open as ``glade:cell:ring`` and ``glade:cell:vco_pd``. The library now places cells as instances, and tests/hierarchy.rs holds the rotated and mirrored case and the review's square with an instance at x = 5 um. The ring and the VCO, which are built from placed cells, are not drawn.
+     - open as ``glade:cell:vco_pd``. The library places cells as instances, and tests/hierarchy.rs holds the rotated and mirrored case and the review's square with an instance at x = 5 um. The ring is built from placed delay and hold cells, upper row turned by 180 degrees, and passes DRC, LVS with pins and sizes, extraction and LEF in ``signoff run signoff/prims.toml`` at 4343106. The VCO pair is not drawn.
    * - DR16
      - ``delay::Params`` took a gate length. At 0.2 um the schematic said ``l=0.2u`` while the layout drew 0.13 um poly, which only a full LVS run would catch.
      - medium
@@ -126,13 +126,13 @@ The table holds the findings of the Design review of the first plan (DR1 to DR12
      - high
      - Every frequency bench holds ``start`` low through the operating point and releases it at a fixed time.
      - The pair, tune and hd3 benches, whose printed mode must be 1 in every run.
-     - open as ``glade:cell:vco``, ``vco:spec:pair_mismatch`` and ``glade:stretch:hd3``.
+     - open as ``glade:cell:vco``, ``vco:spec:pair_mismatch`` and ``glade:stretch:hd3``. The ring and power-up benches of the ring hold start low through the operating point and release it at a fixed time, and their mode is 1 in every run of ``signoff run signoff/prims.toml`` at 4343106 (rows ``ring_wavefronts`` and ``powerup_*``).
    * - DR20
      - The powerup bench had no line in the CI budget, and the tuning rows were never seen over mismatch. A 40-sample tune bench would cost about 267 CPU-minutes, more than twice what 2 cores give in 60 minutes.
      - high
      - The pair bench prints fmid and idd of each VCO in every sample, held to the limits in rows of the project. CI runs one powerup run of each stimulus at tt plus a fixed list of samples, within about 80 CPU-minutes.
      - The CI log with the time of each configuration.
-     - open as ``glade:cell:vco`` and ``vco:spec:pair_mismatch``.
+     - open as ``glade:cell:vco`` and ``vco:spec:pair_mismatch``. For the ring, CI runs the power-up benches at tt with two mismatch samples of every stimulus (16 runs, 306 CPU-s on the extracted ring against 8 CPU-minutes) and the ring bench at three corners (223 CPU-s), and prints the time of each configuration (doc/ring.md, Figures).
    * - DR21
      - Without counters the phase advance is read modulo 30 steps. At 980 MHz it is 29.4 steps, so 40 % of samples read 0, a whole cycle off, while the 1000 MHz row passes.
      - medium

@@ -9,7 +9,8 @@ folded ring power-up from a discharged ring, start released after a hold
 
 * the hold lasts two period bounds after the ramp, about four times the 15 stage delays that the
 * extracted ring needs to clear every wavefront at tt and vin = 1.0 V
-.param hold={2 * bound}
+.param hold_bounds=2
+.param hold={hold_bounds * bound}
 * held = 0 leaves start high from the beginning, which shows what the hold changes
 .param held=1
 .param release={held > 0.5 ? tramp + hold : 0}

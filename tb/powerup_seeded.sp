@@ -5,7 +5,8 @@ folded ring started from three wavefronts, start released after a hold
 .param r2=0.667k
 .param cphase=12f
 .param edge=50p
-.param hold={2 * bound}
+.param hold_bounds=2
+.param hold={hold_bounds * bound}
 * held = 0 leaves start high from the beginning, which shows what the hold changes
 .param held=1
 .param release={held > 0.5 ? hold : 0}

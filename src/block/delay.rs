@@ -322,6 +322,27 @@ fn contact_rows(height: Nm) -> Vec<Nm> {
     (0..count).map(|j| bottom + CONT_PITCH * j).collect()
 }
 
+/// The Activ and contacts of one column from `y0` up; returns the span of
+/// Metal1 that covers its contacts.
+fn contact_column(cell: &mut Cell, x: Nm, y0: Nm, height: Nm) -> (Nm, Nm) {
+    let cont_half = rules::CONT_SIZE.half().expect("even");
+    cell.add(
+        Layer::Activ,
+        Rect::new(x - COLUMN_HALF_WIDTH, y0, x + COLUMN_HALF_WIDTH, y0 + height),
+    );
+    let contacts: Vec<Rect> = contact_rows(height)
+        .into_iter()
+        .map(|y| Rect::new(x - cont_half, y0 + y, x + cont_half, y0 + y + rules::CONT_SIZE))
+        .collect();
+    for contact in &contacts {
+        cell.add(Layer::Cont, *contact);
+    }
+    (
+        contacts[0].y0 - rules::METAL1_ENDCAP_CONT,
+        contacts[contacts.len() - 1].y1 + rules::METAL1_ENDCAP_CONT,
+    )
+}
+
 fn via_stack_centre(params: &Params, pmos: bool, row: (Nm, Nm)) -> Nm {
     let heights = column_heights(&finger_widths(params, pmos));
     let height = heights[1];
@@ -422,20 +443,8 @@ fn draw_half(
         for (k, height) in heights.iter().copied().enumerate().chain(closing_column) {
             let x = column_x(k);
             let height = &height;
-            let (y0, y1) = align(*height);
-            cell.add(
-                Layer::Activ,
-                Rect::new(x - COLUMN_HALF_WIDTH, y0, x + COLUMN_HALF_WIDTH, y1),
-            );
-            let contacts: Vec<Rect> = contact_rows(*height)
-                .into_iter()
-                .map(|y| Rect::new(x - cont_half, y0 + y, x + cont_half, y0 + y + rules::CONT_SIZE))
-                .collect();
-            for contact in &contacts {
-                cell.add(Layer::Cont, *contact);
-            }
-            let low = contacts[0].y0 - rules::METAL1_ENDCAP_CONT;
-            let high = contacts[contacts.len() - 1].y1 + rules::METAL1_ENDCAP_CONT;
+            let (y0, _) = align(*height);
+            let (low, high) = contact_column(cell, x, y0, *height);
             if k % 2 == 0 {
                 // sources into ctrl or vdd
                 let strap = if pmos {
@@ -743,19 +752,7 @@ pub fn hold_layout(hold: &Hold, plan: &Plan) -> Library {
             cell.add(Layer::Activ, Rect::new(x0, top - finger, x1, top));
         }
         for &(k, x) in &columns {
-            cell.add(
-                Layer::Activ,
-                Rect::new(x - COLUMN_HALF_WIDTH, top - height, x + COLUMN_HALF_WIDTH, top),
-            );
-            let contacts: Vec<Rect> = contact_rows(height)
-                .into_iter()
-                .map(|y| Rect::new(x - cont_half, top - height + y, x + cont_half, top - height + y + rules::CONT_SIZE))
-                .collect();
-            for contact in &contacts {
-                cell.add(Layer::Cont, *contact);
-            }
-            let low = contacts[0].y0 - rules::METAL1_ENDCAP_CONT;
-            let high = contacts[contacts.len() - 1].y1 + rules::METAL1_ENDCAP_CONT;
+            let (low, high) = contact_column(&mut cell, x, top - height, height);
             if k % 2 == 0 {
                 cell.add_net(Layer::Metal1, Rect::new(x - cont_half, low, x + cont_half, plan.height), "vdd");
                 continue;

@@ -229,6 +229,17 @@ fn wire(cell: &mut Cell, net: &str, points: [Point; 6]) -> Rect {
     run
 }
 
+/// Via1 and Via2 stacked at `at` on a Metal2 landing long enough for M2.d.
+fn metal1_to_metal3(cell: &mut Cell, f: &Frame, at: Point, net: &str) {
+    cell.add(Layer::Via1, f.rect(via_at(at.x, at.y)));
+    cell.add_net(
+        Layer::Metal2,
+        f.rect(Rect::new(at.x - LANDING_HALF_LENGTH, at.y - WIRE_HALF, at.x + LANDING_HALF_LENGTH, at.y + WIRE_HALF)),
+        net,
+    );
+    cell.add(Layer::Via2, f.rect(via_at(at.x, at.y)));
+}
+
 struct Frame {
     transform: Transform,
 }
@@ -346,13 +357,7 @@ pub fn layout(params: &Params) -> Library {
                 f.rect(Rect::new(gate_x - Nm::nm(105), stack - WIRE_END, gate_x + Nm::nm(105), level + Nm::nm(105))),
                 "start",
             );
-            cell.add(Layer::Via1, f.rect(via_at(gate_x, stack)));
-            cell.add_net(
-                Layer::Metal2,
-                f.rect(Rect::new(gate_x - LANDING_HALF_LENGTH, stack - WIRE_HALF, gate_x + LANDING_HALF_LENGTH, stack + WIRE_HALF)),
-                "start",
-            );
-            cell.add(Layer::Via2, f.rect(via_at(gate_x, stack)));
+            metal1_to_metal3(&mut cell, f, Point::new(gate_x, stack), "start");
             cell.add_net(Layer::Metal3, f.rect(segment(Point::new(gate_x, stack), Point::new(gate_x, g.start))), "start");
             cell.add(Layer::Via2, f.rect(via_at(gate_x, g.start)));
         }
@@ -365,10 +370,7 @@ pub fn layout(params: &Params) -> Library {
             for (x_tie, pin, rail, net) in [(x_p, y_p, Nm::ZERO, "vss"), (x_n, y_n, height, "vdd")] {
                 cell.add(Layer::Via2, f.rect(via_at(x_tie, pin)));
                 cell.add_net(Layer::Metal3, f.rect(segment(Point::new(x_tie, pin), Point::new(x_tie, rail))), net);
-                let landing = Rect::new(x_tie - LANDING_HALF_LENGTH, rail - WIRE_HALF, x_tie + LANDING_HALF_LENGTH, rail + WIRE_HALF);
-                cell.add_net(Layer::Metal2, f.rect(landing), net);
-                cell.add(Layer::Via2, f.rect(via_at(x_tie, rail)));
-                cell.add(Layer::Via1, f.rect(via_at(x_tie, rail)));
+                metal1_to_metal3(&mut cell, f, Point::new(x_tie, rail), net);
             }
             if slot.index != 0 {
                 cell.add(Layer::Via3, f.rect(via_at(x_p, Nm::ZERO)));
@@ -483,13 +485,7 @@ pub fn layout(params: &Params) -> Library {
     let lower_x = pitch * ((k - 1) / 2) + w_d + hold_middle;
     let upper_x = pitch * ((k - 1) / 2).max(1) + w_d + hold_middle;
     for (f, x) in [(&lower, lower_x), (&upper, upper_x)] {
-        cell.add(Layer::Via1, f.rect(via_at(x, ctrl_y)));
-        cell.add_net(
-            Layer::Metal2,
-            f.rect(Rect::new(x - LANDING_HALF_LENGTH, ctrl_y - WIRE_HALF, x + LANDING_HALF_LENGTH, ctrl_y + WIRE_HALF)),
-            "ctrl",
-        );
-        cell.add(Layer::Via2, f.rect(via_at(x, ctrl_y)));
+        metal1_to_metal3(&mut cell, f, Point::new(x, ctrl_y), "ctrl");
         cell.add_net(
             Layer::Metal3,
             f.rect(Rect::new(x - WIRE_HALF, ctrl_y - LANDING_HALF_LENGTH, x + WIRE_HALF, ctrl_y + LANDING_HALF_LENGTH)),

@@ -38,6 +38,7 @@ The project needs these on the machine, and CI fails when one is missing:
 | `glade prim mirror --w 1 --l 0.5 --fingers 4 --dummies 1 [-o build/mirror]` | mirror |
 | `glade prim delay --wn 0.3 --wp 0.6 --wn-aux 0.15 --wp-aux 0.3 [--name delay_cell] [-o build/delay_cell]` | delay_cell (or the name given) |
 | `glade prim delay --wn 1.2 --wp 2.4 --wn-aux 0.6 --wp-aux 1.2 --name delay_cell_x4 [-o build/delay_cell_x4]` | delay_cell_x4 |
+| `glade prim ring --stages 15 --wn 0.3 --wp 0.6 --wn-aux 0.15 --wp-aux 0.3 [--name ring] [-o build/ring]` | ring, with its cells ring_delay and ring_hold |
 
 Lengths are in micrometres and must lie on the 5 nm grid, and counts are whole numbers. Each option may be given once. The values below are accepted, and every other value is refused.
 
@@ -63,10 +64,15 @@ Lengths are in micrometres and must lie on the 5 nm grid, and counts are whole n
 | `delay` | `--wn-aux` | 0.15 um up to `--wn` | 0.15 |
 | `delay` | `--wp-aux` | 0.15 um up to `--wp` | 0.3 |
 | `delay` | `--name` | a lower-case letter, then up to 31 lower-case letters, digits or `_`, but no kit device name | delay_cell |
+| `ring` | `--stages` | odd, 5 to 31 | 15 |
+| `ring` | `--wn`, `--wp`, `--wn-aux`, `--wp-aux` | as for `delay` | 0.3, 0.6, 0.15, 0.3 |
+| `ring` | `--name` | as for `delay`, up to 26 characters | ring |
 
 For `rpair`, `--fingers` is the finger count of each resistor and must be even, because the centroids of the two resistors meet at the row centre only for an even count, and `--dummies` dummy fingers stand at each end of the row. For `guard` the `--w` and `--h` options give the opening inside the ring's Activ. For `mos`, `--w` is the width of one finger and `--ng` the number of fingers. For `mirror`, `--fingers` is the finger count of each device and must be a multiple of 4, because fingers that share a drain go in pairs and the pairs go in the order ABBA. The inverter pair and the delay cell draw every device at a length of 0.13 um.
 
 The delay cell splits each of its widths into fingers of equal width on the grid, at most 1.2 um wide. The main NMOS and PMOS of a half share one finger count, and so do the auxiliary pair. The main and auxiliary fingers of a half must add up to an even count of at most 8, every main finger must be at least 0.3 um wide, and auxiliary fingers narrower than 0.3 um are only drawn as a single finger. The fewest fingers that meet these rules are drawn, and a set of widths that no count meets is refused (for example `--wn 1.205 --wp 1.2`, or `--wn 0.9 --wp 2.5`). `--name` names the cell, its subcircuit and its views, and with it the default output folder.
+
+The ring draws its delay cells from the same widths, under the name `NAME_delay`, and a hold cell `NAME_hold` beside each. An even `--stages` is refused, because an even ring closes crossed and may latch, until a bench shows that it cannot.
 
 `-o` (or `--out`) names the output folder, which is `build/` followed by the cell name unless given, and which is created when missing. Each cell is written as `NAME.spice`, `NAME.gds` and `NAME.lef` in that folder. All views are first written to hidden temporary files in the folder (`.NAME.gds.tmp-` followed by the process id), and each is renamed over its old version only when all are written. Other files and folders in the output folder are left as they are, so one folder can hold many cells (`-o build`). The output path must name a folder of its own, which excludes the empty path, a path whose last component is `.` or `..` (such as `./` or `out/..`), a file and a path under a file.
 
@@ -166,6 +172,18 @@ The widths are split into fingers as given under Commands, and `--name` lets two
 | ctrl | supply | Metal1 | bottom rail of the ring |
 | vss | ground | Metal1 | substrate and NMOS bodies, on the lower edge |
 
+### ring
+
+The folded ring of the VCO, N delay cells in two facing rows with a dummy at every row end, a hold cell beside every delay cell and a start input that leaves one wavefront in the loop. Every stage wire has the same drawn length, layers and Via2 cuts. The design, its benches, its figures and its power-up record are in doc/ring.md. The example ring of 15 stages is 90.625 um by 15.35 um (1391 um2).
+
+| port | direction | layer | meaning |
+| --- | --- | --- | --- |
+| p[0] to p[2N-1] | out | Metal2 | phases in the order of their rising edges; p[j] and p[j+N] are the outputs of stage j |
+| start | in | Metal2 | low holds the ring with one wavefront, high lets it run |
+| vdd | supply | Metal1 | 1.2 V, between the rows |
+| ctrl | supply | Metal4 | bottom rail of the delay cells |
+| vss | ground | Metal4 | substrate and NMOS bodies |
+
 ## Results
 
 The figures below come from `signoff run signoff/prims.toml` in `.ci/run` on a clean clone at 3afe6a5 unless a row names another run. All are on the extracted cells. The rows "before the redraw" hold the figures of the previous delay_cell layout, with inputs at the outer edges and mirrored halves, from the same run at 04d99a4.
@@ -220,12 +238,16 @@ Sizes other than the examples were drawn by `glade` and checked by `signoff run`
 
 The delay cell of `--wn 1.005 --wp 2 --wn-aux 0.295 --wp-aux 0.15`, which passed DRC and LVS before the redraw, is refused now. Its `--wp 2` needs two fingers, 1.005 um splits into no two fingers on the grid, and no larger even count of fingers works for all four widths.
 
+The ring's figures at three corners are in doc/ring.md (Figures), from `.ci/run` on a clean clone at 4343106. At tt it runs at 143.4 MHz on a 1.2 V ring voltage, 63.5 MHz on 0.9 V and 20.4 MHz on 0.7 V with 12 fF on every phase, with one wavefront after start in every run, and the largest phase-spacing error over the three corners and ring voltages is 1.26 % against the 2 % row. Every power-up run of the rows ends with one wavefront.
+
 | run | time |
 | --- | --- |
 | `glade prim rpair` with the example arguments (`/usr/bin/time` on the release build at 04d99a4) | under 10 ms |
 | `signoff run signoff/prims.toml`, whole, on 8 cores | 27 s (`.ci/run` on a clean clone at 3afe6a5, empty HOME) |
 | `signoff run signoff/prims.toml`, whole, on 2 cores | 67 s (`.ci/run` on a clean clone at 4a44f4c under `taskset -c 0,1`) |
 | `.ci/run`, whole | 95 s on 8 cores at 3afe6a5 and 178 s on 2 cores at 4a44f4c, building the crate and fetching its crates into an empty cargo cache |
+| `signoff run signoff/prims.toml`, whole, with the ring and its benches, on 8 cores | 90 s (`.ci/run` on a clean clone at 4343106) |
+| `.ci/run`, whole, with the ring, on 8 cores | 181 s at 4343106 |
 
 ## Tests
 
@@ -234,24 +256,30 @@ The delay cell of `--wn 1.005 --wp 2 --wn-aux 0.295 --wp-aux 0.15`, which passed
 | test | what it holds |
 | --- | --- |
 | tests/cli.rs, with the table tests/cases/refused_commands.txt | every refused command line exits with its code and one line and leaves every earlier file in the folder byte for byte, an accepted call leaves the files of other cells, and the help of every command shows its example |
-| tests/drawn_sizes.rs | for the 21 cells of tests/every_cell (the nine examples, other sizes of the cells above, a delay cell of 4.8 um on every device and a second rpair), every transistor finger is drawn at its schematic's gate length and width and every rppd body at its w and l, and every schematic port has exactly one pin in the GDS and one in the LEF |
+| tests/drawn_sizes.rs | for the 22 cells of tests/every_cell (the ten examples, the ring among them, other sizes of the cells above, a delay cell of 4.8 um on every device and a second rpair), every transistor finger is drawn at its schematic's gate length and width and every rppd body at its w and l, and every schematic port has exactly one pin in the GDS and one in the LEF |
 | tests/views.rs | the GDS and LEF read back, every label lies on the grid inside its pin, no instance carries m=, and the LEF obstructions or port metal cover every rppd body and channel while no obstruction covers a pin |
 | tests/cells.rs, tests/rpair_geometry.rs, tests/guard_ring.rs | symmetry, centroids, channel widths and closed guard rings |
 | tests/hierarchy.rs | a cell placed MXR90 inside a cell placed R270 and a second placement, against hand-worked rectangles: the instance's pin shapes, the bounding box, the LEF SIZE, PIN and OBS, the GDS references and the flattened shapes and labels, boundaries, and the refused ports, names and GDS references |
 | tests/delay_cell.rs | at 27 sizes of the delay cell, with one to four fingers an inverter: inputs and outputs on opposite edges of the boundary at the same tracks, the second half the first moved by half the width, width and height in whole 10 nm steps, outp and outn with the next cell's inputs carrying the same metal on Metal1, Metal2 and Metal3, and written and read-back 2 by 2 tiles of three sizes (the example, the 4x size and 2.4/4.8 um), whose rails, wells, implants and taps overlap exactly across every shared edge |
 | tests/symmetry.rs | rpair, mirror and inverter_pair mirror onto themselves to the nanometre on Activ, GatPoly, Cont and PolyRes about their axes, except the gate contacts of a mirror whose gate exceeds its contact by an odd number of grid steps, which sit exactly one step off |
+| tests/ring.rs | rings of 5, 15 and 31 stages and of the 4x size, read back from their GDS: every stage wire's segments add up to the one drawn length with four Via2 cuts (and one wire of the 5-stage ring against a count by hand), every row starts and ends with a dummy whose inputs are tied to vss and vdd, the upper row holds the padding dummy, slots sit one pitch apart and the upper row half a pitch off, and the schematic's ports, phases, loop and start gates; each check also fails on a planted copy (a longer wire, a missing cut, a missing end dummy, open inputs, a shifted row, a moved start gate, a swapped phase) |
+| tests/test_ring_wires.py | the stage wire check (scripts/ring_wires.py) on synthetic rings and planted netlists: a spread just past and just under 2 %, the largest and least net first and last, a wire one grid step longer, a missing end dummy, a missing cut, and missing, garbled and incomplete inputs |
 | tests/test_*.py | the hand calculations, the rpair hand check, the mode finder and its sign-off figures, the phase spacing of the ring and the review table |
 
 ## Open items
 
 `signoff run signoff/prims.toml` ends in SIGNOFF OPEN, not PASS. Its lvs refuses guard_p and guard_n because these cells hold no device, only taps, which the analog lvs counts as wires. The row `prims:lvs:guard_*` in `signoff/pending` keeps them open as a fault of the tool, and the tests `guard_p_is_one_closed_ring_on_vss` and `guard_n_is_one_closed_ring_on_vdd` (tests/guard_ring.rs) stand in. They check that the Activ, the Metal1 and, for guard_n, the NWell of the ring each close around the opening, that the implant or well covers the tap, that every side holds contacts and that the port's label sits on the ring metal. Every other open item of the release is listed in `signoff/pending`, and the rules that the VCO must meet beyond its rows are in doc/vco.md.
 
-Three test cases fail and are kept as listed misses that do not fail CI:
+`make wires` runs the stage wire check in CI. Its extracted part does not meet the 2 % limit on the example ring (10.50 % at 4343106) and stays open as `glade:check:wire_lengths:extracted` in signoff/pending, with the reasons in doc/ring.md (Stage wire check). `make wires` fails if the spread is met while the row stands, and fails on a drawn fault or an input it cannot read in every case.
+
+Five test cases fail and are kept as listed misses that do not fail CI:
 
 | test | what fails |
 | --- | --- |
 | `test_unequal_fronts_frequency` (tests/test_powerup_mode.py, strict xfail) | the mode finder's frequency with unequally spaced wavefronts (doc/vco.md, Mode finder) |
 | `earlier_delay_sizes_are_drawn` (tests/cli.rs, ignored) | the delay cell of `--wn 1.005 --wp 2 --wn-aux 0.295 --wp-aux 0.15`, which passed DRC and LVS before the split into fingers and is refused since |
 | `earlier_delay_limit_is_accepted` (tests/cli.rs, ignored) | the former upper limit `--wn 3 --wp 0.3 --wn-aux 3 --wp-aux 0.15`, refused since the main NMOS and PMOS share one finger count |
+| `test_a_wire_of_equal_area_on_other_layers_fails` (tests/test_ring_wires.py, strict xfail) | the drawn check sums the length over all metals, so a wire that trades Metal3 for an equal area of wider Metal2 passes it |
+| `test_an_end_cell_with_open_inputs_fails` (tests/test_ring_wires.py, strict xfail) | the drawn check takes an end cell whose inputs reach no stage net for a dummy without following its ties; tests/ring.rs does follow them |
 
 The review table of the design review, with the state of every finding in this repository, is doc/design_review.rst.

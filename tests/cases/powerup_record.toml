@@ -1,7 +1,8 @@
 # scratch configuration for the power-up record of the ring, outside CI,
 # after make cells and signoff run signoff/prims.toml:
-#   signoff sim tests/cases/powerup_record.toml powerup --corner tt --samples 40 --at tramp=100p --at vin=1.0 --at held=1,0
-#   signoff sim tests/cases/powerup_record.toml powerup_seeded --corner ss_cold_low --samples 40 --at vin=1.0 --at held=1,0
+#   signoff sim tests/cases/powerup_record.toml powerup --corner tt --samples 40 --at tramp=100p,1n,10n --at vin=0.6,1.0 --at held=1,0 -j 5
+#   signoff sim tests/cases/powerup_record.toml powerup_seeded --corner ss_cold_low --samples 40 --at vin=1.0 --at held=1,0 -j 2
+#   signoff sim tests/cases/powerup_record.toml powerup_seeded --corner ss_cold_low --at vin=1.0 --at hold_bounds=0.01,0.02,0.05,0.1,0.2,0.5,1
 kind = "analog"
 kit = "ihp-sg13g2"
 

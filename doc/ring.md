@@ -113,4 +113,32 @@ Some of the layouts tried on the way, each extracted with `signoff extract` on a
 
 ## Power-up record
 
-POWERUP
+The record ran outside CI on the extracted ring of af37216's layout (its geometry is that of 4343106), through tests/cases/powerup_record.toml, which adds the corner ss_cold_low (ss, -40 C, 1.14 V, high resistance and capacitance) to the configured ones. `held = 0` leaves start high from the beginning, which shows what the hold changes.
+
+### Hold at the slowest point
+
+At ss, -40 C, 1.14 V and vin = 1.0 V the ring is slowest. There the seeded three-wavefront start was run without mismatch for holds of 0.01 to 1 period bounds, the bound being 34.35 ns at that point (`signoff sim tests/cases/powerup_record.toml powerup_seeded --corner ss_cold_low --at vin=1.0 --at hold_bounds=0.01,0.02,0.05,0.1,0.2,0.5,1`, and `--at hold_bounds=0.25,0.3,0.35,0.4,0.45`).
+
+| hold | wavefronts at the end |
+| --- | --- |
+| 0.34 ns to 10.3 ns (0.01 to 0.3 bounds) | 3, at 59.4 MHz |
+| 12.0 ns (0.35 bounds) | no reading: the run, sized from the still-trapped coarse run, ended after one crossing |
+| 13.7 ns to 34.4 ns (0.4 to 1 bound) | 1, at 21.52 MHz |
+
+Over the 40 mismatch samples below, the lowest frequency there is f = 20.56 MHz, so 0.47/f is 22.9 ns. The ring needed between 10.3 and 13.7 ns, 0.45 to 0.6 times 0.47/f. The benches hold start for two period bounds after the supply is up, 68.7 ns at this point, which is 3.0 times 0.47/f. **Start must stay low for at least 3 x 0.47/f after the supply is up, f being the lowest frequency at which the ring is started.**
+
+### Mismatch samples
+
+| stimulus | corner, vin | samples | with the hold | start high from the beginning |
+| --- | --- | --- | --- | --- |
+| three wavefronts seeded | ss, -40 C, 1.14 V, 1.0 V | 40 | 40 end with one wavefront, 20.56 to 22.18 MHz | 40 stay in the third-harmonic mode, 56.4 to 62.2 MHz |
+| supply ramp of 100 ps | tt, 0.6 V | 40 | 40 end with one wavefront | 33 one, 7 in the third-harmonic mode |
+| supply ramp of 100 ps | tt, 1.0 V | 40 | 40 | 35 one, 4 third-harmonic, 1 unread |
+| supply ramp of 1 ns | tt, 0.6 V | 40 | 40 | 35 one, 5 third-harmonic |
+| supply ramp of 1 ns | tt, 1.0 V | 40 | 40 | 36 one, 4 third-harmonic |
+| supply ramp of 10 ns | tt, 0.6 V | 40 | 40 | 32 one, 6 third-harmonic, 2 unread |
+| supply ramp of 10 ns | tt, 1.0 V | 40 | 40 | 31 one, 8 third-harmonic, 1 unread |
+
+With the hold every ramp run settled at 80.2 to 83.0 MHz for vin = 0.6 V and 50.0 to 52.3 MHz for vin = 1.0 V. With start high from the beginning 10 % to 20 % of the samples powered up in the third-harmonic mode, as the bare ring of the earlier schematic study did (4 of 24, VCO document, Power-up study), and were still in it at the end of the run. An unread run is one whose mode finder found only two rising crossings in the last half, because its length was sized from a coarse run that had not settled. It counts as neither one nor three wavefronts.
+
+Each row came from `signoff sim tests/cases/powerup_record.toml BENCH --corner CORNER --samples 40 --at ... --at held=1,0` (the commands stand at the head of the configuration), with samples 1 to 40 of its fixed mismatch seeds.

@@ -120,7 +120,7 @@ The table holds the findings of the Design review of the first plan (DR1 to DR12
      - high
      - The start input, whose held stage puts a full-swing wavefront into the ring on release, and the headroom rule of DR1.
      - The tune bench entering vin = 1.0 V from power-up at every corner, and the powerup bench at the slowest crossing.
-     - open as ``glade:cell:vco`` and ``glade:crossings:vco``. The ring has the start input. At ss, -40 C, 1.14 V and vin = 1.0 V the seeded three-wavefront start of the extracted ring ended with one wavefront in 40 of 40 mismatch samples with the benches' hold, and stayed in the third-harmonic mode in 40 of 40 with start high from the beginning (doc/ring.md, Power-up record, outside CI at af37216). The VCO is not built.
+     - open as ``glade:cell:vco`` and ``glade:crossings:vco``. The ring has the start input. At ss, -40 C, 1.14 V and vin = 1.0 V the seeded three-wavefront start of the extracted ring ended with one wavefront in 40 of 40 mismatch samples with the benches' hold, and stayed in the third-harmonic mode in 40 of 40 with start high from the beginning (doc/ring.md, Power-up record, outside CI on the ring of 4343106). The VCO is not built.
    * - DR19
      - A kick on one stage excites every ring mode, and when a 2 mV kick has grown to 0.6 V the third harmonic is still about 0.44 of the fundamental, so mismatch picks the mode. At a 1 % trap rate the 86 ring starts of the pair bench in CI would void a run with a high probability.
      - high
@@ -144,7 +144,7 @@ The table holds the findings of the Design review of the first plan (DR1 to DR12
      - medium
      - The three cases are added to the crossings, and the datasheet states the start hold as a multiple of 0.47/f at the lowest frequency.
      - The crossing runs, recorded in the datasheets.
-     - open as ``glade:crossings:vco``, ``glade:crossings:samp`` and ``glade:datasheet:vco``. For the ring, the seeded power-up ran at ss, -40 C, 1.14 V and vin = 1.0 V with 40 mismatch samples, and the hold was found there: the ring needed 10.3 to 13.7 ns without mismatch, its lowest frequency over the samples is 20.56 MHz (0.47/f = 22.9 ns), and the ring's document states the hold as at least 3 x 0.47/f, which the benches use (doc/ring.md, Power-up record, outside CI at af37216).
+     - open as ``glade:crossings:vco``, ``glade:crossings:samp`` and ``glade:datasheet:vco``. For the ring, the seeded power-up ran at ss, -40 C, 1.14 V and vin = 1.0 V with 40 mismatch samples, and the hold was found there: the ring needed 10.3 to 13.7 ns without mismatch, its lowest frequency over the samples is 20.56 MHz (0.47/f = 22.9 ns), and the ring's document states the hold as at least 3 x 0.47/f, which the benches use (doc/ring.md, Power-up record, outside CI on the ring of 4343106).
    * - DR23
      - scripts/rpair_hand_check.py printed PASS for ``ra_ohm=796.71875, rb_ohm=nan``, because the largest absolute deviation never picks a NaN, and for a line that named ra_ohm twice.
      - medium

@@ -113,7 +113,7 @@ Some of the layouts tried on the way, each extracted with `signoff extract` on a
 
 ## Power-up record
 
-The record ran outside CI on the extracted ring of af37216's layout (its geometry is that of 4343106), through tests/cases/powerup_record.toml, which adds the corner ss_cold_low (ss, -40 C, 1.14 V, high resistance and capacitance) to the configured ones. `held = 0` leaves start high from the beginning, which shows what the hold changes.
+The record ran outside CI on the extracted ring of 4343106, with the decks of af37216 (of f8c07d2 for the ramps, which write the same hold without its hold_bounds parameter), through tests/cases/powerup_record.toml, which adds the corner ss_cold_low (ss, -40 C, 1.14 V, high resistance and capacitance) to the configured ones. `held = 0` leaves start high from the beginning, which shows what the hold changes.
 
 ### Hold at the slowest point
 

@@ -77,13 +77,13 @@ In the power-up rows, at tt with two mismatch samples, every run ended with one 
 | powerup | tt, 2 samples, 3 ramps and 2 inputs | 224 s |
 | powerup_seeded | tt, 2 samples, 2 inputs | 82 s |
 
-With the delay and rpair benches (108 s) the primitives and the ring take about 5.5 CPU-minutes against the 7 that the plan gives them, and the power-up benches 5.1 against 8. CI prints the time of each configuration.
+With the delay and rpair benches (108 s) the primitives and the ring took about 5.5 CPU-minutes at b0a0cb4 against the 7 that the plan gives them, and the power-up benches 5.1 against 8. These times were taken before the dummies' ties changed, which shortens no run. CI prints the time of each configuration.
 
 ## Stage wire check
 
 `scripts/ring_wires.py` holds the ring to equal stage wires. `make wires` runs it on the drawn ring and on the netlist that the signoff run extracts (build/signoff/prims/netlists/ring.spice).
 
-The drawn check finds every stage net by its p[j] label, follows it through the top cell's own Metal2, Via2 and Metal3 shapes and measures the union area of each metal divided by the wire width. It fails when two nets differ by a grid step or more in that length, in the layers they use or in their number of cuts, and when a row does not start and end with a dummy. At 4343106 every one of the 30 nets measures 12.720 um, the 11.27 um between pin and via centres plus the ends of five segments, with four Via2 cuts each. tests/ring.rs compares one wire of the 5-stage ring with a count of its drawn coordinates by hand (0 + 4325 + 2270 + 4325 + 350 = 11270 nm), and rings of 5, 15 and 31 stages and the 4x size passed the drawn check outside CI.
+The drawn check finds every stage net by its p[j] label, follows it through the top cell's own Metal2, Via2 and Metal3 shapes and measures the union area of each metal divided by the wire width. It fails when two nets differ by a grid step or more in that length, in the layers they use or in their number of cuts, and when a row does not start and end with a dummy. At 4343106 every one of the 30 nets measures 12.720 um, the 11.27 um between pin and via centres plus the ends of five segments, with four Via2 cuts each. tests/ring.rs compares one wire of the 5-stage ring with a count of its drawn coordinates by hand (0 + 4325 + 2270 + 4325 + 350 = 11270 nm), and rings of 5, 15 and 31 stages and the 4x size passed the drawn check, DRC, LVS and LEF outside CI at c8b3e5a, before the dummies' ties changed.
 
 The extracted check adds up every capacitance that touches each stage net and fails when the largest exceeds the least by more than 2 %. The example ring does not meet it. At 4343106 the nets spread by 10.50 %:
 

@@ -13,11 +13,11 @@ pub const MAX_STAGES: i64 = 31;
 /// Room for the suffixes of the two child cells.
 pub const MAX_NAME_LENGTH: usize = delay::MAX_NAME_LENGTH - 6;
 
-/// Space between neighbouring cells of a row. It holds four Via2 stubs of
-/// one stage wire, and keeps the fold's outn extension M2.b from the end
+/// Space between neighbouring cells of a row. It holds the four stubs of a
+/// stage's two wires, and keeps the fold's outn step M2.b from the end
 /// dummy's inn pin.
 pub const GAP: Nm = Nm::nm(2620);
-/// Offset of the outn stub from the outp stub along a wire's ends.
+/// Pitch of Metal2 and Metal3 tracks.
 const STUB_PITCH: Nm = Nm::nm(410);
 /// Offset of every wire's outn stub from its outp stub, as between the
 /// tracks, so that the two wires of a stage couple alike in every wire.
@@ -156,7 +156,7 @@ pub struct Geometry {
     /// Height of the upper row's origin after its 180 degree turn.
     pub top: Nm,
     /// Channel tracks of the fold's and the return's outp and outn legs,
-    /// as far apart as the channel allows.
+    /// one track pitch either side of the channel's middle.
     pub channel: [Nm; 2],
     /// Track of start below the lower row, in each row's own frame.
     pub start: Nm,

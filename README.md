@@ -247,7 +247,8 @@ The ring's figures at three corners are in doc/ring.md (Figures), from `.ci/run`
 | `signoff run signoff/prims.toml`, whole, on 2 cores | 67 s (`.ci/run` on a clean clone at 4a44f4c under `taskset -c 0,1`) |
 | `.ci/run`, whole | 95 s on 8 cores at 3afe6a5 and 178 s on 2 cores at 4a44f4c, building the crate and fetching its crates into an empty cargo cache |
 | `signoff run signoff/prims.toml`, whole, with the ring and its benches, on 8 cores | 90 s (`.ci/run` on a clean clone at 4343106) |
-| `.ci/run`, whole, with the ring, on 8 cores | 181 s at 4343106 |
+| `signoff run signoff/prims.toml`, whole, with the ring and its benches, on 2 cores | 381 s (`.ci/run` on a clean clone at 094dab5 under `taskset -c 0,1`, empty HOME) |
+| `.ci/run`, whole, with the ring | 181 s on 8 cores at 4343106, and 559 s on 2 cores at 094dab5 |
 
 ## Tests
 

@@ -26,4 +26,4 @@ The same check with 600 and 1200 steps failed at ff and 0.7 V, where the frequen
 
 `signoff sim CONFIG powerup powerup_seeded -j 3 --corner tt --samples 2 --at steps=600,1200` moved the frequency of the mode finder by 0.022 % to 0.026 % in every run, for both samples, every ramp, the seeded start and both inputs. Every one of the 32 runs ended with one wavefront.
 
-The checks were not run again after the dummies' ties changed (da38210). The ring bench drives ctrl from an ideal source, and its frequencies in `signoff run signoff/prims.toml` at 4343106 lie within 0.02 % of the 900-step column above.
+The checks were not run again after the dummies' ties changed (da38210). The ring bench drives ctrl from an ideal source, and its frequencies in `signoff run signoff/prims.toml` at 4343106 lie within 0.03 % of the 900-step column above.

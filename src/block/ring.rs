@@ -104,6 +104,11 @@ impl Params {
         }
     }
 
+    /// The phases that drive stage `s`, from the stage before it.
+    pub fn inputs(&self, s: usize) -> (String, String) {
+        self.outputs((s + self.stages - 1) % self.stages)
+    }
+
     /// The hold gates of stage `s`: outp(N-1) and outn(0) are held high
     /// while start is low, which leaves one wavefront in the loop.
     pub fn hold_gates(&self, s: usize) -> (&'static str, &'static str) {
@@ -151,8 +156,6 @@ pub struct Geometry {
     /// Delay cell and hold cell side by side.
     pub width: Nm,
     pub pitch: Nm,
-    /// The upper row's vdd rail is this far above the lower row's.
-    pub rows: Nm,
     /// Height of the upper row's origin after its 180 degree turn.
     pub top: Nm,
     /// Channel tracks of the fold's and the return's outp and outn legs,
@@ -184,7 +187,6 @@ pub fn geometry(params: &Params) -> Geometry {
         plan: plan.clone(),
         width,
         pitch,
-        rows: top - plan.height * 2,
         top,
         channel,
         start: -Nm::nm(2000),
@@ -262,7 +264,7 @@ pub fn schematic(params: &Params) -> Subckt {
     let mut subckt = Subckt::new(&params.name, &port_refs);
     let n = params.stages;
     for s in 0..n {
-        let (inp, inn) = params.outputs((s + n - 1) % n);
+        let (inp, inn) = params.inputs(s);
         let (outp, outn) = params.outputs(s);
         subckt.add_subckt(&format!("S{s}"), delay.clone(), &[&inp, &inn, &outp, &outn, "vdd", "ctrl", "vss"]);
         let (gp, gn) = params.hold_gates(s);
@@ -324,7 +326,7 @@ pub fn layout(params: &Params) -> Library {
         place(&mut cell, &format!("xh{tag}"), &hold_cell, x + w_d);
         let (inp, inn, outp, outn, gp, gn) = match slot.role {
             Role::Stage(s) => {
-                let (inp, inn) = params.outputs((s + n - 1) % n);
+                let (inp, inn) = params.inputs(s);
                 let (outp, outn) = params.outputs(s);
                 let (gp, gn) = params.hold_gates(s);
                 (inp, inn, outp, outn, gp, gn)
@@ -397,32 +399,31 @@ pub fn layout(params: &Params) -> Library {
     // stage wires inside a row: U shapes below the row, in its own frame
     let depth = g.depth;
     let mut runs: Vec<(String, Rect)> = Vec::new();
-    for upper_row in [false, true] {
-        let f = frame(upper_row);
-        let stage_slots: Vec<i64> = if upper_row { (1..k).collect() } else { (0..k).collect() };
-        for pair in stage_slots.windows(2) {
-            let s = match slots(params).iter().find(|slot| slot.upper == upper_row && slot.index == pair[0]) {
-                Some(Slot { role: Role::Stage(s), .. }) => *s,
-                _ => unreachable!("stage slots hold stages"),
-            };
-            let (outp, outn) = params.outputs(s);
-            let e = pitch * pair[0] + g.width;
-            let e2 = e + GAP;
-            let p = |x: Nm, y: Nm| f.point(x, y);
-            let run_p = wire(&mut cell, &outp, [
-                p(e, y_p), p(e, y_p), p(e, y_p - depth), p(e2 - inset, y_p - depth), p(e2 - inset, y_p), p(e2, y_p),
-            ]);
-            let run_n = wire(&mut cell, &outn, [
-                p(e, y_n),
-                p(e + PAIR, y_n),
-                p(e + PAIR, y_n - depth),
-                p(e2 - inset - PAIR, y_n - depth),
-                p(e2 - inset - PAIR, y_n),
-                p(e2, y_n),
-            ]);
-            runs.push((outp, run_p));
-            runs.push((outn, run_n));
+    for pair in slots(params).windows(2) {
+        let [Slot { upper, index, role: Role::Stage(s) }, next] = pair else {
+            continue;
+        };
+        if next.upper != *upper || next.role == Role::Dummy {
+            continue;
         }
+        let (f, s) = (frame(*upper), *s);
+        let (outp, outn) = params.outputs(s);
+        let e = pitch * *index + g.width;
+        let e2 = e + GAP;
+        let p = |x: Nm, y: Nm| f.point(x, y);
+        let run_p = wire(&mut cell, &outp, [
+            p(e, y_p), p(e, y_p), p(e, y_p - depth), p(e2 - inset, y_p - depth), p(e2 - inset, y_p), p(e2, y_p),
+        ]);
+        let run_n = wire(&mut cell, &outn, [
+            p(e, y_n),
+            p(e + PAIR, y_n),
+            p(e + PAIR, y_n - depth),
+            p(e2 - inset - PAIR, y_n - depth),
+            p(e2 - inset - PAIR, y_n),
+            p(e2, y_n),
+        ]);
+        runs.push((outp, run_p));
+        runs.push((outn, run_n));
     }
 
     // the fold, from the lower row's last stage to the upper row's first,

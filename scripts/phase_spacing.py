@@ -8,6 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import mode  # noqa: E402
+import record  # noqa: E402
 
 
 def crossings(time, signal, level):
@@ -53,18 +54,18 @@ def spacing(time, phases, window_fraction=1 / 3):
 
 def main():
     parser = argparse.ArgumentParser(prog="phase_spacing.py")
-    parser.add_argument("--window", type=mode.fraction, default=1 / 3, help="last fraction of the run measured")
+    parser.add_argument("--window", type=record.fraction, default=1 / 3, help="last fraction of the run measured")
     parser.add_argument("record", nargs="?", help="default: $SIGNOFF_DIR/phases.dat")
     options = parser.parse_args()
 
     try:
-        path = mode.record_of(options.record)
+        path = record.record_of(options.record)
     except ValueError as error:
         print(f"phase_spacing.py: {error}", file=sys.stderr)
         return 1
 
     try:
-        time, phases = mode.load(path)
+        time, phases = record.load(path, mode.PHASE_NAMES)
         figure = spacing(time, phases, options.window)
     except OSError as error:
         print(f"phase_spacing.py: {path}: {error.strerror or error}", file=sys.stderr)

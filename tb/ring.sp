@@ -83,6 +83,7 @@ let f_mhz = counted / (t_last - t_first) / 1e6
 let idd_ua = -i_vdd * 1e6
 print f_mhz
 print idd_ua
+print f_mhz > meas_f_mhz.txt
 wrdata phases.dat v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8) v(p9) v(p10) v(p11) v(p12) v(p13) v(p14) v(p15) v(p16) v(p17) v(p18) v(p19) v(p20) v(p21) v(p22) v(p23) v(p24) v(p25) v(p26) v(p27) v(p28) v(p29)
 .endc
 

@@ -7,6 +7,7 @@ pub mod netlist;
 pub mod output;
 pub mod pdk;
 pub mod prim;
+pub mod sizing;
 pub mod units;
 
 use std::fmt;

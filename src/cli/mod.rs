@@ -6,6 +6,7 @@ use crate::output::{self, Views};
 use crate::pdk::Device;
 use crate::prim::mos::Mos;
 use crate::prim::{guard, inverter_pair, mirror, rpair};
+use crate::sizing::{self, Cause, Ring};
 use crate::units::Nm;
 use crate::{input, Error};
 use clap::error::ErrorKind;
@@ -13,8 +14,8 @@ use clap::{Arg, ArgMatches, Command};
 use std::ffi::OsString;
 use std::path::{Path, PathBuf};
 
-/// The example commands of the README, by primitive.
-const EXAMPLES: [(&str, &[&str]); 7] = [
+/// The example commands of the README, by primitive, and of size.
+const EXAMPLES: [(&str, &[&str]); 8] = [
     (
         "rpair",
         &["glade prim rpair --dev rppd --w 0.5 --l 6 --fingers 4 --dummies 1 -o build/rpair"],
@@ -49,12 +50,13 @@ const EXAMPLES: [(&str, &[&str]); 7] = [
         "ring",
         &["glade prim ring --stages 15 --wn 0.3 --wp 0.6 --wn-aux 0.15 --wp-aux 0.3 [--name ring] [-o build/ring]"],
     ),
+    ("size", &["glade size --noise 5n --fmid 200M"]),
 ];
 
-fn examples(name: Option<&str>) -> String {
+fn examples(wanted: impl Fn(&str) -> bool) -> String {
     let lines: Vec<String> = EXAMPLES
         .iter()
-        .filter(|(command, _)| name.is_none_or(|n| n == *command))
+        .filter(|(command, _)| wanted(command))
         .flat_map(|(_, lines)| lines.iter().map(|line| format!("  {line}")))
         .collect();
     let heading = if lines.len() == 1 {
@@ -92,10 +94,19 @@ fn out(default: &str) -> Arg {
         .help(format!("output folder [default: {default}]"))
 }
 
+fn quantity(name: &'static str, unit: &'static str, help: &'static str) -> Arg {
+    Arg::new(name)
+        .long(name)
+        .value_name(unit)
+        .required(true)
+        .allow_hyphen_values(true)
+        .help(help)
+}
+
 fn primitive(name: &'static str, about: &'static str) -> Command {
     Command::new(name)
         .about(about)
-        .after_help(examples(Some(name)))
+        .after_help(examples(|command| command == name))
 }
 
 pub fn command() -> Command {
@@ -206,13 +217,26 @@ pub fn command() -> Command {
     let prim = Command::new("prim")
         .about("Draw one primitive cell and write its SPICE, GDS and LEF views")
         .subcommand_required(true)
-        .after_help(examples(None))
+        .after_help(examples(|command| command != "size"))
         .subcommands([rpair, guard, mos, inverter_pair, mirror, delay, ring]);
+    let size = Command::new("size")
+        .about("Input resistors and ring stages of the VCO for a noise target and an fmid")
+        .after_help(examples(|command| command == "size"))
+        .arg(quantity(
+            "noise",
+            "V/sqrt(Hz)",
+            "input-referred thermal noise of R1 and R2 at 27 C, with an optional SI suffix",
+        ))
+        .arg(quantity(
+            "fmid",
+            "Hz",
+            "ring frequency at vin = 0.6 V, with an optional SI suffix",
+        ));
     Command::new("glade")
         .about("Analog layout cells for IHP SG13G2")
         .subcommand_required(true)
-        .after_help(examples(None))
-        .subcommand(prim)
+        .after_help(examples(|_| true))
+        .subcommands([prim, size])
 }
 
 /// Runs one command line, without the program name. Help text comes back
@@ -229,8 +253,10 @@ where
         Ok(matches) => matches,
         Err(error) => return clap_error(&error, &args),
     };
-    let Some(("prim", prim)) = matches.subcommand() else {
-        unreachable!("clap requires a subcommand")
+    let prim = match matches.subcommand() {
+        Some(("prim", prim)) => prim,
+        Some(("size", matches)) => return size(matches),
+        _ => unreachable!("clap requires a subcommand"),
     };
     let (name, matches) = prim.subcommand().expect("clap requires a primitive");
     let options = Options {
@@ -491,6 +517,31 @@ fn prim_ring(options: &Options) -> Result<String, Error> {
         .map_err(|e| options.refused(e))?;
     let out = options.out(&format!("build/{}", params.name));
     write_one(&out, &ring::layout(&params), &ring::schematic(&params))
+}
+
+fn size(matches: &ArgMatches) -> Result<String, Error> {
+    let options = Options {
+        command: "size".to_string(),
+        matches,
+        fields: &[],
+    };
+    let quantity = |key: &str| {
+        sizing::parse_si(&options.text(key)).map_err(|e| options.refusal(key, e))
+    };
+    let noise = quantity("noise")?;
+    let fmid = quantity("fmid")?;
+
+    let ring = Ring::study().map_err(|e| Error::Failed(format!("size: {e}")))?;
+    match sizing::size(ring, noise, fmid) {
+        Ok(sizing) => Ok(sizing.to_string()),
+        Err(refusal) => {
+            let key = match refusal.cause() {
+                Cause::Noise => "noise",
+                Cause::Fmid => "fmid",
+            };
+            Err(options.refusal(key, refusal))
+        }
+    }
 }
 
 #[cfg(test)]

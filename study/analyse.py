@@ -88,7 +88,7 @@ def select(runs, bench=None, corner=None, **params):
             continue
         if corner is not None and run.corner != corner:
             continue
-        if any(abs(run.params.get(name, math.nan) - value) > SAME for name, value in params.items()):
+        if not all(abs(run.params.get(name, math.nan) - value) < SAME for name, value in params.items()):
             continue
         chosen.append(run)
     return chosen

@@ -68,9 +68,9 @@ def sized(noise, fmid):
 
 def resistor(name, first, second, fingers, joined):
     """SPICE lines of a resistor of whole unit fingers, each its own rppd."""
-    count = int(fingers)
-    if count < 1 or str(count) != fingers:
+    if not re.fullmatch(r"[1-9][0-9]*", fingers):
         raise Refusal(f"{name} has {fingers!r} fingers")
+    count = int(fingers)
     if joined == "parallel":
         return [f"x{name}_{k} {first} {second} 0 rppd w=1u l=8u" for k in range(1, count + 1)]
     if joined == "series":

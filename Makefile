@@ -5,7 +5,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 RING_STAGES := 15
 CORES := $(shell nproc)
-CELLS := rpair guard_p guard_n lv_nmos lv_pmos inverter_pair mirror delay_cell delay_cell_x4 ring
+CELLS := rpair guard_p guard_n lv_nmos lv_pmos inverter_pair mirror delay_cell delay_cell_x4 ring vco_ring
 
 .PHONY: all cells glade views test check signoff sign-off drc lvs pex figures wires pending clean
 
@@ -25,6 +25,7 @@ cells: glade
 	$(GLADE) prim delay --wn 0.3 --wp 0.6 --wn-aux 0.15 --wp-aux 0.3 -o build/delay_cell
 	$(GLADE) prim delay --wn 1.2 --wp 2.4 --wn-aux 0.6 --wp-aux 1.2 --name delay_cell_x4 -o build/delay_cell_x4
 	$(GLADE) prim ring --stages 15 --wn 0.3 --wp 0.6 --wn-aux 0.15 --wp-aux 0.3 -o build/ring
+	$(GLADE) prim ring --stages 15 --wn 2.4 --wp 4.8 --wn-aux 1.2 --wp-aux 2.4 --name vco_ring -o build/vco_ring
 
 # the committed SPICE and LEF views, which signoff compares with fresh builds
 views: cells
@@ -82,3 +83,5 @@ check: test
 
 clean:
 	rm -rf build
+
+include study/study.mk

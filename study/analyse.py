@@ -107,14 +107,17 @@ def curve(runs, variable, figure, levels):
     return np.array(points)
 
 
-def tuning(runs):
-    """Nine- and seventeen-point figures of one corner's tuning curve, or None when the ring stops."""
-    seventeen = curve(runs, "vin", "f_mhz", SEVENTEEN)
-    if seventeen is None:
+def tuning(runs, seventeen=True):
+    """Nine-point figures of one corner's tuning curve, with the seventeen-point INL where the runs hold
+    those levels, or None when the ring stops or a level is missing."""
+    levels = SEVENTEEN if seventeen else NINE
+    points = curve(runs, "vin", "f_mhz", levels)
+    if points is None:
         return None
-    nine = np.array([seventeen[SEVENTEEN.index(level)] for level in NINE])
+    nine = np.array([points[levels.index(level)] for level in NINE])
     result = inl.fit(NINE, nine)
-    result["inl17_pct"] = inl.fit(SEVENTEEN, seventeen)["inl_pct"]
+    if seventeen:
+        result["inl17_pct"] = inl.fit(SEVENTEEN, points)["inl_pct"]
     return result
 
 
@@ -148,7 +151,8 @@ def pick(table):
 
 
 def quadratic(x, y):
-    """Second-order fit, and its bow: the largest gap between the parabola and its chord, in % of the span."""
+    """Second-order fit and its bow, c2 (x1 - x0)^2 / 4 in % of the span: how far the chord lies above the
+    parabola at the middle of the range, positive for an upward curvature and negative for a downward one."""
     x = np.asarray(x, dtype=float)
     y = np.asarray(y, dtype=float)
     c2, c1, c0 = np.polyfit(x, y, 2)
@@ -156,3 +160,147 @@ def quadratic(x, y):
     bow = c2 * (x[-1] - x[0]) ** 2 / 4
     return {"c0": c0, "c1": c1, "c2": c2, "bow_pct": 100 * bow / span,
             "residual_pct": 100 * np.abs(np.polyval([c2, c1, c0], x) - y).max() / span}
+
+
+BOLTZMANN = 1.380649e-23
+NOISE_TEMP_K = 300.15
+CORNERS = ["tt", "ss", "ff"]
+
+
+def noise_nv(r1_ohm, r2_ohm):
+    return 1e9 * math.sqrt(4 * BOLTZMANN * NOISE_TEMP_K * r1_ohm * (1 + r1_ohm / r2_ohm))
+
+
+def fingers(count_series, count_parallel):
+    series = int(round(count_series))
+    parallel = int(round(count_parallel))
+    return f"{series}/{parallel}" if parallel > 1 else f"{series}"
+
+
+def ratio_rows(size, seventeen=True):
+    """One row a ratio: resistors, noise, the figures of each corner and the headroom at the top of the range."""
+    lowest = lowest_running(read_runs(RECORDS / "voltage_x8_ss_cold_low.txt")) if size == "x8" else None
+    rows = []
+    for path in sorted(RECORDS.glob(f"ratio_{size}_*.txt"), key=lambda path: float(path.stem.split("_")[-1])):
+        ratio = float(path.stem.split("_")[-1])
+        runs = read_runs(path)
+        corners = {corner: tuning(select(runs, corner=corner), seventeen) for corner in CORNERS}
+        sample = next(run for run in select(runs, corner="tt") if run.error is None)
+        row = {"ratio": ratio, "params": sample.params,
+               "r1_ohm": sample.figures["r1_ohm"], "r2_ohm": sample.figures["r2_ohm"],
+               "figures": corners,
+               "corners": None if any(figures is None for figures in corners.values()) else corners}
+        top = read_runs(RECORDS / f"headroom_{size}_{path.stem.split('_')[-1]}.txt")
+        if len(top) != 1:
+            raise ValueError(f"headroom record of ratio {ratio} holds {len(top)} runs")
+        row["vring_top_v"] = top[0].figures["vring_v"] if top[0].runs() else None
+        if lowest is not None and row["vring_top_v"] is not None:
+            row["headroom_v"] = headroom(row["vring_top_v"], lowest)
+        else:
+            row["headroom_v"] = -math.inf
+        rows.append(row)
+    return rows, lowest
+
+
+def cell(value, digits):
+    return "stops" if value is None else f"{value:.{digits}f}"
+
+
+def ratio_tables(size, seventeen=True):
+    rows, lowest = ratio_rows(size, seventeen)
+    lines = ["| R1/R2 | R1 (fingers, ohm) | R2 (fingers, ohm) | noise (nV/rtHz) | ring voltage at 1.0 V, ss_cold_low | headroom margin | worst INL, 9 points |",
+             "| --- | --- | --- | --- | --- | --- | --- |"]
+    for row in rows:
+        params = row["params"]
+        worst = None if row["corners"] is None else max(figures["inl_pct"] for figures in row["corners"].values())
+        margin = "" if row["headroom_v"] == -math.inf else f"{1000 * row['headroom_v']:+.0f} mV"
+        lines.append(f"| {row['ratio']:g} | {fingers(params['s1'], params['p1'])}, {row['r1_ohm']:.1f} "
+                     f"| {fingers(params['s2'], params['p2'])}, {row['r2_ohm']:.1f} "
+                     f"| {noise_nv(row['r1_ohm'], row['r2_ohm']):.2f} | {cell(row['vring_top_v'], 3)} V | {margin} "
+                     f"| {cell(worst, 2)} % |")
+    lines += ["", "| R1/R2 | corner | fmid (MHz) | span (MHz) | fmax (MHz) | INL, 9 points | INL, 17 points |",
+              "| --- | --- | --- | --- | --- | --- | --- |"]
+    for row in rows:
+        for corner, figures in row["figures"].items():
+            if figures is None:
+                lines.append(f"| {row['ratio']:g} | {corner} | stops | | | | |")
+                continue
+            inl17 = f"{figures['inl17_pct']:.2f} %" if "inl17_pct" in figures else ""
+            lines.append(f"| {row['ratio']:g} | {corner} | {figures['fmid_mhz']:.1f} | {figures['span_mhz']:.1f} "
+                         f"| {figures['fmax_mhz']:.1f} | {figures['inl_pct']:.2f} % | {inl17} |")
+    return "\n".join(lines), rows, lowest
+
+
+def control_table():
+    sweeps = [("voltage", "vring", "f_mhz", "f against the ring voltage", 1),
+              ("current", "idd_ua", "f_mhz", "f against the ring current", 1e-3),
+              ("resistive", "vin", "vctrl_v", "v(ctrl) against vin", 1),
+              ("resistive", "vin", "f_mhz", "f against vin", 1)]
+    lines = ["| control | curve | view | points | range | bow | residual of the fit | INL of a line |",
+             "| --- | --- | --- | --- | --- | --- | --- | --- |"]
+    for bench, variable, figure, label, scale in sweeps:
+        for view in ["schematic", "extracted"]:
+            name = f"{bench}_x8_tt" + ("_schematic" if view == "schematic" else "")
+            runs = [run for run in read_runs(RECORDS / f"{name}.txt") if run.runs()]
+            if bench == "voltage":
+                runs = [run for run in runs if 0.6 - SAME <= run.params["vring"] <= 1.2 + SAME]
+            x = [run.params[variable] if variable in run.params else run.figures[variable] for run in runs]
+            y = [run.figures[figure] for run in runs]
+            order = np.argsort(x)
+            x = np.array(x)[order] * scale
+            y = np.array(y)[order]
+            fit = quadratic(x, y)
+            line = np.polyfit(x, y, 1)
+            straight = 100 * np.abs(np.polyval(line, x) - y).max() / abs(y[-1] - y[0])
+            unit = {"vring": "V", "idd_ua": "mA", "vin": "V"}[variable]
+            lines.append(f"| {bench} | {label} | {view} | {len(x)} | {x[0]:.3g} to {x[-1]:.3g} {unit} "
+                         f"| {fit['bow_pct']:+.2f} % | {fit['residual_pct']:.2f} % | {straight:.2f} % |")
+    return "\n".join(lines)
+
+
+def step_table():
+    runs = read_runs(RECORDS / "step_x8.txt")
+    lines = ["| corner | steps a period | fmid (MHz) | INL, 9 points | fmid moved | INL moved |",
+             "| --- | --- | --- | --- | --- | --- |"]
+    for corner in CORNERS:
+        before = None
+        for steps in [300, 600, 1200]:
+            figures = tuning(select(runs, corner=corner, steps=steps), seventeen=False)
+            moved = ""
+            if before is not None:
+                moved = (f"| {100 * (figures['fmid_mhz'] / before['fmid_mhz'] - 1):+.3f} % "
+                         f"| {figures['inl_pct'] - before['inl_pct']:+.3f} points")
+            else:
+                moved = "| | "
+            lines.append(f"| {corner} | {steps} | {figures['fmid_mhz']:.2f} | {figures['inl_pct']:.3f} % {moved} |")
+            before = figures
+    return "\n".join(lines)
+
+
+RECORDS = ROOT / "study" / "records"
+
+
+def main():
+    parser = argparse.ArgumentParser(prog="analyse.py")
+    parser.add_argument("table", choices=["control", "ratio_x8", "ratio_x4", "step"])
+    options = parser.parse_args()
+    try:
+        if options.table == "control":
+            print(control_table())
+        elif options.table == "step":
+            print(step_table())
+        else:
+            text, rows, lowest = ratio_tables(options.table.split("_")[1], options.table == "ratio_x8")
+            print(text)
+            if lowest is not None:
+                best = pick(rows)
+                print(f"\nlowest running ring voltage at ss_cold_low: {lowest:.3f} V; "
+                      f"least worst-corner INL with the headroom: R1/R2 = {best['ratio']:g}")
+    except (OSError, ValueError) as error:
+        print(f"analyse.py: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -336,6 +336,7 @@ fn no_instance_carries_a_multiplier() {
         "delay_cell",
         "delay_cell_x4",
         "ring",
+        "vco_ring",
     ] {
         let path = committed.join(format!("{name}.spice"));
         let text =
@@ -464,8 +465,9 @@ fn channels_are_obstructed_and_pins_stay_open() {
     // the delay cells with fingers: 1.005 um in 3 + 1 fingers a half (16
     // channels), the 4x size in 2 + 2 (16) and 4.8 um in 4 + 4 (32), the
     // 15-stage ring's 20 delay cells of 8 and 20 hold cells of 4 (240),
+    // vco_ring's 20 delay cells of 24 and 20 hold cells of 16 (800),
     // beside the 88 of the other commands
-    assert_eq!(channel_count, 88 + 16 + 16 + 32 + 240);
+    assert_eq!(channel_count, 88 + 16 + 16 + 32 + 240 + 800);
 }
 
 #[test]

@@ -214,6 +214,13 @@ pub const COMMANDS: &[(&str, &[&str])] = &[
         ],
     ),
     (
+        "vco_ring",
+        &[
+            "prim", "ring", "--stages", "15", "--wn", "2.4", "--wp", "4.8", "--wn-aux", "1.2",
+            "--wp-aux", "2.4", "--name", "vco_ring",
+        ],
+    ),
+    (
         "rpair",
         &[
             "prim",

@@ -1,0 +1,36 @@
+#!/usr/bin/env python3
+import sys
+from pathlib import Path
+
+import analyse
+
+ROOT = Path(__file__).resolve().parents[1]
+RECORDS = ROOT / "study" / "records"
+TABLE = ROOT / "src" / "sizing" / "vco_ring.csv"
+SOURCES = ["voltage_x8_tt.txt", "voltage_x8_ss_cold_low.txt"]
+
+
+def table():
+    lines = ["# written by study/fixture.py from the study's voltage-control records, do not edit",
+             "# the extracted vco_ring at the study's size, 12 fF on every phase, from these runs:"]
+    rows = []
+    for name in SOURCES:
+        path = RECORDS / name
+        command = analyse.record.text_of(path).splitlines()[0]
+        lines.append(f"#   {command.lstrip('# ')}")
+        runs = analyse.read_runs(path)
+        lowest = analyse.lowest_running(runs)
+        for run in sorted(runs, key=lambda run: run.params["vring"]):
+            if run.params["vring"] < lowest - analyse.SAME or not run.runs():
+                continue
+            rows.append(f"{run.corner},{run.params['vring']:g},{run.figures['f_mhz']:.6g},{run.figures['idd_ua']:.6g}")
+    return "\n".join(lines + ["corner,vring_v,f_mhz,idd_ua"] + rows) + "\n"
+
+
+if __name__ == "__main__":
+    text = table()
+    if "--check" in sys.argv[1:]:
+        if TABLE.read_text() != text:
+            sys.exit(f"fixture.py: {TABLE} differs from what the records give; run python3 study/fixture.py")
+        sys.exit(0)
+    TABLE.write_text(text)

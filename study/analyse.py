@@ -23,6 +23,7 @@ SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "me
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[fpnumkg])?", re.IGNORECASE)
 LINE = re.compile(r"(\w+) (\w+)((?: [\w.]+=[^\s:=]+)*): (.*)")
 FIGURE = re.compile(r"(\w+)=(\S+)")
+SUMMARY = re.compile(r"\w+ \w+ mismatch: ")
 
 
 class Run:
@@ -55,6 +56,10 @@ def read_runs(path):
     runs = []
     for number, line in enumerate(record.text_of(path).splitlines(), start=1):
         if not line.strip() or line.startswith("#") or line.startswith("Not a sign-off."):
+            continue
+
+        # the spread over mismatch samples and the verdicts of rows, which the sample lines repeat
+        if SUMMARY.match(line) or line.startswith("row "):
             continue
         match = LINE.fullmatch(line)
         if not match:
@@ -150,6 +155,16 @@ def pick(table):
     return min(eligible, key=lambda row: max(figures["inl_pct"] for figures in row["corners"].values()))
 
 
+def pick_for_sizes(table, fmid_mhz, span_mhz):
+    """As pick, among the ratios whose fmid and span also reach the sizes' targets at every corner."""
+    meeting = [row for row in table if row["corners"] is not None
+               and all(figures["fmid_mhz"] >= fmid_mhz and figures["span_mhz"] >= span_mhz
+                       for figures in row["corners"].values())]
+    if not meeting:
+        raise ValueError(f"no ratio reaches fmid {fmid_mhz} MHz and span {span_mhz} MHz at every corner")
+    return pick(meeting)
+
+
 def quadratic(x, y):
     """Second-order fit and its bow, c2 (x1 - x0)^2 / 4 in % of the span: how far the chord lies above the
     parabola at the middle of the range, positive for an upward curvature and negative for a downward one."""
@@ -165,6 +180,8 @@ def quadratic(x, y):
 BOLTZMANN = 1.380649e-23
 NOISE_TEMP_K = 300.15
 CORNERS = ["tt", "ss", "ff"]
+FMID_TARGET_MHZ = 120
+SPAN_TARGET_MHZ = 120
 
 
 def noise_nv(r1_ohm, r2_ohm):
@@ -294,8 +311,11 @@ def main():
             print(text)
             if lowest is not None:
                 best = pick(rows)
+                sized = pick_for_sizes(rows, FMID_TARGET_MHZ, SPAN_TARGET_MHZ)
                 print(f"\nlowest running ring voltage at ss_cold_low: {lowest:.3f} V; "
-                      f"least worst-corner INL with the headroom: R1/R2 = {best['ratio']:g}")
+                      f"least worst-corner INL with the headroom: R1/R2 = {best['ratio']:g}; "
+                      f"the same among the ratios that reach fmid and span of {FMID_TARGET_MHZ} MHz: "
+                      f"R1/R2 = {sized['ratio']:g}")
     except (OSError, ValueError) as error:
         print(f"analyse.py: {error}", file=sys.stderr)
         return 2

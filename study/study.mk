@@ -1,16 +1,19 @@
 # the study's runs, outside CI; each record is the printout of one signoff sim after a first line
 # that names the command, and study/analyse.py reads the records into the tables of doc/study.md;
-# a record that exists is not run again, so delete it to repeat its runs
+# a record that exists is not run again, so delete it to repeat its runs. signoff sim exits 1 when
+# a run fails, as it does where a ratio stops the ring, so a printout that ends is kept
 
 STUDY_JOBS ?= $(CORES)
-STUDY_SIM = signoff sim study/study.toml
+STUDY = study/study.toml
 RECORDS := study/records
+comma := ,
 
-# $(1) record name, $(2) size, $(3) the rest of the signoff sim command
+# $(1) record name, $(2) size, $(3) the configuration and the rest of the signoff sim command
 define record
 	mkdir -p $(RECORDS)
-	echo "# $(STUDY_SIM) $(3) -D size=$(2)" > $(RECORDS)/$(1).txt.tmp
-	$(STUDY_SIM) $(3) -D size=$(2) -j $(STUDY_JOBS) --out build/study/runs/$(1) >> $(RECORDS)/$(1).txt.tmp
+	echo "# signoff sim $(3) -D size=$(2)" > $(RECORDS)/$(1).txt.tmp
+	signoff sim $(3) -D size=$(2) -j $(STUDY_JOBS) --out build/study/runs/$(1) >> $(RECORDS)/$(1).txt.tmp \
+	  || tail -n 1 $(RECORDS)/$(1).txt.tmp | grep -q '^Not a sign-off'
 	mv $(RECORDS)/$(1).txt.tmp $(RECORDS)/$(1).txt
 endef
 
@@ -35,7 +38,7 @@ RATIO_2.5 := --at s1=1 --at p1=5 --at s2=2 --at p2=25
 RATIO_3 := --at s1=3 --at p1=16 --at s2=1 --at p2=16
 RATIO_4 := --at s1=1 --at p1=7 --at s2=1 --at p2=28
 
-.PHONY: study-cells study-control study-ratio-x4 study-ratio-x8
+.PHONY: study-cells study-control study-ratio-x4 study-ratio-x8 study-crossings study-pair study-powerup study-lower
 
 # vco_ring at the 4x size of the delay cell and at twice that
 study-cells: glade
@@ -51,34 +54,80 @@ study-ratio-x4: $(foreach ratio,$(RATIOS_X4),$(RECORDS)/ratio_x4_$(ratio).txt $(
 study-ratio-x8: $(foreach ratio,$(RATIOS),$(RECORDS)/ratio_x8_$(ratio).txt $(RECORDS)/headroom_x8_$(ratio).txt)
 
 $(RECORDS)/voltage_x8_tt.txt:
-	$(call record,voltage_x8_tt,x8,voltage --corner tt --at vring=$(VRING_TT))
+	$(call record,voltage_x8_tt,x8,$(STUDY) voltage --corner tt --at vring=$(VRING_TT))
 
 $(RECORDS)/voltage_x8_ss_cold_low.txt:
-	$(call record,voltage_x8_ss_cold_low,x8,voltage --corner ss_cold_low --at vring=$(VRING_COLD))
+	$(call record,voltage_x8_ss_cold_low,x8,$(STUDY) voltage --corner ss_cold_low --at vring=$(VRING_COLD))
 
 $(RECORDS)/voltage_x8_tt_schematic.txt:
-	$(call record,voltage_x8_tt_schematic,x8,voltage --corner tt --schematic --at vring=$(VRING_17))
+	$(call record,voltage_x8_tt_schematic,x8,$(STUDY) voltage --corner tt --schematic --at vring=$(VRING_17))
 
 $(RECORDS)/current_x8_tt.txt:
-	$(call record,current_x8_tt,x8,current --corner tt --at iring=$(IRING_17))
+	$(call record,current_x8_tt,x8,$(STUDY) current --corner tt --at iring=$(IRING_17))
 
 $(RECORDS)/current_x8_tt_schematic.txt:
-	$(call record,current_x8_tt_schematic,x8,current --corner tt --schematic --at iring=$(IRING_17))
+	$(call record,current_x8_tt_schematic,x8,$(STUDY) current --corner tt --schematic --at iring=$(IRING_17))
 
 $(RECORDS)/resistive_x8_tt.txt:
-	$(call record,resistive_x8_tt,x8,resistive --corner tt --at vin=$(LEVELS_17))
+	$(call record,resistive_x8_tt,x8,$(STUDY) resistive --corner tt --at vin=$(LEVELS_17))
 
 $(RECORDS)/resistive_x8_tt_schematic.txt:
-	$(call record,resistive_x8_tt_schematic,x8,resistive --corner tt --schematic --at vin=$(LEVELS_17))
+	$(call record,resistive_x8_tt_schematic,x8,$(STUDY) resistive --corner tt --schematic --at vin=$(LEVELS_17))
 
 $(RECORDS)/ratio_x4_%.txt:
-	$(call record,ratio_x4_$*,x4,vco --corner $(SPEC_CORNERS) --at vin=$(LEVELS_9) $(RATIO_$*))
+	$(call record,ratio_x4_$*,x4,$(STUDY) vco --corner $(SPEC_CORNERS) --at vin=$(LEVELS_9) $(RATIO_$*))
 
 $(RECORDS)/headroom_x4_%.txt:
-	$(call record,headroom_x4_$*,x4,vco --corner ss_cold_low --at vin=1.0 $(RATIO_$*))
+	$(call record,headroom_x4_$*,x4,$(STUDY) vco --corner ss_cold_low --at vin=1.0 $(RATIO_$*))
 
 $(RECORDS)/ratio_x8_%.txt:
-	$(call record,ratio_x8_$*,x8,vco --corner $(SPEC_CORNERS) --at vin=$(LEVELS_17) $(RATIO_$*))
+	$(call record,ratio_x8_$*,x8,$(STUDY) vco --corner $(SPEC_CORNERS) --at vin=$(LEVELS_17) $(RATIO_$*))
 
 $(RECORDS)/headroom_x8_%.txt:
-	$(call record,headroom_x8_$*,x8,vco --corner ss_cold_low --at vin=1.0 $(RATIO_$*))
+	$(call record,headroom_x8_$*,x8,$(STUDY) vco --corner ss_cold_low --at vin=1.0 $(RATIO_$*))
+
+# the chosen ratio at the crossings, the pair's mismatch and the ring's power-up benches
+CHOSEN := 2
+CHOSEN_R1 := 531.3
+CHOSEN_R2 := 265.7
+CROSSINGS := ff_cold_high,ff_hot_high,ff_hot_low,ss_cold_low,ss_low_res,ff_high_res
+
+study-crossings: $(RECORDS)/crossings_x8.txt
+
+study-pair: $(RECORDS)/pair_x8.txt $(RECORDS)/pair_x8_rings.txt
+
+study-powerup: $(RECORDS)/powerup_x8.txt $(RECORDS)/powerup_x8_seeded.txt $(RECORDS)/powerup_x8_seeded_cold.txt
+
+$(RECORDS)/crossings_x8.txt:
+	$(call record,crossings_x8,x8,$(STUDY) vco --corner $(CROSSINGS) --at vin=$(LEVELS_17) $(RATIO_$(CHOSEN)))
+
+# the printout gives the spread of the samples, and study/samples.py adds each sample from its log
+$(RECORDS)/pair_x8.txt:
+	$(call record,pair_x8,x8,$(STUDY) pair --schematic --samples 40)
+	python3 study/samples.py build/study/runs/pair_x8 pair >> $@
+
+$(RECORDS)/pair_x8_rings.txt:
+	$(call record,pair_x8_rings,x8,$(STUDY) pair --schematic --samples 40 --at mm_res=0)
+	python3 study/samples.py build/study/runs/pair_x8_rings pair >> $@
+
+$(RECORDS)/powerup_x8.txt:
+	$(call record,powerup_x8,x8,study/powerup.toml powerup --corner tt --samples 4 --at vin=0.6$(comma)1.0 --at tramp=100p$(comma)1n$(comma)10n --at r1=$(CHOSEN_R1) --at r2=$(CHOSEN_R2))
+	python3 study/samples.py build/study/runs/powerup_x8 powerup >> $@
+
+$(RECORDS)/powerup_x8_seeded.txt:
+	$(call record,powerup_x8_seeded,x8,study/powerup.toml powerup_seeded --corner tt --samples 4 --at vin=0.6$(comma)1.0 --at r1=$(CHOSEN_R1) --at r2=$(CHOSEN_R2))
+	python3 study/samples.py build/study/runs/powerup_x8_seeded powerup_seeded >> $@
+
+$(RECORDS)/powerup_x8_seeded_cold.txt:
+	$(call record,powerup_x8_seeded_cold,x8,study/powerup.toml powerup_seeded --corner ss_cold_low --at vin=1.0 --at r1=$(CHOSEN_R1) --at r2=$(CHOSEN_R2))
+
+# ratio 2.5 with lower resistors, the alternative to the chosen ratio that meets the span at ss
+RATIO_2.5_LOWER := --at s1=1 --at p1=6 --at s2=1 --at p2=15
+
+study-lower: $(RECORDS)/lower_x8_2.5.txt $(RECORDS)/lower_headroom_x8_2.5.txt
+
+$(RECORDS)/lower_x8_2.5.txt:
+	$(call record,lower_x8_2.5,x8,$(STUDY) vco --corner $(SPEC_CORNERS) --at vin=$(LEVELS_17) $(RATIO_2.5_LOWER))
+
+$(RECORDS)/lower_headroom_x8_2.5.txt:
+	$(call record,lower_headroom_x8_2.5,x8,$(STUDY) vco --corner ss_cold_low --at vin=1.0 $(RATIO_2.5_LOWER))

@@ -327,30 +327,39 @@ fn bad_path_messages_name_the_path_as_given() {
     }
 }
 
-/// The example commands of the README's Commands table, with the primitive
-/// each one draws.
-fn readme_examples() -> Vec<(String, String)> {
+/// The example commands of the README's Commands table, with the command
+/// words before the options, such as "prim rpair" or "size".
+fn readme_examples() -> Vec<(Vec<String>, String)> {
     let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("README.md");
     let text = fs::read_to_string(&path).unwrap();
     let section = text
         .split("\n## ")
         .find(|section| section.starts_with("Commands\n"))
         .expect("README has a Commands section");
-    let examples: Vec<(String, String)> = section
+    let examples: Vec<(Vec<String>, String)> = section
         .lines()
         .filter_map(|line| line.strip_prefix("| `glade "))
         .map(|rest| {
             let command = format!("glade {}", rest.split('`').next().unwrap());
-            let primitive = command.split_whitespace().nth(2).unwrap().to_string();
-            (primitive, command)
+            let words = command
+                .split_whitespace()
+                .skip(1)
+                .take_while(|word| !word.starts_with('-'))
+                .map(str::to_string)
+                .collect();
+            (words, command)
         })
         .collect();
-    for primitive in ["rpair", "guard", "mos", "inverter-pair", "mirror", "delay"] {
+    for primitive in ["rpair", "guard", "mos", "inverter-pair", "mirror", "delay", "ring"] {
         assert!(
-            examples.iter().any(|(p, _)| p == primitive),
+            examples.iter().any(|(words, _)| words == &["prim", primitive]),
             "README has no example of prim {primitive}"
         );
     }
+    assert!(
+        examples.iter().any(|(words, _)| words == &["size"]),
+        "README has no example of size"
+    );
     examples
 }
 
@@ -366,13 +375,7 @@ fn help(args: &[&str]) -> String {
 #[test]
 fn help_shows_the_readme_examples() {
     let examples = readme_examples();
-    for args in [
-        &["--help"][..],
-        &["-h"],
-        &["help"],
-        &["prim", "--help"],
-        &["help", "prim"],
-    ] {
+    for args in [&["--help"][..], &["-h"], &["help"]] {
         let text = help(args);
         for (_, example) in &examples {
             assert!(
@@ -381,19 +384,28 @@ fn help_shows_the_readme_examples() {
             );
         }
     }
-    for (primitive, example) in &examples {
-        for args in [
-            &["prim", primitive, "--help"][..],
-            &["prim", primitive, "-h"],
-            &["help", "prim", primitive],
-        ] {
-            let text = help(args);
+    for args in [&["prim", "--help"][..], &["help", "prim"]] {
+        let text = help(args);
+        for (_, example) in examples.iter().filter(|(words, _)| words[0] == "prim") {
+            assert!(
+                text.contains(example.as_str()),
+                "{args:?} lacks {example}:\n{text}"
+            );
+        }
+    }
+    for (words, example) in &examples {
+        let words: Vec<&str> = words.iter().map(String::as_str).collect();
+        let long = [&words[..], &["--help"]].concat();
+        let short = [&words[..], &["-h"]].concat();
+        let word = [&["help"][..], &words[..]].concat();
+        for args in [long, short, word] {
+            let text = help(&args);
             assert!(
                 text.contains(example.as_str()),
                 "{args:?} lacks {example}:\n{text}"
             );
             assert!(
-                text.contains(&format!("Usage: glade prim {primitive}")),
+                text.contains(&format!("Usage: glade {}", words.join(" "))),
                 "{text}"
             );
         }

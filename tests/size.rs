@@ -163,11 +163,11 @@ fn help_shows_the_example() {
         assert_eq!(run.status.code(), Some(0), "{args:?}");
         let text = String::from_utf8(run.stdout).unwrap();
         assert!(text.contains("Usage: glade size --noise"), "{text}");
-        assert!(text.contains("glade size --noise 5n --fmid 200M"), "{text}");
+        assert!(text.contains("glade size --noise 5.5n --fmid 220M"), "{text}");
     }
     let folder = scratch("size_help_glade");
     let text = String::from_utf8(glade(&["--help"], &folder).stdout).unwrap();
-    assert!(text.contains("glade size --noise 5n --fmid 200M"), "{text}");
+    assert!(text.contains("glade size --noise 5.5n --fmid 220M"), "{text}");
     let text = String::from_utf8(glade(&["prim", "--help"], &folder).stdout).unwrap();
     assert!(!text.contains("glade size"), "{text}");
 }

@@ -232,3 +232,25 @@ def test_quadratic_straight_line(offset, slope):
     figures = analyse.quadratic(x, offset + slope * x)
     assert figures == pytest.approx({"c0": offset, "c1": slope, "c2": 0.0, "bow_pct": 0.0, "residual_pct": 0.0},
                                     abs=1e-9)
+
+
+def sized_row(ratio, inl, fmid=150.0, span=150.0):
+    figures = {"inl_pct": inl, "fmid_mhz": fmid, "span_mhz": span}
+    return {"ratio": ratio, "corners": {"tt": figures, "ss": dict(figures)}, "headroom_v": 0.05}
+
+
+def test_pick_for_sizes_takes_the_least_inl_among_rows_that_reach_the_targets():
+    rows = [sized_row(2.0, 0.29), sized_row(2.5, 0.25, span=119.9), sized_row(3.0, 0.31)]
+    assert analyse.pick_for_sizes(rows, 120, 120)["ratio"] == 2.0
+    assert analyse.pick_for_sizes(list(reversed(rows)), 120, 120)["ratio"] == 2.0
+    assert analyse.pick(rows)["ratio"] == 2.5
+
+
+def test_pick_for_sizes_keeps_a_row_just_at_the_targets_and_drops_one_just_under():
+    rows = [sized_row(2.0, 0.29, fmid=120.0, span=120.0), sized_row(2.5, 0.25, fmid=119.99)]
+    assert analyse.pick_for_sizes(rows, 120, 120)["ratio"] == 2.0
+
+
+def test_pick_for_sizes_refuses_when_no_row_reaches_the_targets():
+    with pytest.raises(ValueError):
+        analyse.pick_for_sizes([sized_row(2.0, 0.29, span=100.0)], 120, 120)

@@ -48,9 +48,12 @@ const EXAMPLES: [(&str, &[&str]); 8] = [
     ),
     (
         "ring",
-        &["glade prim ring --stages 15 --wn 0.3 --wp 0.6 --wn-aux 0.15 --wp-aux 0.3 [--name ring] [-o build/ring]"],
+        &[
+            "glade prim ring --stages 15 --wn 0.3 --wp 0.6 --wn-aux 0.15 --wp-aux 0.3 [--name ring] [-o build/ring]",
+            "glade prim ring --stages 15 --wn 2.4 --wp 4.8 --wn-aux 1.2 --wp-aux 2.4 --name vco_ring [-o build/vco_ring]",
+        ],
     ),
-    ("size", &["glade size --noise 5n --fmid 200M"]),
+    ("size", &["glade size --noise 5.5n --fmid 220M"]),
 ];
 
 fn examples(wanted: impl Fn(&str) -> bool) -> String {

@@ -12,9 +12,9 @@ pub const TABLE_STAGES: u32 = 15;
 const HEADER: [&str; 4] = ["corner", "vring_v", "f_mhz", "idd_ua"];
 
 /// Highest degree of the fits of ln(I) and ln(td) against the ring voltage.
-// a cubic misses the points of the table by up to 3 % at the lowest ring
-// voltages, so the fits take one degree more
-const FIT_DEGREE: usize = 4;
+// a degree of 4 or 5 misses the lowest points of the table by up to 2.6 %,
+// and 6 holds every point within 0.2 %
+const FIT_DEGREE: usize = 6;
 
 /// Unit finger of the input resistors, an rppd of these drawn sizes in um.
 pub const FINGER_WIDTH_UM: f64 = 1.0;
@@ -48,7 +48,7 @@ impl Ratio {
     }
 }
 
-/// R1 over R2, a placeholder from the study.
+/// R1 over R2, the ratio that the study chose.
 pub const R1_OVER_R2: Ratio = Ratio {
     numerator: 2,
     denominator: 1,
@@ -59,9 +59,9 @@ pub const BOLTZMANN: f64 = 1.380649e-23;
 /// Noise temperature in K, 27 C as in the benches.
 pub const NOISE_TEMP_K: f64 = 300.15;
 
-/// Lowest ring voltage at which the ring still runs at ss_cold_low, a
-/// placeholder from the study.
-pub const LOWEST_RUNNING_VRING: f64 = 0.600;
+/// Lowest ring voltage at which the ring still runs at ss_cold_low, from
+/// the study's voltage sweep there in 25 mV steps.
+pub const LOWEST_RUNNING_VRING: f64 = 0.525;
 /// Margin of the ring voltage at the top of the input range over the lowest
 /// running voltage.
 pub const HEADROOM_V: f64 = 0.100;
@@ -652,7 +652,7 @@ impl fmt::Display for Refusal {
                 let left = if *below_points {
                     format!("below {vring:.3} V, the lowest simulated point,")
                 } else {
-                    format!("{vring:.3} V")
+                    format!("{vring:.4} V")
                 };
                 write!(
                     f,
@@ -1263,7 +1263,7 @@ mod tests {
     #[test]
     fn headroom_just_either_side() {
         let ring = study();
-        let passes = |noise: f64| match size(ring, noise, 200e6) {
+        let passes = |noise: f64| match size(ring, noise, 20e6) {
             Ok(sizing) => {
                 assert!(sizing.vring_headroom >= headroom_limit());
                 true
@@ -1284,8 +1284,8 @@ mod tests {
             }
         }
 
-        let sizing = size(ring, inside, 200e6).unwrap();
-        let refusal = size(ring, outside, 200e6).unwrap_err();
+        let sizing = size(ring, inside, 20e6).unwrap();
+        let refusal = size(ring, outside, 20e6).unwrap_err();
         let Refusal::Headroom {
             pair,
             vring,
@@ -1306,8 +1306,8 @@ mod tests {
         for fragment in [
             format!("{:.2} nV/sqrt(Hz)", outside * 1e9),
             format!("R1 = {:.1} ohm", pair.ohms(&TYPICAL).0),
-            format!("{vring:.3} V at vin = 1.0 V"),
-            "0.700 V of the headroom rule".to_string(),
+            format!("{vring:.4} V at vin = 1.0 V"),
+            format!("{:.3} V of the headroom rule", headroom_limit()),
         ] {
             assert!(message.contains(&fragment), "{message} lacks {fragment}");
         }

@@ -17,8 +17,8 @@ The table holds the findings of the Design review of the first plan (DR1 to DR12
      - With R1 = R2 of about 800 ohm the ring has at most 0.7 V at vin = 1.0 V, and no oscillation was found from 0.8 V up within 80 ns at tt and ss. Three of nine tune points then have no frequency.
      - high
      - A headroom rule in the sizing: at vin = 1.0 V the ring voltage must exceed by at least 100 mV the lowest voltage at which the ring runs at ss, -40 C and high resistance. The study picks R1/R2 under that rule.
-     - The row delay_cell_vring_min (``signoff run signoff/prims.toml``, bench delay_vmin), then a sizing test of the rule, the study's ratio table, the tune bench at every corner and a cold start at ss and -40 C.
-     - open as ``glade:study:ratio`` and ``glade:crossings:vco``. The redrawn delay_cell toggles within 20 ns down to 0.500 V at tt and ss and 0.475 V at ff, and delay_cell_x4 down to 0.500 V at tt and 0.475 V at ss and ff (``signoff run signoff/prims.toml``, bench delay_vmin). At ss, -40 C, 1.14 V and high resistance both extracted cells need 0.600 V (``signoff sim tests/cases/delay_headroom.toml delay_vmin --corner ss_cold_low``, outside CI), so the rule asks for at least 0.700 V on the ring at vin = 1.0 V at these sizes. The ring, the VCO and the sizing are not built.
+     - The row delay_cell_vring_min (``signoff run signoff/prims.toml``, bench delay_vmin), the headroom column of the study's ratio table (doc/study.md, Ratio), ``headroom_just_either_side`` in src/sizing/mod.rs, then the tune bench at every corner and a cold start at ss and -40 C.
+     - open as ``glade:crossings:vco``. The study's voltage sweep of the extracted vco_ring at ss, -40 C, 1.14 V and high resistance found one wavefront down to 0.525 V, so the rule asks for 0.625 V at vin = 1.0 V there. Ratios R1/R2 of 0.75 and below stop or miss it, R1 = R2 keeps it by 10 mV, and the chosen R1/R2 = 2 by 163 mV (doc/study.md, Ratio, records ratio_x8_* and headroom_x8_*). ``glade size`` refuses a noise target whose resistors leave the ring below the limit, and ``headroom_just_either_side`` holds a target just inside and one just outside. The tune bench of the VCO is not written.
    * - DR2
      - A ring entered while running keeps oscillating at vin = 1.0 V (116 MHz at tt), but it did not start there from rest. Every planned bench entered the top of the range already running.
      - high
@@ -29,8 +29,8 @@ The table holds the findings of the Design review of the first plan (DR1 to DR12
      - With R1 = R2 a fit through 591 MHz at 0.2 V, 338 MHz at 0.6 V and 116 MHz at 1.0 V (tt) deviates by about 2.0 % of span against the 1.5 % row.
      - high
      - R1/R2 is chosen from the nine-point fit on the extracted, loaded VCO at three corners, minimising the worst corner. R1 and R2 are built from one unit finger.
-     - The study's ratio table at three corners and the linearity row of the tune bench.
-     - open as ``glade:study:ratio`` and ``vco:spec:linearity``. The study is not run.
+     - The study's ratio table at tt, ss and ff on the extracted ring (doc/study.md, Ratio), and the linearity row of the tune bench.
+     - open as ``vco:spec:linearity``. On the extracted vco_ring with 12 fF on every phase, R1 = R2 deviates by 1.54 % at tt, and R1/R2 = 2, the chosen ratio, by at most 0.29 % over tt, ss and ff at nine inputs (0.33 % at 17). The least worst-corner deviation with the headroom is 0.25 % at R1/R2 = 2.5, whose span at ss falls short of the sizes' 120 MHz at the sweep's noise (doc/study.md, Ratio). The VCO layout is not built.
    * - DR4
      - Resistors of 4 fingers of 0.5 by 6 um and ring devices of 0.3 and 0.6 um were estimated at 1.1 % to 1.3 % pair mismatch against the 1.0 % row. A schematic run of two VCOs at these sizes gave a sigma of 2.2 % over the 22 of 24 samples in the fundamental mode.
      - high
@@ -42,7 +42,7 @@ The table holds the findings of the Design review of the first plan (DR1 to DR12
      - high
      - Every phase is loaded with two sampler inputs in the benches and in the sizing (12 fF on every phase since DR24).
      - The tune bench with two sampler loads per phase, the run of the pair with clocked extracted samplers and the kickback run.
-     - open as ``glade:run:sampler_load`` and ``glade:run:kickback``. No bench is written.
+     - open as ``glade:run:sampler_load`` and ``glade:run:kickback``. Every bench of the ring and of the study loads each phase with 12 fF, and the sizing table of ``glade size`` comes from rings with that load, so its Ctot holds the next stage, the stage wire and two sampler inputs (doc/study.md, Sizing module). No sampler exists yet.
    * - DR6
      - One period of the extracted pair costs about 1.6 CPU-s, and the planned benches add up to 85 to 90 CPU-minutes of ngspice and 15 minutes of serial work, more than 60 minutes on two cores.
      - medium
@@ -59,14 +59,14 @@ The table holds the findings of the Design review of the first plan (DR1 to DR12
      - From a symmetric start the ring can oscillate in common mode, which a single-ended measure counts and a differential counter misses. An even N can latch, and a window counted in periods can run past its staircase step at a slow corner.
      - medium
      - The measure and the counter use p[0] minus p[15] with thresholds at a large fraction of the swing, every window is bounded by its step, and an even N needs a bench that shows it cannot latch.
-     - A counter test with a common-mode waveform, and a tune run whose slowest step fits its window.
-     - open as ``glade:check:zero_crossings`` and ``vco:spec:tuning_span``. The counter and the tune bench are not written.
+     - ``test_common_mode_fails`` and the other cases of tests/test_counter.py, the row ring_counter_agreement (``signoff run signoff/prims.toml``), and a tune run whose slowest step fits its window.
+     - open as ``vco:spec:tuning_span``. The zero-crossing counter (scripts/counter.py) counts p[0] minus p[15] with hysteresis at 0.6 of the half swing and fails on a common-mode waveform, on too few periods and on a missing or garbled record, and it is held to the ring bench's .meas frequency within 0.5 %. The study's decks measure one level a run, so no window spans two inputs. The tune bench is not written.
    * - DR9
      - The noise rule sqrt(8kTR) holds only for R1 = R2, and DR1 moves the ratio well away from 1.
      - medium
      - The input-referred density is vn^2 = 4kT R1 (1 + R1/R2).
-     - A sizing test against a hand calculation and against .noise on the resistor network.
-     - open as ``glade:sizing:noise``. The sizing module is not written.
+     - ``pair_noise_by_hand`` in src/sizing/mod.rs and tests/test_sizing_noise.py, which holds ``glade size`` to 4kT R1 (1 + R1/R2) and to ngspice .noise on the resistor network at two targets.
+     - fixed
    * - DR10
      - For odd N the rows of the folded ring differ by one cell, and a half-pitch offset is off the 5 nm grid when the pitch is an odd number of grid steps.
      - medium
@@ -126,7 +126,7 @@ The table holds the findings of the Design review of the first plan (DR1 to DR12
      - high
      - Every frequency bench holds ``start`` low through the operating point and releases it at a fixed time.
      - The pair, tune and hd3 benches, whose printed mode must be 1 in every run.
-     - open as ``glade:cell:vco``, ``vco:spec:pair_mismatch`` and ``glade:stretch:hd3``. The ring and power-up benches of the ring hold start low through the operating point and release it at a fixed time, and their mode is 1 in every run of ``signoff run signoff/prims.toml`` at 4343106 (rows ``ring_wavefronts`` and ``powerup_*``).
+     - open as ``glade:cell:vco``, ``vco:spec:pair_mismatch`` and ``glade:stretch:hd3``. The ring and power-up benches of the ring and every deck of the study hold start low through the operating point and release it at a fixed time, or after a hold from power-up, and their mode is 1 in every run of ``signoff run signoff/prims.toml`` and of the study's records where the ring runs (doc/study.md).
    * - DR20
      - The powerup bench had no line in the CI budget, and the tuning rows were never seen over mismatch. A 40-sample tune bench would cost about 267 CPU-minutes, more than twice what 2 cores give in 60 minutes.
      - high
@@ -138,7 +138,7 @@ The table holds the findings of the Design review of the first plan (DR1 to DR12
      - medium
      - The project's configuration tightens max_frequency to 930 MHz under [limits], 29/30 of the clock less one step.
      - The tune bench at every corner and at the 1.26 V crossings.
-     - open as ``vco:spec:max_frequency`` and ``glade:crossings:vco``.
+     - open as ``vco:spec:max_frequency`` and ``glade:crossings:vco``. The study's design reaches at most FMAX_WORST at ff, low resistance, 1.26 V and -40 C (doc/study.md, Sizes, record crossings_x8). The tune bench of the VCO is not written.
    * - DR22
      - The crossings left out ff at 125 C and 1.14 V, ran the sampler bench at none, and never ran the seeded power-up at ss, -40 C, 1.14 V and vin = 1.0 V, where clearing the other wavefronts takes up to 0.47/f (3.1 ns at 150 MHz).
      - medium
@@ -161,8 +161,8 @@ The table holds the findings of the Design review of the first plan (DR1 to DR12
      - A 4x ring with 12 fF per phase at a 20 ps step read its frequencies 0.08 % to 0.78 % low against a 2 ps step at ss and ff, which moved the linearity figure by up to 0.2 points of span, a third of the 0.6 % stretch row.
      - high
      - The step of every frequency bench is chosen by a convergence check (halving it moves fmid_mhz by under 0.05 % and inl_pct by under 0.05 points) and recorded with the bench, and the CI budget is timed at that step.
-     - The convergence record of the tune and pair benches, and the CI log.
-     - open as ``vco:spec:linearity`` and ``vco:spec:pair_mismatch``.
+     - The study's convergence record (doc/study.md, Transient step, record step_x8), the convergence records of the tune and pair benches, and the CI log.
+     - open as ``vco:spec:linearity`` and ``vco:spec:pair_mismatch``. On the extracted vco_ring at the chosen design, halving a step of a six-hundredth of the period moved fmid by at most 0.026 % and the nine-point deviation by at most 0.002 points at tt, ss and ff, while a three-hundredth was 0.08 % to 0.09 % off, so the study's decks take a six-hundredth. The tune and pair benches are not written.
 
 Second review
 -------------
@@ -195,5 +195,5 @@ A second reading of the glade-ring architecture raised three more cases.
      - N is chosen without the effect of R1 and R2 on the ring current.
      - medium
      - N follows from the ring current and stage delay fitted against the ring voltage and solved with R1 and R2 at vin = 0.6 V (VCO document, Sizing).
-     - A sizing test at two noise targets against simulated VCOs.
-     - open as ``glade:sizing:stages``.
+     - The ``sizing`` bench of signoff/prims.toml: the extracted vco_ring with the resistors that ``glade size`` prints for 5.5 nV/sqrt(Hz) at 220 MHz and for 8 nV/sqrt(Hz) at 180 MHz, rows sizing_stage_error_5n5 and sizing_stage_error_8n (at most one stage).
+     - fixed. SIZING_S3

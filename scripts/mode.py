@@ -5,6 +5,7 @@ import sys
 import numpy as np
 
 import record
+from counter import rising
 
 STAGES = 15
 PHASES = 2 * STAGES
@@ -13,22 +14,6 @@ PHASE_NAMES = [f"v(p{j})" for j in range(PHASES)]
 
 def load(path):
     return record.load(path, PHASE_NAMES)
-
-
-def rising(time, signal, hysteresis):
-    crossings = []
-    armed = False
-    last_zero = None
-    for i in range(1, len(signal)):
-        if signal[i] < -hysteresis:
-            armed = True
-        if signal[i - 1] < 0 <= signal[i]:
-            fraction = -signal[i - 1] / (signal[i] - signal[i - 1])
-            last_zero = time[i - 1] + fraction * (time[i] - time[i - 1])
-        if armed and signal[i] > hysteresis and last_zero is not None:
-            crossings.append(last_zero)
-            armed = False
-    return np.array(crossings)
 
 
 def fronts(differential):

@@ -219,13 +219,13 @@ def ratio_rows(size, seventeen=True):
     return rows, lowest
 
 
-def cell(value, digits):
-    return "stops" if value is None else f"{value:.{digits}f}"
+def cell(value, digits, unit):
+    return "stops" if value is None else f"{value:.{digits}f} {unit}"
 
 
 def ratio_tables(size, seventeen=True):
     rows, lowest = ratio_rows(size, seventeen)
-    lines = ["| R1/R2 | R1 (fingers, ohm) | R2 (fingers, ohm) | noise (nV/rtHz) | ring voltage at 1.0 V, ss_cold_low | headroom margin | worst INL, 9 points |",
+    lines = ["| R1/R2 | R1 (fingers, ohm) | R2 (fingers, ohm) | noise (nV/sqrt(Hz)) | ring voltage at 1.0 V, ss_cold_low | headroom margin | worst INL, 9 points |",
              "| --- | --- | --- | --- | --- | --- | --- |"]
     for row in rows:
         params = row["params"]
@@ -233,8 +233,8 @@ def ratio_tables(size, seventeen=True):
         margin = "" if row["headroom_v"] == -math.inf else f"{1000 * row['headroom_v']:+.0f} mV"
         lines.append(f"| {row['ratio']:g} | {fingers(params['s1'], params['p1'])}, {row['r1_ohm']:.1f} "
                      f"| {fingers(params['s2'], params['p2'])}, {row['r2_ohm']:.1f} "
-                     f"| {noise_nv(row['r1_ohm'], row['r2_ohm']):.2f} | {cell(row['vring_top_v'], 3)} V | {margin} "
-                     f"| {cell(worst, 2)} % |")
+                     f"| {noise_nv(row['r1_ohm'], row['r2_ohm']):.2f} | {cell(row['vring_top_v'], 3, 'V')} | {margin} "
+                     f"| {cell(worst, 2, '%')} |")
     lines += ["", "| R1/R2 | corner | fmid (MHz) | span (MHz) | fmax (MHz) | INL, 9 points | INL, 17 points |",
               "| --- | --- | --- | --- | --- | --- | --- |"]
     for row in rows:

@@ -22,7 +22,7 @@ def sweep(name, variable, figure):
 
 
 def panel(axes, name, variable, figure, scale, title, xlabel, ylabel):
-    for view, style in [("", "o"), ("_schematic", "s")]:
+    for view, style, colour in [("", "o", "tab:blue"), ("_schematic", "s", "tab:green")]:
         x, y = sweep(f"{name}_x8_tt{view}", variable, figure)
         if name == "voltage":
             keep = (x > 0.6 - analyse.SAME) & (x < 1.2 + analyse.SAME)
@@ -30,9 +30,9 @@ def panel(axes, name, variable, figure, scale, title, xlabel, ylabel):
         x = x * scale
         fit = analyse.quadratic(x, y)
         label = "extracted" if not view else "schematic"
-        axes.plot(x, y, style, markersize=3, label=f"{label}, bow {fit['bow_pct']:+.1f} %")
+        axes.plot(x, y, style, color=colour, markersize=3, label=f"{label}, bow {fit['bow_pct']:+.1f} %")
         dense = np.linspace(x[0], x[-1], 100)
-        axes.plot(dense, np.polyval([fit["c2"], fit["c1"], fit["c0"]], dense), "-", linewidth=0.8)
+        axes.plot(dense, np.polyval([fit["c2"], fit["c1"], fit["c0"]], dense), "-", color=colour, linewidth=0.8)
     axes.set_title(title, fontsize=9)
     axes.set_xlabel(xlabel, fontsize=8)
     axes.set_ylabel(ylabel, fontsize=8)

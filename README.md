@@ -2,7 +2,7 @@
 
 glade-ring designs the analog blocks of a VCO-based ADC front end on IHP SG13G2 at a 1.2 V supply, using sg13_lv_nmos, sg13_lv_pmos and the rppd poly resistor. The blocks are drawn by `glade`, a Rust program in this repository. Every command of `glade` writes a SPICE subcircuit, a GDS layout and a LEF abstract of each cell it makes, and the cells are judged by the machine's sign-off command `signoff`.
 
-This release draws the primitives of the ring VCO: the interdigitated rppd pair `rpair`, the p+ substrate ring `guard_p`, the n-well ring `guard_n`, single transistors `lv_nmos` and `lv_pmos`, the inverter pair `inverter_pair`, the NMOS current mirror `mirror` and the differential delay cell `delay_cell` of the reference paper (A highly linear VCO for use in VCO-ADCs, Fig. 2).
+This release draws the primitives of the ring VCO: the interdigitated rppd pair `rpair`, the p+ substrate ring `guard_p`, the n-well ring `guard_n`, single transistors `lv_nmos` and `lv_pmos`, the inverter pair `inverter_pair`, the NMOS current mirror `mirror` and the differential delay cell `delay_cell` of the reference paper (A highly linear VCO for use in VCO-ADCs, Fig. 2), the folded ring `ring` and the ring at the VCO's size `vco_ring`. `glade size` picks the VCO's input resistors and stage count from a noise target, from the study at 1.2 V in doc/study.md.
 
 ## Set-up
 
@@ -39,6 +39,8 @@ The project needs these on the machine, and CI fails when one is missing:
 | `glade prim delay --wn 0.3 --wp 0.6 --wn-aux 0.15 --wp-aux 0.3 [--name delay_cell] [-o build/delay_cell]` | delay_cell (or the name given) |
 | `glade prim delay --wn 1.2 --wp 2.4 --wn-aux 0.6 --wp-aux 1.2 --name delay_cell_x4 [-o build/delay_cell_x4]` | delay_cell_x4 |
 | `glade prim ring --stages 15 --wn 0.3 --wp 0.6 --wn-aux 0.15 --wp-aux 0.3 [--name ring] [-o build/ring]` | ring, with its cells ring_delay and ring_hold |
+| `glade prim ring --stages 15 --wn 2.4 --wp 4.8 --wn-aux 1.2 --wp-aux 2.4 --name vco_ring [-o build/vco_ring]` | vco_ring, the ring at the VCO's size, with vco_ring_delay and vco_ring_hold |
+| `glade size --noise 5.5n --fmid 220M` | none: prints R1, R2, N and the operating points that the sizing module picks |
 
 Lengths are in micrometres and must lie on the 5 nm grid, and counts are whole numbers. Each option may be given once. The values below are accepted, and every other value is refused.
 
@@ -67,6 +69,8 @@ Lengths are in micrometres and must lie on the 5 nm grid, and counts are whole n
 | `ring` | `--stages` | odd, 5 to 31 | 15 |
 | `ring` | `--wn`, `--wp`, `--wn-aux`, `--wp-aux` | as for `delay` | 0.3, 0.6, 0.15, 0.3 |
 | `ring` | `--name` | as for `delay`, up to 26 characters | ring |
+| `size` | `--noise` | input-referred noise density in V/sqrt(Hz), a positive number with an optional suffix f, p, n, u, m, k, M or G (M is mega, m milli), required | |
+| `size` | `--fmid` | ring frequency at vin = 0.6 V in Hz, written the same way, required | |
 
 For `rpair`, `--fingers` is the finger count of each resistor and must be even, because the centroids of the two resistors meet at the row centre only for an even count, and `--dummies` dummy fingers stand at each end of the row. For `guard` the `--w` and `--h` options give the opening inside the ring's Activ. For `mos`, `--w` is the width of one finger and `--ng` the number of fingers. For `mirror`, `--fingers` is the finger count of each device and must be a multiple of 4, because fingers that share a drain go in pairs and the pairs go in the order ABBA. The inverter pair and the delay cell draw every device at a length of 0.13 um.
 
@@ -184,6 +188,10 @@ The folded ring of the VCO, N delay cells in two facing rows with a dummy at eve
 | ctrl | supply | Metal4 | bottom rail of the delay cells |
 | vss | ground | Metal4 | substrate and NMOS bodies |
 
+### vco_ring
+
+The same ring at the VCO's size, every delay cell at twice the 4x size (`--wn 2.4 --wp 4.8 --wn-aux 1.2 --wp-aux 2.4`), with the ports of `ring`. The study at 1.2 V (doc/study.md) chose this size, and the sizing check of `glade size` runs on it. It is 4936 um2 (`signoff run signoff/prims.toml`).
+
 ## Results
 
 The figures below come from `signoff run signoff/prims.toml` in `.ci/run` on a clean clone at 3afe6a5 unless a row names another run. All are on the extracted cells. The rows "before the redraw" hold the figures of the previous delay_cell layout, with inputs at the outer edges and mirrored halves, from the same run at 04d99a4.
@@ -257,7 +265,7 @@ The ring's figures at three corners are in doc/ring.md (Figures), from `.ci/run`
 | test | what it holds |
 | --- | --- |
 | tests/cli.rs, with the table tests/cases/refused_commands.txt | every refused command line exits with its code and one line and leaves every earlier file in the folder byte for byte, an accepted call leaves the files of other cells, and the help of every command shows its example |
-| tests/drawn_sizes.rs | for the 22 cells of tests/every_cell (the ten examples, the ring among them, other sizes of the cells above, a delay cell of 4.8 um on every device and a second rpair), every transistor finger is drawn at its schematic's gate length and width and every rppd body at its w and l, and every schematic port has exactly one pin in the GDS and one in the LEF |
+| tests/drawn_sizes.rs | for the 23 cells of tests/every_cell (the ten examples, the ring among them, vco_ring, other sizes of the cells above, a delay cell of 4.8 um on every device and a second rpair), every transistor finger is drawn at its schematic's gate length and width and every rppd body at its w and l, and every schematic port has exactly one pin in the GDS and one in the LEF |
 | tests/views.rs | the GDS and LEF read back, every label lies on the grid inside its pin, no instance carries m=, and the LEF obstructions or port metal cover every rppd body and channel while no obstruction covers a pin |
 | tests/cells.rs, tests/rpair_geometry.rs, tests/guard_ring.rs | symmetry, centroids, channel widths and closed guard rings |
 | tests/hierarchy.rs | a cell placed MXR90 inside a cell placed R270 and a second placement, against hand-worked rectangles: the instance's pin shapes, the bounding box, the LEF SIZE, PIN and OBS, the GDS references and the flattened shapes and labels, boundaries, and the refused ports, names and GDS references |
@@ -265,6 +273,10 @@ The ring's figures at three corners are in doc/ring.md (Figures), from `.ci/run`
 | tests/symmetry.rs | rpair, mirror and inverter_pair mirror onto themselves to the nanometre on Activ, GatPoly, Cont and PolyRes about their axes, except the gate contacts of a mirror whose gate exceeds its contact by an odd number of grid steps, which sit exactly one step off |
 | tests/ring.rs | rings of 5, 15 and 31 stages and of the 4x size, read back from their GDS: every stage wire's segments add up to the one drawn length with four Via2 cuts (and one wire of the 5-stage ring against a count by hand), every row starts and ends with a dummy whose inputs are tied to vss and vdd, the upper row holds the padding dummy, slots sit one pitch apart and the upper row half a pitch off, and the schematic's ports, phases, loop and start gates; each check also fails on a planted copy (a longer wire, a missing cut, a missing end dummy, open inputs, a shifted row, a moved start gate, a swapped phase) |
 | tests/test_ring_wires.py | the stage wire check (scripts/ring_wires.py) on synthetic rings and planted netlists: a spread just past and just under 2 %, the largest and least net first and last, a wire one grid step longer, a missing end dummy, a missing cut, and missing, garbled and incomplete inputs |
+| tests/test_counter.py, tests/test_inl.py | the zero-crossing counter (scripts/counter.py) on synthetic records, among them a common-mode waveform, too few periods, a missing and a garbled record, and held to ngspice's .meas on one run; the INL fit (scripts/inl.py) on a parabola worked by hand, a falling curve, cases just past and under 1.5 % and garbled inputs |
+| tests/size.rs, tests/test_sizing_noise.py, src/sizing/mod.rs | `glade size`: its printed lines, the noise against 4kT R1 (1 + R1/R2) by hand and against ngspice .noise on the resistor network, the fits against their points, a noise target just inside and one just outside the headroom rule, an fmid out of reach and the refused values |
+| tests/test_study.py, tests/test_sizing_check.py | the study's reading of signoff printouts, its tuning figures, lowest running voltage, ratio picks and second-order bow, and the sizing check of signoff/prims.toml, on synthetic inputs |
+| tests/test_study_records.py | the committed study records against the product: the sizing table is what study/fixture.py writes from them, the ratio and lowest running voltage of src/sizing/mod.rs are the ones they give, and the chosen sizes meet their targets at every corner and crossing and the pair's mismatch budget |
 | tests/test_*.py | the hand calculations, the rpair hand check, the mode finder and its sign-off figures, the phase spacing of the ring and the review table |
 
 ## Open items

@@ -36,7 +36,7 @@ The benches connect the ring's phases to plain nodes p0 to p29, each loaded with
 
 | bench | deck | stimulus | figures |
 | --- | --- | --- | --- |
-| ring | tb/ring.sp | ideal source on ctrl at vdd minus vring, for vring of 1.2, 0.9 and 0.7 V; operating point with start low, start released at 1 ns | f_mhz, idd_ua, wavefronts, mode_f_mhz, phase_spacing_pct |
+| ring | tb/ring.sp | ideal source on ctrl at vdd minus vring, for vring of 1.2, 0.9 and 0.7 V; operating point with start low, start released at 1 ns | f_mhz, idd_ua, wavefronts, mode_f_mhz, phase_spacing_pct, counter_f_mhz, counter_error_pct |
 | powerup | tb/powerup.sp | supply ramped in 100 ps, 1 ns or 10 ns from a discharged ring, start released after the hold | wavefronts, mode_f_mhz |
 | powerup_seeded | tb/powerup_seeded.sp | supply up, three wavefronts set by .ic, start released after the hold | wavefronts, mode_f_mhz |
 
@@ -44,7 +44,7 @@ In the power-up benches, ctrl is fed from vin (0.6 V and 1.0 V) through R1 = 1.3
 
 Every run has two transients. The coarse one, with a step of a hundredth of a period bound, finds the period from the second and third rising crossings of p0 minus p15 after the release. The measured run then lasts a whole number of periods after the release, 8 in the ring bench and 6 in the power-up benches, with a step of one nine-hundredth of the period in the ring bench and one six-hundredth in the power-up benches. The period bound is 4 ns times vring / (vring - 0.5 V)^2, which is about 1.5 times the period of the schematic ring at ss and 1.1 times that of the extracted ring. The power-up benches take vring there as the ring voltage that the resistors give without ring current, so their bound is about one period of the extracted ring at tt and vin = 1.0 V. The coarse run lasts four bounds after the release and needs three crossings in that time. The step was checked at every corner and ring voltage (Transient step of the ring and power-up benches, section Check).
 
-The ring bench lets 2 periods settle and counts the next 5. The frequency is 5 over the time between the 3rd and the 8th rising crossing of p0 minus p15 through 0.6 vring after the release, and the supply current is the mean current from vdd over the same periods. The wavefronts and the phase spacing are read by the post scripts from the last half of the record.
+The ring bench lets 2 periods settle and counts the next 5. The frequency is 5 over the time between the 3rd and the 8th rising crossing of p0 minus p15 through 0.6 vring after the release, and the supply current is the mean current from vdd over the same periods. The wavefronts and the phase spacing are read by the post scripts from the last half of the record. The zero-crossing counter (scripts/counter.py) reads the last three quarters of the same record, and `counter_error_pct` is its difference from the deck's f_mhz in % of f_mhz, which the row ring_counter_agreement holds to 0.5 %. The deck writes f_mhz to meas_f_mhz.txt in its run folder for it.
 
 ### Phase spacing
 

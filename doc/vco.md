@@ -22,7 +22,7 @@ The extracted pair also starts at vin = 1.0 V, ss and -40 C.
 
 ## Sizing
 
-The stage count N is chosen with the resistors in the loop. The ring current and the stage delay are fitted against the ring voltage from simulated rings, the ring voltage at vin = 0.6 V is solved from the fit with R1 and R2, and N follows from the stage delay at that voltage. A constant fitted once at one resistance does not serve, because R1 and R2 change with the noise target and set the ring current. The sizing is tested at two noise targets against simulated VCOs.
+The stage count N is chosen with the resistors in the loop. The ring current and the stage delay are fitted against the ring voltage from simulated rings, the ring voltage at vin = 0.6 V is solved from the fit with R1 and R2, and N follows from the stage delay at that voltage. A constant fitted once at one resistance does not serve, because R1 and R2 change with the noise target and set the ring current. `glade size` does this, and the study at 1.2 V (doc/study.md) chose the sizes from it: the delay cell at twice the 4x size, 15 stages, R1/R2 = 2 with R1 of 4 rppd unit fingers in parallel and R2 of 8. The sizing is tested at two noise targets against simulated VCOs in the `sizing` bench of signoff/prims.toml.
 
 ## Delay cell convention
 

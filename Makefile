@@ -32,7 +32,7 @@ views: cells
 	mkdir -p views
 	for cell in $(CELLS); do cp build/$$cell/$$cell.spice build/$$cell/$$cell.lef views/; done
 
-test:
+test: glade
 	cargo test --locked
 	$(PYTHON) -m pytest -q tests
 

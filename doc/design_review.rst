@@ -196,4 +196,4 @@ A second reading of the glade-ring architecture raised three more cases.
      - medium
      - N follows from the ring current and stage delay fitted against the ring voltage and solved with R1 and R2 at vin = 0.6 V (VCO document, Sizing).
      - The ``sizing`` bench of signoff/prims.toml: the extracted vco_ring with the resistors that ``glade size`` prints for 5.5 nV/sqrt(Hz) at 220 MHz and for 8 nV/sqrt(Hz) at 180 MHz, rows sizing_stage_error_5n5 and sizing_stage_error_8n (at most one stage).
-     - fixed. SIZING_S3
+     - fixed. The simulated stage count of the extracted vco_ring lies 0.0099 and 0.0026 stages from the predicted one (``.ci/run`` on a clean clone at 9854953), and the sizing module predicts the chosen design's fmid at tt as 231.2 MHz against 231.14 MHz simulated (doc/study.md, Sizing module).

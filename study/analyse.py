@@ -294,18 +294,63 @@ def step_table():
     return "\n".join(lines)
 
 
+def pair_summary(name):
+    """Sigma and mean of the mismatch and the spread of each VCO's fmid and current over the samples."""
+    runs = [run for run in read_runs(RECORDS / name) if "sample" in run.params]
+    if not runs:
+        raise ValueError(f"{name} holds no sample")
+    failed = [run for run in runs if run.error is not None]
+    if failed:
+        raise ValueError(f"{name}: sample {int(failed[0].params['sample'])} failed")
+    values = {figure: np.array([run.figures[figure] for run in runs])
+              for figure in ["mismatch_pct", "fa_mhz", "fb_mhz", "idda_ma", "iddb_ma"]}
+    return {"samples": len(runs), "sigma_pct": np.std(values["mismatch_pct"], ddof=1),
+            "mean_pct": values["mismatch_pct"].mean(), **values}
+
+
+def pair_table():
+    total = pair_summary("pair_x8.txt")
+    rings = pair_summary("pair_x8_rings.txt")
+    share = math.sqrt(max(total["sigma_pct"] ** 2 - rings["sigma_pct"] ** 2, 0))
+    lines = ["| run | samples | sigma of mismatch_pct | mean | fmid of A and B | supply current of A and B |",
+             "| --- | --- | --- | --- | --- | --- |"]
+    for label, summary in [("rings and resistors", total), ("rings alone (resistors without mismatch)", rings)]:
+        frequencies = np.concatenate([summary["fa_mhz"], summary["fb_mhz"]])
+        currents = np.concatenate([summary["idda_ma"], summary["iddb_ma"]])
+        lines.append(f"| {label} | {summary['samples']} | {summary['sigma_pct']:.3f} % | {summary['mean_pct']:+.3f} % "
+                     f"| {frequencies.min():.1f} to {frequencies.max():.1f} MHz "
+                     f"| {currents.min():.3f} to {currents.max():.3f} mA |")
+    lines.append(f"\nresistors alone, as the root of the difference of the squares: {share:.3f} %")
+    return "\n".join(lines)
+
+
+def powerup_table(names):
+    lines = ["| record | runs | one wavefront | frequency after the start |", "| --- | --- | --- | --- |"]
+    for name in names:
+        runs = [run for run in read_runs(RECORDS / name) if "sample" in run.params or "vin" in run.params]
+        good = [run for run in runs if run.runs()]
+        frequencies = [run.figures["mode_f_mhz"] for run in good]
+        spread = f"{min(frequencies):.1f} to {max(frequencies):.1f} MHz" if frequencies else ""
+        lines.append(f"| {name.removesuffix('.txt')} | {len(runs)} | {len(good)} | {spread} |")
+    return "\n".join(lines)
+
+
 RECORDS = ROOT / "study" / "records"
 
 
 def main():
     parser = argparse.ArgumentParser(prog="analyse.py")
-    parser.add_argument("table", choices=["control", "ratio_x8", "ratio_x4", "step"])
+    parser.add_argument("table", choices=["control", "ratio_x8", "ratio_x4", "step", "pair", "powerup"])
     options = parser.parse_args()
     try:
         if options.table == "control":
             print(control_table())
         elif options.table == "step":
             print(step_table())
+        elif options.table == "pair":
+            print(pair_table())
+        elif options.table == "powerup":
+            print(powerup_table(["powerup_x8.txt", "powerup_x8_seeded.txt", "powerup_x8_seeded_cold.txt"]))
         else:
             text, rows, lowest = ratio_tables(options.table.split("_")[1], options.table == "ratio_x8")
             print(text)

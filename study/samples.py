@@ -4,7 +4,8 @@ import sys
 from pathlib import Path
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
-FOLDER = re.compile(r"(\w+?)_sample_(\d+)")
+FOLDER = re.compile(r"(.+)_sample_(\d+)")
+PARAM = re.compile(r"^\.param (\w+)=(\S+)$", re.MULTILINE)
 
 
 def lines(out, bench):
@@ -15,11 +16,20 @@ def lines(out, bench):
         raise ValueError(f"{out}: no sample of bench {bench}")
     result = []
     for folder in folders:
-        corner, sample = FOLDER.fullmatch(folder.name).groups()
+        prefix, sample = FOLDER.fullmatch(folder.name).groups()
+
+        # signoff sets the run's parameters before the cells, after the supply
+        head = (folder / "run.sp").read_text().split(".include cells.spice")[0]
+        params = [(name, value) for name, value in PARAM.findall(head) if name != "vdd"]
+        corner = prefix.split(f"_{params[0][0]}_")[0] if params else prefix
+        settings = "".join(f" {name}={value}" for name, value in params)
         figures = FIGURE.findall((folder / "run.log").read_text())
+        if (folder / "post.log").is_file():
+            figures += FIGURE.findall((folder / "post.log").read_text())
         if not figures:
             raise ValueError(f"{folder}: the run printed no figure")
-        result.append(f"{bench} {corner} sample={sample}: " + ", ".join(f"{name}={value}" for name, value in figures))
+        result.append(f"{bench} {corner} sample={sample}{settings}: "
+                      + ", ".join(f"{name}={value}" for name, value in figures))
     return result
 
 

@@ -335,18 +335,42 @@ def powerup_table(names):
     return "\n".join(lines)
 
 
+CROSSINGS = ["ff_cold_high", "ff_hot_high", "ff_hot_low", "ss_cold_low", "ss_low_res", "ff_high_res"]
+
+
+def sizes_table(ratio):
+    runs = read_runs(RECORDS / f"ratio_x8_{ratio}.txt") + read_runs(RECORDS / "crossings_x8.txt")
+    lines = ["| corner | fmid (MHz) | span (MHz) | fmax (MHz) | INL, 9 points | current at 0.6 V | from vin at 0.6 V "
+             "| ring voltage at 1.0 V |",
+             "| --- | --- | --- | --- | --- | --- | --- | --- |"]
+    for corner in CORNERS + CROSSINGS:
+        selected = select(runs, corner=corner)
+        figures = tuning(selected)
+        if figures is None:
+            lines.append(f"| {corner} | stops | | | | | | |")
+            continue
+        middle = select(selected, vin=0.6)[0].figures
+        top = select(selected, vin=1.0)[0].figures
+        lines.append(f"| {corner} | {figures['fmid_mhz']:.1f} | {figures['span_mhz']:.1f} | {figures['fmax_mhz']:.1f} "
+                     f"| {figures['inl_pct']:.2f} % | {middle['idd_ua']:.0f} uA | {middle['iin_ua']:.0f} uA "
+                     f"| {top['vring_v']:.3f} V |")
+    return "\n".join(lines)
+
+
 RECORDS = ROOT / "study" / "records"
 
 
 def main():
     parser = argparse.ArgumentParser(prog="analyse.py")
-    parser.add_argument("table", choices=["control", "ratio_x8", "ratio_x4", "step", "pair", "powerup"])
+    parser.add_argument("table", choices=["control", "ratio_x8", "ratio_x4", "step", "pair", "powerup", "sizes"])
     options = parser.parse_args()
     try:
         if options.table == "control":
             print(control_table())
         elif options.table == "step":
             print(step_table())
+        elif options.table == "sizes":
+            print(sizes_table(2))
         elif options.table == "pair":
             print(pair_table())
         elif options.table == "powerup":

@@ -124,10 +124,13 @@ $(RECORDS)/powerup_x8_seeded_cold.txt:
 # ratio 2.5 with lower resistors, the alternative to the chosen ratio that meets the span at ss
 RATIO_2.5_LOWER := --at s1=1 --at p1=6 --at s2=1 --at p2=15
 
-study-lower: $(RECORDS)/lower_x8_2.5.txt $(RECORDS)/lower_headroom_x8_2.5.txt
+study-lower: $(RECORDS)/lower_x8_2.5.txt $(RECORDS)/lower_headroom_x8_2.5.txt $(RECORDS)/lower_cold_x8_2.5.txt
 
 $(RECORDS)/lower_x8_2.5.txt:
 	$(call record,lower_x8_2.5,x8,$(STUDY) vco --corner $(SPEC_CORNERS) --at vin=$(LEVELS_17) $(RATIO_2.5_LOWER))
 
 $(RECORDS)/lower_headroom_x8_2.5.txt:
 	$(call record,lower_headroom_x8_2.5,x8,$(STUDY) vco --corner ss_cold_low --at vin=1.0 $(RATIO_2.5_LOWER))
+
+$(RECORDS)/lower_cold_x8_2.5.txt:
+	$(call record,lower_cold_x8_2.5,x8,$(STUDY) vco --corner ss_cold_low --at vin=$(LEVELS_17) $(RATIO_2.5_LOWER))

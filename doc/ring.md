@@ -52,7 +52,7 @@ scripts/phase_spacing.py reads the same record and takes the mid-swing level of 
 
 ## Figures
 
-The figures come from `signoff run signoff/prims.toml` in `.ci/run` on a clean clone at 4343106, on the extracted ring with 12 fF on every phase, and the run at 094dab5 gave the same. The frequency that the deck measures and the one the mode finder reads from the same record agree within 0.01 % in every run.
+The figures come from `signoff run signoff/prims.toml` in `.ci/run` on a clean clone at 4343106, on the extracted ring with 12 fF on every phase, and the run at 094dab5 gave the same. The frequency that the deck measures and the one the mode finder reads from the same record agree within 0.01 % in every run. The zero-crossing counter agrees with the deck within 0.0001 % in every run of the ring bench, with the ring's other figures unchanged (row ring_counter_agreement, `.ci/run` on a clean clone at 9854953).
 
 | figure, ring voltage | tt, 27 C | ss, 125 C | ff, -40 C |
 | --- | --- | --- | --- |

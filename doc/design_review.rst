@@ -35,8 +35,8 @@ The table holds the findings of the Design review of the first plan (DR1 to DR12
      - Resistors of 4 fingers of 0.5 by 6 um and ring devices of 0.3 and 0.6 um were estimated at 1.1 % to 1.3 % pair mismatch against the 1.0 % row. A schematic run of two VCOs at these sizes gave a sigma of 2.2 % over the 22 of 24 samples in the fundamental mode.
      - high
      - A budget of 0.8 % true sigma, at most 0.4 % from the resistors and 0.6 % from the rings. Every resistor has an even finger count, and the ring devices are widened until the budget holds.
-     - Resistors: ``odd_fingers`` in tests/cli.rs, ``refused_counts`` in src/prim/rpair.rs, ``example_row`` and ``other_rows`` in tests/rpair_geometry.rs (centroids of A and B equal to the nanometre) and the rpair_mismatch row. Pair: ``signoff sim signoff/vco.toml pair --schematic --samples 40`` and the pair_mismatch row.
-     - open for the pair as ``glade:run:pair_schematic_mc`` and ``vco:spec:pair_mismatch``. The resistors are fixed: the example rpair has a sigma of 0.765 % over 40 samples at tt against the 1.0 % row (``signoff run signoff/prims.toml``), and the tests above pass.
+     - Resistors: ``odd_fingers`` in tests/cli.rs, ``refused_counts`` in src/prim/rpair.rs, ``example_row`` and ``other_rows`` in tests/rpair_geometry.rs (centroids of A and B equal to the nanometre) and the rpair_mismatch row. Pair: ``signoff sim study/study.toml pair --schematic --samples 40 -D size=x8``, ``test_the_pair_meets_its_mismatch_budget_on_the_schematic`` in tests/test_study_records.py and the pair_mismatch row.
+     - open for the pair as ``vco:spec:pair_mismatch``. The resistors are fixed: the example rpair has a sigma of 0.765 % over 40 samples at tt against the 1.0 % row (``signoff run signoff/prims.toml``), and the tests above pass. Before layout, two schematic VCOs of the study's design (vco_ring at twice the 4x delay cell, R1 of 4 and R2 of 8 rppd fingers of 1 um by 8 um) gave a sigma of 0.545 % over 40 samples at tt, 0.470 % with the resistors without mismatch, and 0.277 % for the resistors by the difference of the squares, against 0.8 %, 0.6 % and 0.4 % (doc/study.md, Pair mismatch, records pair_x8 and pair_x8_rings). The pair is not built.
    * - DR5
      - Sampler j reads p[j] against p[j + 15], so every phase drives two sampler inputs while the benches counted one of 3 fF. Two VCOs with 8 fF on every phase ran at only 110 MHz to 114 MHz at tt and 0.6 V, so ss would fall below the 100 MHz row.
      - high
@@ -138,7 +138,7 @@ The table holds the findings of the Design review of the first plan (DR1 to DR12
      - medium
      - The project's configuration tightens max_frequency to 930 MHz under [limits], 29/30 of the clock less one step.
      - The tune bench at every corner and at the 1.26 V crossings.
-     - open as ``vco:spec:max_frequency`` and ``glade:crossings:vco``. The study's design reaches at most FMAX_WORST at ff, low resistance, 1.26 V and -40 C (doc/study.md, Sizes, record crossings_x8). The tune bench of the VCO is not written.
+     - open as ``vco:spec:max_frequency`` and ``glade:crossings:vco``. The study's design reaches at most 430.0 MHz, at ff, low resistance, 1.26 V and -40 C (doc/study.md, Sizes, record crossings_x8). The tune bench of the VCO is not written.
    * - DR22
      - The crossings left out ff at 125 C and 1.14 V, ran the sampler bench at none, and never ran the seeded power-up at ss, -40 C, 1.14 V and vin = 1.0 V, where clearing the other wavefronts takes up to 0.47/f (3.1 ns at 150 MHz).
      - medium

@@ -23,7 +23,7 @@ SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "me
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[fpnumkg])?", re.IGNORECASE)
 LINE = re.compile(r"(\w+) (\w+)((?: [\w.]+=[^\s:=]+)*): (.*)")
 FIGURE = re.compile(r"(\w+)=(\S+)")
-SUMMARY = re.compile(r"\w+ \w+ mismatch: ")
+SUMMARY = re.compile(r"\w+ \w+(?: [\w.]+=[^\s:=]+)* mismatch: ")
 
 
 class Run:

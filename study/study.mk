@@ -120,6 +120,7 @@ $(RECORDS)/powerup_x8_seeded.txt:
 
 $(RECORDS)/powerup_x8_seeded_cold.txt:
 	$(call record,powerup_x8_seeded_cold,x8,study/powerup.toml powerup_seeded --corner ss_cold_low --at vin=1.0 --at r1=$(CHOSEN_R1) --at r2=$(CHOSEN_R2))
+	python3 study/samples.py build/study/runs/powerup_x8_seeded_cold powerup_seeded >> $@
 
 # ratio 2.5 with lower resistors, the alternative to the chosen ratio that meets the span at ss
 RATIO_2.5_LOWER := --at s1=1 --at p1=6 --at s2=1 --at p2=15

@@ -248,6 +248,8 @@ The delay cell of `--wn 1.005 --wp 2 --wn-aux 0.295 --wp-aux 0.15`, which passed
 
 The ring's figures at three corners are in doc/ring.md (Figures), from `.ci/run` on a clean clone at 4343106. At tt it runs at 143.4 MHz on a 1.2 V ring voltage, 63.5 MHz on 0.9 V and 20.4 MHz on 0.7 V with 12 fF on every phase, with one wavefront after start in every run, and the largest phase-spacing error over the three corners and ring voltages is 1.26 % against the 2 % row. Every power-up run of the rows ends with one wavefront.
 
+The study at 1.2 V (doc/study.md, outside CI) swept vco_ring under voltage control, current control and the resistive input, and R1/R2 from 0.25 to 4 at tt, ss and ff on the extracted ring. Its chosen design is vco_ring with R1/R2 = 2, R1 of 4 and R2 of 8 rppd unit fingers of 1 um by 8 um in parallel (531.3 ohm and 265.7 ohm) and 15 stages, which gives fmid 231.1 MHz, span 164.7 MHz and a deviation of 0.23 % from the line at tt, at least 138.2 MHz of fmid and 129.0 MHz of span and at most 430.0 MHz over the three corners and six crossings, and a pair mismatch of 0.545 % sigma over 40 schematic samples. In CI, the `sizing` bench of signoff/prims.toml holds the stage count that `glade size` predicts to a simulated vco_ring within one stage at two noise targets (0.0099 and 0.0026 stages at 9854953).
+
 | run | time |
 | --- | --- |
 | `glade prim rpair` with the example arguments (`/usr/bin/time` on the release build at 04d99a4) | under 10 ms |

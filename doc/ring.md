@@ -77,7 +77,7 @@ In the power-up rows, at tt with two mismatch samples, every run ended with one 
 | powerup | tt, 2 samples, 3 ramps and 2 inputs | 224 s |
 | powerup_seeded | tt, 2 samples, 2 inputs | 82 s |
 
-With the delay and rpair benches (108 s) the primitives and the ring took about 5.5 CPU-minutes at b0a0cb4 against the 7 that the plan gives them, and the power-up benches 5.1 against 8. These times were taken before the dummies' ties changed. CI prints the time of each configuration: on a clean clone at 094dab5 pinned to 2 cores, `signoff run signoff/prims.toml` took 381 s and the whole of `.ci/run` 559 s.
+With the delay and rpair benches (108 s) the primitives and the ring took about 5.5 CPU-minutes at b0a0cb4 against a budget of 7, and the power-up benches 5.1 against a budget of 8. These times were taken before the dummies' ties changed. CI prints the time of each configuration: on a clean clone at 094dab5 pinned to 2 cores, `signoff run signoff/prims.toml` took 381 s and the whole of `.ci/run` 559 s.
 
 ## Stage wire check
 

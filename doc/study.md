@@ -142,7 +142,7 @@ The chosen design was run at 17 inputs at the three corners (record ratio_x8_2) 
 | ss_low_res | 193.1 | 134.6 | 260.3 | 0.15 % | 352 uA | 703 uA | 0.834 V |
 | ff_high_res | 276.4 | 189.7 | 371.6 | 0.22 % | 488 uA | 529 uA | 0.812 V |
 
-At the worst of the corners and crossings the design gives fmid 138.2 MHz (ss_cold_low), span 129.0 MHz (ss), fmax 430.0 MHz (ff_cold_high) and a supply current of 673 uA at 0.6 V (ff_hot_high), against the sizes' 120 MHz, 120 MHz, 930 MHz and 1.0 mA. The input network draws another 529 uA to 703 uA from vin at 0.6 V, so the total of 1.03 mA at tt is above the 1.0 mA that the plan gives the current from vdd and vin together in a stretch row of the tune bench, which is not written yet. The nine-point deviation stays at or below 0.29 % at tt, ss and ff, where the linearity rows are judged, but reaches 0.63 % at ff_hot_high and 1.86 % at ss_cold_low. At ss_cold_low the ring runs at 0.788 V at vin = 1.0 V, where its frequency bends up most against the ring voltage. The linearity rows are judged at tt, ss and ff, and the plan holds the crossings to the frequency rows only, so no row misses, but the finding is written into the row glade:crossings:vco of signoff/pending for the VCO's tune bench at the crossings. R1/R2 = 2.5 with the lower resistors gives 1.40 % there.
+At the worst of the corners and crossings the design gives fmid 138.2 MHz (ss_cold_low), span 129.0 MHz (ss), fmax 430.0 MHz (ff_cold_high) and a supply current of 673 uA at 0.6 V (ff_hot_high), against the sizes' 120 MHz, 120 MHz, 930 MHz and 1.0 mA. The input network draws another 529 uA to 703 uA from vin at 0.6 V, so the total of 1.03 mA at tt is above 1.0 mA, the limit of the stretch row for the current from vdd and vin together that the VCO's tune bench will carry. The nine-point deviation stays at or below 0.29 % at tt, ss and ff, where the linearity rows are judged, but reaches 0.63 % at ff_hot_high and 1.86 % at ss_cold_low. At ss_cold_low the ring runs at 0.788 V at vin = 1.0 V, where its frequency bends up most against the ring voltage. The linearity rows are judged at tt, ss and ff, and the crossings are held to the frequency rows only (VCO document, Supply and temperature range), so no row misses, but the finding is written into the row glade:crossings:vco of signoff/pending for the VCO's tune bench at the crossings. R1/R2 = 2.5 with the lower resistors gives 1.40 % there.
 
 ### Pair mismatch
 
@@ -155,7 +155,7 @@ Two VCOs of the chosen design, each of a `vco_ring` schematic as `glade prim rin
 
 The pair's sigma of 0.545 % meets the budget of 0.8 % and the rings' 0.470 % their share of 0.6 %. The resistors' share is 0.277 % as the root of the difference of the squares, which carries the scatter of two 40-sample estimates, against their share of 0.4 %. By hand, the extracted design's sensitivities from the sizing table at vin = 0.6 V are d ln f / d ln R1 = +0.29 and d ln f / d ln R2 = -0.49, and the example rpair's 0.765 % between two resistors of 12 um2 each (`signoff run signoff/prims.toml`), scaled by the inverse root of the area as Pelgrom's rule has it, gives 0.33 % for R1 (32 um2) and 0.23 % for R2 (64 um2), so the resistors of two VCOs give sqrt(2) sqrt((0.29 x 0.33)^2 + (0.49 x 0.23)^2) = 0.21 %. The two lie within a factor of 1.3 of each other.
 
-The ring's area is 4936 um2 (vco_ring in `signoff run signoff/prims.toml`), so two such rings alone take 99 % of the pair's 10000 um2. The hold cells beside every stage take 41 % to 44 % of each row, and the plan moves them into the delay cell's rows (DR27). The pair's area row stays open as vco:spec:pair_area.
+The ring's area is 4936 um2 (vco_ring in `signoff run signoff/prims.toml`), so two such rings alone take 99 % of the pair's 10000 um2. The hold cells beside every stage take 41 % to 44 % of each row, and the redraw of the ring moves them into the delay cell's rows (DR27 of the design review). The pair's area row stays open as vco:spec:pair_area.
 
 ## Power-up at the chosen ratio
 

@@ -7,8 +7,9 @@ resistive-input VCO of the study ring, at one input level, entered from power-up
 
 * R1 is s1 groups in series of p1 unit fingers in parallel, R2 likewise; the unit finger is rppd of
 * 1 um by 8 um, and s1 and s2 run from 1 to 4
-* s1, p1, s2 and p2 have no default here: ngspice's .if reads the last definition of a parameter,
-* so a default in the deck would hide the value that the run sets
+* s1 and s2 have no default here: ngspice's .if reads the last definition of a parameter, so a
+* default in the deck would hide the value that the run sets; p1 and p2 have none either, so that
+* every run names its resistors
 .param series1={s1} series2={s2} parallel1={p1} parallel2={p2}
 .param unit_w=1u unit_l=8u
 

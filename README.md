@@ -259,6 +259,8 @@ The study at 1.2 V (doc/study.md, outside CI) swept vco_ring under voltage contr
 | `signoff run signoff/prims.toml`, whole, with the ring and its benches, on 8 cores | 90 s (`.ci/run` on a clean clone at 4343106) |
 | `signoff run signoff/prims.toml`, whole, with the ring and its benches, on 2 cores | 381 s (`.ci/run` on a clean clone at 094dab5 under `taskset -c 0,1`, empty HOME) |
 | `.ci/run`, whole, with the ring | 181 s on 8 cores at 4343106, and 559 s on 2 cores at 094dab5 |
+| `signoff run signoff/prims.toml`, whole, with vco_ring and the sizing bench | 316 s on 8 cores (`.ci/run` on a clean clone at e103ae1, empty HOME, while study runs used the other cores) and 587 s on 2 cores (the same commit under `taskset -c 0,1`) |
+| `.ci/run`, whole, with vco_ring and the sizing bench | 450 s on 8 cores and 804 s on 2 cores at e103ae1 |
 
 ## Tests
 
